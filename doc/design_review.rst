@@ -1,0 +1,199 @@
+Design review
+=============
+
+Before any design work, the Balvane plan was given to reviewers who saw only
+the requirements and the plan. They worked concrete cases through it, some with
+short ngspice and tclsh runs on the kit's netlists, and reported only faults
+they could show with a failing case. The plan was then fixed, and the fixes of
+rows 1 to 12 are in the Balvane architecture. Later work that changes the
+architecture gets the same review.
+
+Rows 13 to 15 come from a second reading of the plan. They were found by
+reading alone. The parts they touch are not built, so none of them could be
+simulated yet. Their fixes are written into the playback and corners method
+notes, and each case stays open on the pending list until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 33 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - CI sample on 2 cores. The 21 timing groups and 34 group and state pairs
+       needed 68 decks at tt, and 120 refinement checks per table made every
+       deck 169 points long. Arcs alone came to about 125 core-minutes, against
+       the 120 core-minutes that 2 cores give in 60 minutes.
+     - high
+     - One deck per cell and corner. All side states are simulated only at the
+       four grid corners and the centre, and the slowest state fills the rest.
+       Grid refinement is a step of its own on the full scope, with committed
+       index lists. The CI scope is the six cells at tt plus buf_8 at ss and
+       ff, and the budget is recounted from the deck list.
+     - ``.ci/run`` records the CI wall time, and the tt characterisation report
+       gives it on 2 cores. Only buf_8 and clkinv_8 at tt_025C_1v80 are built,
+       so the time measured so far is for that part of the scope.
+   * - 2
+     - Model-size sweep over m = 1 to 20 with tcllib's ``leastSquaresSVD`` on
+       6,800 rows by 23 columns. One fit took 66 s to 80 s, which is about
+       10 minutes per submodel for 7 submodels.
+     - high
+     - Normal equations with a Cholesky factor (the condition number of AᵀA
+       stayed below 1.6e8) or a QR of our own. m runs from 1 to 10, as in
+       Macromodeling via parametric identification of logic gates, Table I.
+       k-means is capped at 30 iterations and warm-started, and fits are stored
+       under a hash.
+     - RBF estimator part: tcltest of the solver against a hand-solved system,
+       and the fit time in that part's report. Not built yet.
+   * - 3
+     - Fault copies rebuilt too much. The ebufn_4 PMOS patch re-characterised
+       ebufn_4 at three corners (about 25 core-minutes), and the interpolation
+       patch, then in lib/mpilog.tcl, refitted every submodel.
+     - high
+     - Every fault has a narrow build (ebufn_4 at tt, buf_8 at ss, or a
+       subcircuit rewrite from the stored fits). Interpolation moved to
+       lib/interp.tcl.
+     - signoff's faults check within the CI budget, as each ``[[fault]]``
+       entry lands with its part. Not built yet.
+   * - 4
+     - The baseline was accepted from a full run while CI runs its sample. Keys
+       of mux2_2, a21oi_1 and fa_1 at ss and ff then stood on one side only,
+       ``make drift`` exited 1 on a clean copy, and a fault caught by drift
+       proved nothing. A full-run baseline also took
+       0.85 MB to 1.7 MB.
+     - high
+     - One baseline per scope, with the scope on its first line. Keys outside
+       the scope are reported as not compared. Keys are matched by index value.
+       Each table is one line, rounded to the drift resolution.
+     - Drift comparator part: tcltests in which a clean copy shows no drift, an
+       out-of-scope key is not listed as moved, and a shifted index row is
+       matched by value. Not built yet.
+   * - 5
+     - Temperature interpolation weights exchanged, judged by playback at 20 C
+       and 60 C. At 60 C, the midpoint of the 40 C to 80 C segment, the
+       exchange has no effect. At 20 C the model behaves as at 30 C and moves
+       buf_8's crossing by 0.5 ps, against the 2 ps bound.
+     - medium
+     - The fault is caught by a tcltest with unequal endpoints at 20 C on the
+       10 C to 40 C segment. The playback rows at -10 C and 100 C also fail
+       (3.4 ps and 3.9 ps on 250 ohm).
+     - Interpolation part: the ``[[fault]]`` entry whose command is that
+       tcltest. Not built yet.
+   * - 6
+     - buf_8 with "010" on the 50 ohm, 50 ps line ending in 1 pF, judged at the
+       output pin. A driver of about 1 mA climbs in a rippled staircase that
+       crosses 0.9 V three times (1.990 ns, 2.006 ns and 2.110 ns). A 3% change
+       of load moves the first crossing by 129 ps, against a bound of 89 ps.
+     - high
+     - The line is judged at its 1 pF node, and the near end is reported as an
+       RMS error only. An edge that crosses its 50% level more than once after
+       leaving the 40% to 60% band, or whose settled levels are less than 1 mV
+       apart, cannot be judged and fails.
+     - Playback part: tcltest of the crossing finder on a waveform with a
+       double crossing, which must fail. Not built yet.
+   * - 7
+     - ebufn_4 LOW to HIGH-Z on 200 ohm to VSS. Both states hold the pin
+       between -18.5 mV and 1.1 mV and the current settles at 40 nA, so the
+       2 by 2 weight system has rank 1 for four of the six transitions. In
+       steady HIGH-Z, f3 is leakage only and w3 cannot be observed.
+     - high
+     - Transitions to and from HIGH-Z use loads in the kilohm range returned to
+       VDD/3 and 2VDD/3. Where \|f3\| is below a floor, the solve is constrained
+       to w3 = 1 - w_other. The condition number is checked at every sample,
+       and the build fails above the limit.
+     - Macromodel part: tcltest in which a planted singular pair of records
+       fails the build, naming the transition and the time. Not built yet.
+   * - 8
+     - ebufn_4 three_state_disable with a resistor pull and a 10% move. Holding
+       the driven level needs a pull of 7 kΩ or more, and at 225 fF the delay
+       comes out at 220 ps to 612 ps, against the kit's load-independent 41 ps
+       to 48 ps. signoff neither simulates disable arcs nor compares an
+       output's capacitance.
+     - high
+     - Disable is measured on the driver's own current, with Z held by a
+       source. The definition is settled against the kit's tt values and
+       ``signoff run --only arcs`` before it is coded. The disable delay and
+       the Z capacitance with the driver off each get a one-point second
+       simulation.
+     - ebufn_4 part: the two second-simulation tests. Not built yet.
+   * - 9
+     - Default corners on the combined library. buf_8's median against the kit
+       is 15.3% at ss_100C_1v60 and 20.6% at ff_n40C_1v95, and the first plan
+       dropped both corners for good while CI stayed green.
+     - high
+     - ss and ff carry ``unlike_kit`` with the measured reason, so their
+       combined-library tables are written and held to signoff's arcs bound.
+       A stand-in check runs buf_8 at ss and ff with the libs.tech/ngspice
+       library (medians of 2.7% and 3.2%) and fails CI above 10%. Row 15 widens
+       the stand-in to all six cells.
+     - Corners part: the stand-in check in CI. Not built yet.
+   * - 10
+     - A failed ``tran`` inside a ``.control`` loop. ngspice prints the
+       previous point's values again under the new index, exits with code 0,
+       and writes its error to standard error only.
+     - medium
+     - Every point destroys the previous plot before its ``tran``. Standard
+       error is kept and scanned together with standard output.
+     - ``measure-second-tran-fails`` (a real ngspice deck whose second point's
+       ``tran`` fails, so the whole deck must fail) and
+       ``measure-stderr-error-exit-zero``, in tests/measure.test.
+   * - 11
+     - Per-cell libraries read together under the shipped library's name give
+       OpenSTA warning 1140 (library already exists).
+     - low
+     - Every per-cell library gets a name of its own.
+     - ``.ci/run``, through the liberty check of ``signoff run
+       signoff/tt.toml``, which reads each per-cell Liberty file in OpenSTA with
+       no warning. Built for buf_8 and clkinv_8 at tt_025C_1v80.
+   * - 12
+     - A corner that the kit does not ship (tt_n40C_1v80, for example) was
+       refused, although the requirements expect such corners to run without a
+       kit comparison.
+     - low
+     - Such a corner names a shipped corner for its header and grids
+       (``-header``) and is reported plainly as not compared with the kit.
+     - ``spec-header-corner`` in tests/spec.test.
+   * - 13
+     - Playback judges only crossing times, so a macromodel with the wrong
+       drive strength or sense can pass. buf_8 on 50 ohm to VSS sources about
+       1 mA, so its true HIGH level is about 50 mV. A model whose current is
+       twice too large settles near 100 mV and crosses its own 50 mV when the
+       netlist crosses 25 mV. Its timing error is near 0 ps while its level is
+       100% off. With w1 and w2 exchanged the output is inverted, but it still
+       has an edge near the same time.
+     - high
+     - The 50% level and the direction of every edge are taken from the
+       transistor waveform and applied to the macromodel. A bounded row is
+       added for the settled-level error, relative to the reference step.
+     - Playback part: tcltests in which a settled level just past its bound and
+       an edge in the wrong direction must fail, and the ``[[fault]]`` entry for
+       w1 and w2 exchanged on buf_8. Not built yet.
+   * - 14
+     - ebufn_4 on the ideal line ending in 1 pF has HIGH-Z edges with no step.
+       The line has no DC path, so HIGH to HIGH-Z stays at 1.8 V and LOW to
+       HIGH-Z stays at 0 V. The rule that an edge with less than 1 mV between
+       its settled levels cannot be judged and fails would then fail a perfect
+       macromodel. Dropping those edges would leave the HIGH-Z hold unchecked,
+       so an f3 with false leakage could ship.
+     - high
+     - Where the reference has no step, the held voltage is judged instead,
+       with a bound on the macromodel's deviation from the transistor waveform
+       through that bit. The crossing-time rule stays for edges with a step.
+     - Playback part: tcltest of a bit with no step, in which a copy of the
+       reference passes and a waveform that drifts just past the held-voltage
+       bound fails. Not built yet.
+   * - 15
+     - Five of the six cells are never compared with the kit at ss and ff.
+       ``unlike_kit`` removes signoff's kit comparison there and the stand-in
+       runs on buf_8 only, so an ebufn_4 disable table that is wrong by a
+       factor of 2 at ss (for example) passes every gate.
+     - high
+     - The stand-in runs for all six cells and every table kind, disable arcs
+       included, at ss and ff in the full scope, with a median per cell. buf_8
+       stays the CI sample.
+     - Corners part: the full-scope stand-in over the six cells, with a tcltest
+       in which one cell above 10% must fail although the pooled median passes,
+       and buf_8's stand-in in CI. Not built yet.

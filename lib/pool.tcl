@@ -1,0 +1,100 @@
+namespace eval balvane::pool {
+    variable state
+}
+
+proc balvane::pool::default_workers {} {
+    if {[info exists ::env(BALVANE_JOBS)]} {
+        set count $::env(BALVANE_JOBS)
+        if {![string is integer -strict $count] || $count < 1} {
+            error "pool: BALVANE_JOBS must be a positive integer, not '$count'"
+        }
+        return $count
+    }
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# Run ngspice decks. JOBS is a list of dicts with keys name and deck (the deck
+# text). Each worker owns one run folder under FOLDER and runs one deck at a
+# time with a single thread. Returns a dict NAME -> dict exit_code stdout
+# stderr.
+proc balvane::pool::run {jobs folder {workers ""}} {
+    variable state
+    if {$workers eq ""} {
+        set workers [default_workers]
+    }
+    if {[llength $jobs] == 0} {
+        return [dict create]
+    }
+    set workers [expr {min($workers, [llength $jobs])}]
+
+    array unset state
+    set state(queue) $jobs
+    set state(results) [dict create]
+    set state(running) 0
+    set state(done) 0
+    set state(folder) $folder
+
+    for {set worker 0} {$worker < $workers} {incr worker} {
+        file mkdir [file join $folder worker-$worker]
+        start_next $worker
+    }
+    while {$state(running) > 0} {
+        vwait ::balvane::pool::state(done)
+    }
+    return $state(results)
+}
+
+proc balvane::pool::start_next {worker} {
+    variable state
+    if {[llength $state(queue)] == 0} {
+        return
+    }
+    set job [lindex $state(queue) 0]
+    set state(queue) [lrange $state(queue) 1 end]
+
+    set dir [file join $state(folder) worker-$worker]
+    foreach stale [glob -nocomplain -directory $dir *] {
+        file delete -force $stale
+    }
+    set channel [open [file join $dir deck.sp] w]
+    puts -nonewline $channel [dict get $job deck]
+    close $channel
+
+    set command "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b deck.sp >stdout.txt 2>stderr.txt </dev/null; echo \$? >exit_code.txt"
+    set pipe [open [list | sh -c $command] r]
+    fconfigure $pipe -blocking 0
+    incr state(running)
+    fileevent $pipe readable [list ::balvane::pool::finished $pipe $worker [dict get $job name] $dir]
+}
+
+proc balvane::pool::finished {pipe worker name dir} {
+    variable state
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    catch {close $pipe}
+
+    set result [dict create exit_code "" stdout "" stderr ""]
+    foreach {key file} {exit_code exit_code.txt stdout stdout.txt stderr stderr.txt} {
+        set path [file join $dir $file]
+        if {[file exists $path]} {
+            set channel [open $path r]
+            dict set result $key [read $channel]
+            close $channel
+        }
+    }
+    dict set result exit_code [string trim [dict get $result exit_code]]
+    if {[dict get $result exit_code] eq ""} {
+        dict set result exit_code "missing"
+    }
+    dict set state(results) $name $result
+
+    incr state(running) -1
+    start_next $worker
+    incr state(done)
+}

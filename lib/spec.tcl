@@ -1,0 +1,550 @@
+namespace eval balvane::spec {
+    namespace export read_run read_cells read_scopes
+
+    variable kit sky130_fd_sc_hd
+    variable state
+}
+
+# SAFE EVALUATION
+
+proc balvane::spec::Fail {message} {
+    return -code error -errorcode {BALVANE SPEC} $message
+}
+
+# Whole commands, each with its first line
+proc balvane::spec::Commands {text} {
+    set commands {}
+    set chunk ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$chunk eq ""} {
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            set first $number
+            set chunk $line
+        } else {
+            append chunk \n $line
+        }
+
+        # Test with the newline added, because a trailing backslash passes without it
+        if {[info complete $chunk\n]} {
+            lappend commands $first $chunk
+            set chunk ""
+        }
+    }
+    if {$chunk ne ""} {
+        lappend commands $first $chunk
+    }
+    return $commands
+}
+
+proc balvane::spec::Evaluate {path handlers variables} {
+    variable state
+
+    if {![file exists $path]} {
+        Fail "$path:0: spec file does not exist"
+    }
+    if {[catch {
+        set channel [open $path r]
+        try {
+            set text [read $channel]
+        } finally {
+            close $channel
+        }
+    } reason]} {
+        Fail "$path:0: cannot read spec file: $reason"
+    }
+
+    # Strip the interpreter down to the spec commands
+    set interp [interp create -safe]
+    try {
+        dict for {name value} $variables {
+            $interp eval [list set $name $value]
+        }
+        foreach command [$interp eval {info commands}] {
+            $interp hide $command
+        }
+        foreach space [$interp invokehidden namespace children ::] {
+            $interp invokehidden namespace delete $space
+        }
+        dict for {name handler} $handlers {
+            $interp alias $name {*}$handler
+        }
+
+        set state(file) $path
+        foreach {line script} [Commands $text] {
+            set state(line) $line
+            if {[catch {$interp eval $script} message options]} {
+                set code [dict get $options -errorcode]
+                if {[lrange $code 0 2] eq {TCL LOOKUP COMMAND}} {
+                    set message "unknown command \"[lindex $code 3]\",\
+                        expected one of: [join [dict keys $handlers] {, }]"
+                }
+                Fail "$path:$line: $message"
+            }
+        }
+        set state(line) [expr {max(1, [llength [split [string trimright $text] \n]])}]
+    } finally {
+        interp delete $interp
+    }
+}
+
+# Checks made after the whole file has been read
+proc balvane::spec::FailAt {line message} {
+    variable state
+    Fail "$state(file):$line: $message"
+}
+
+# ARGUMENT CHECKS
+
+proc balvane::spec::Options {what words names} {
+    set values {}
+    for {set index 0} {$index < [llength $words]} {incr index} {
+        set option [lindex $words $index]
+        if {$option ni $names} {
+            if {[string index $option 0] ne "-"} {
+                Fail "$what: unexpected argument \"$option\""
+            }
+            Fail "$what: unknown option \"$option\", expected one of: [join $names {, }]"
+        }
+        set key [string range $option 1 end]
+        if {[dict exists $values $key]} {
+            Fail "$what: option $option given twice"
+        }
+        if {$index + 1 == [llength $words]} {
+            Fail "$what: option $option needs a value"
+        }
+        dict set values $key [lindex $words [incr index]]
+    }
+    return $values
+}
+
+proc balvane::spec::Require {what values keys} {
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            Fail "$what: option -$key is missing"
+        }
+    }
+}
+
+proc balvane::spec::Number {what values key} {
+    set value [dict get $values $key]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        Fail "$what: -$key \"$value\" is not a number"
+    }
+    return $value
+}
+
+proc balvane::spec::Name {what name} {
+    if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+        Fail "bad $what name \"$name\""
+    }
+}
+
+proc balvane::spec::IsList {value} {
+    expr {![catch {llength $value}]}
+}
+
+# Relative paths are taken from the spec's folder
+proc balvane::spec::Resolve {file} {
+    variable state
+    file normalize [file join [file dirname $state(file)] $file]
+}
+
+# RUN SPEC
+
+proc balvane::spec::Liberty {corner} {
+    variable kit
+    variable state
+    file normalize [file join $state(kitlib) ${kit}__$corner.lib]
+}
+
+proc balvane::spec::Model {args} {
+    variable state
+    if {[llength $args] != 1} {
+        Fail "model takes one file name"
+    }
+    if {$state(model) ne ""} {
+        Fail "model given twice"
+    }
+    set file [Resolve [lindex $args 0]]
+    if {![file isfile $file]} {
+        Fail "model file $file does not exist"
+    }
+    set state(model) $file
+}
+
+proc balvane::spec::SimulatorOptions {args} {
+    variable state
+    if {[llength $args] != 1} {
+        Fail "options takes one string"
+    }
+    if {$state(options_line) ne ""} {
+        Fail "options given twice"
+    }
+    set state(options) [lindex $args 0]
+    set state(options_line) $state(line)
+}
+
+proc balvane::spec::Corner {args} {
+    variable state
+    if {[llength $args] == 0} {
+        Fail "corner needs a name"
+    }
+    set words [lassign $args name]
+    Name corner $name
+    if {[dict exists $state(lines) $name]} {
+        Fail "duplicate corner $name, first given on line [dict get $state(lines) $name]"
+    }
+
+    set what "corner $name"
+    set values [Options $what $words {-section -vdd -temp -header -model}]
+    Require $what $values {section vdd temp}
+    if {![regexp {^[A-Za-z0-9_]+$} [dict get $values section]]} {
+        Fail "$what: bad -section \"[dict get $values section]\""
+    }
+    set vdd [Number $what $values vdd]
+    set temp [Number $what $values temp]
+    if {$vdd <= 0} {
+        Fail "$what: -vdd $vdd is not positive"
+    }
+
+    # Header and grids
+    set shipped [file isfile [Liberty $name]]
+    if {[dict exists $values header]} {
+        set header [dict get $values header]
+        Name header $header
+        if {![file isfile [Liberty $header]]} {
+            Fail "$what: -header $header is not a shipped corner (no [Liberty $header])"
+        }
+    } elseif {$shipped} {
+        set header $name
+    } else {
+        Fail "$what is not shipped (no [Liberty $name]) and has no -header"
+    }
+
+    set model ""
+    if {[dict exists $values model]} {
+        set model [Resolve [dict get $values model]]
+        if {![file isfile $model]} {
+            Fail "$what: model file $model does not exist"
+        }
+    }
+
+    dict set state(corners) $name [dict create \
+        section [dict get $values section] vdd $vdd temp $temp \
+        header $header liberty [Liberty $header] shipped [expr {$shipped ? 1 : 0}] \
+        model $model]
+    dict set state(lines) $name $state(line)
+}
+
+proc balvane::spec::Drift {args} {
+    variable state
+    if {$state(drift_line) ne ""} {
+        Fail "drift given twice"
+    }
+    set keys {table_pct table_ps crossing_ps mse_pct}
+    set values [Options drift $args {-table_pct -table_ps -crossing_ps -mse_pct}]
+    Require drift $values $keys
+    set drift {}
+    foreach key $keys {
+        set value [Number drift $values $key]
+        if {$value < 0} {
+            Fail "drift: -$key $value is negative"
+        }
+        dict set drift $key $value
+    }
+    set state(drift) $drift
+    set state(drift_line) $state(line)
+}
+
+# Library sections of a SPICE file, lower case
+proc balvane::spec::Sections {file} {
+    set channel [open $file r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    set sections {}
+    foreach {- section} [regexp -all -inline -line {^\s*\.lib\s+(\S+)\s*$} $text] {
+        lappend sections [string tolower $section]
+    }
+    return $sections
+}
+
+proc balvane::spec::read_run {path args} {
+    variable state
+    variable kit
+
+    set values [Options read_run $args {-pdk_root -kitlib}]
+    if {[dict exists $values pdk_root]} {
+        set root [dict get $values pdk_root]
+    } elseif {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set root $::env(PDK_ROOT)
+    } else {
+        Fail "read_run: no PDK root, set PDK_ROOT or pass -pdk_root"
+    }
+    set root [file normalize $root]
+    if {[dict exists $values kitlib]} {
+        set kitlib [dict get $values kitlib]
+    } else {
+        set kitlib [file join $root sky130A libs.ref $kit lib]
+    }
+
+    array unset state
+    array set state [list kitlib $kitlib model "" options "" options_line "" \
+        corners {} lines {} drift {} drift_line ""]
+    Evaluate $path {
+        model   ::balvane::spec::Model
+        options ::balvane::spec::SimulatorOptions
+        corner  ::balvane::spec::Corner
+        drift   ::balvane::spec::Drift
+    } [dict create PDK_ROOT $root PDK sky130A]
+
+    if {$state(model) eq ""} {
+        FailAt $state(line) "run spec has no model"
+    }
+    if {[dict size $state(corners)] == 0} {
+        FailAt $state(line) "run spec has no corner"
+    }
+
+    # Sections against the model each corner loads
+    set sections {}
+    set corners {}
+    dict for {name corner} $state(corners) {
+        if {[dict get $corner model] eq ""} {
+            dict set corner model $state(model)
+        }
+        set model [dict get $corner model]
+        if {![dict exists $sections $model]} {
+            dict set sections $model [Sections $model]
+        }
+        set section [dict get $corner section]
+        if {[string tolower $section] ni [dict get $sections $model]} {
+            FailAt [dict get $state(lines) $name] \
+                "corner $name: section $section is not in $model"
+        }
+        dict set corners $name $corner
+    }
+
+    dict create file $path model $state(model) options $state(options) \
+        corners $corners drift $state(drift)
+}
+
+# CELL LIST
+
+# Pins of a Liberty function, in order of first use
+proc balvane::spec::Pins {what expression} {
+    if {[regexp {[^A-Za-z0-9_!&|^() ]} $expression bad]} {
+        Fail "$what: character \"$bad\" is not allowed in a function"
+    }
+    set depth 0
+    foreach character [split $expression ""] {
+        switch -- $character {
+            ( { incr depth }
+            ) { if {[incr depth -1] < 0} break }
+        }
+    }
+    if {$depth != 0} {
+        Fail "$what: unbalanced parenthesis in \"$expression\""
+    }
+
+    set pins {}
+    set expect operand
+    foreach token [regexp -all -inline {[A-Za-z0-9_]+|[!&|^()]} $expression] {
+        switch -- $expect,$token {
+            operand,! - operand,( {}
+            operator,) {}
+            operator,& - operator,| - operator,^ {
+                set expect operand
+            }
+            default {
+                if {![regexp {^[A-Za-z0-9_]+$} $token]} {
+                    Fail "$what: misplaced \"$token\" in \"$expression\""
+                }
+                if {$expect eq "operator"} {
+                    Fail "$what: missing operator before \"$token\" in \"$expression\""
+                }
+                if {![regexp {^[A-Za-z_]} $token]} {
+                    Fail "$what: \"$token\" is not a pin name"
+                }
+                if {$token ni $pins} {
+                    lappend pins $token
+                }
+                set expect operator
+            }
+        }
+    }
+    if {$expect eq "operand"} {
+        Fail "$what: incomplete function \"$expression\""
+    }
+    return $pins
+}
+
+proc balvane::spec::Cell {args} {
+    variable state
+    if {[llength $args] < 2} {
+        Fail "cell needs a name and a list of outputs and functions"
+    }
+    set name [lindex $args 0]
+    set list [lindex $args end]
+    Name cell $name
+    if {[dict exists $state(lines) $name]} {
+        Fail "duplicate cell $name, first given on line [dict get $state(lines) $name]"
+    }
+
+    set driver 0
+    set enables {}
+    set words [lrange $args 1 end-1]
+    for {set index 0} {$index < [llength $words]} {incr index} {
+        set option [lindex $words $index]
+        switch -- $option {
+            -driver {
+                set driver 1
+            }
+            -three_state {
+                if {$index + 1 == [llength $words]} {
+                    Fail "cell $name: option -three_state needs a value"
+                }
+                set enables [lindex $words [incr index]]
+            }
+            default {
+                Fail "cell $name: unknown option \"$option\", expected one of: -driver, -three_state"
+            }
+        }
+    }
+
+    # Outputs and functions
+    if {![IsList $list] || [llength $list] % 2} {
+        Fail "cell $name: outputs must be pairs of output and function"
+    }
+    if {[llength $list] == 0} {
+        Fail "cell $name: empty output list"
+    }
+    set outputs {}
+    set inputs {}
+    foreach {output function} $list {
+        Name output $output
+        if {[dict exists $outputs $output]} {
+            Fail "cell $name: output $output given twice"
+        }
+        set function [string trim $function]
+        foreach pin [Pins "cell $name output $output" $function] {
+            if {$pin ni $inputs} {
+                lappend inputs $pin
+            }
+        }
+        dict set outputs $output $function
+    }
+
+    set three_state {}
+    if {![IsList $enables] || [llength $enables] % 2} {
+        Fail "cell $name: -three_state must be pairs of output and enable"
+    }
+    foreach {output enable} $enables {
+        if {![dict exists $outputs $output]} {
+            Fail "cell $name: -three_state names $output, which is not an output"
+        }
+        if {[dict exists $three_state $output]} {
+            Fail "cell $name: -three_state names $output twice"
+        }
+        set enable [string trim $enable]
+        foreach pin [Pins "cell $name three_state $output" $enable] {
+            if {$pin ni $inputs} {
+                lappend inputs $pin
+            }
+        }
+        dict set three_state $output $enable
+    }
+
+    foreach pin $inputs {
+        if {[dict exists $outputs $pin]} {
+            Fail "cell $name: output $pin is used as an input"
+        }
+    }
+
+    dict set state(cells) $name [dict create outputs $outputs three_state $three_state \
+        driver $driver inputs $inputs]
+    dict set state(lines) $name $state(line)
+}
+
+proc balvane::spec::read_cells {path} {
+    variable state
+    array unset state
+    array set state {cells {} lines {}}
+    Evaluate $path {cell ::balvane::spec::Cell} {}
+    if {[dict size $state(cells)] == 0} {
+        FailAt $state(line) "cell list has no cell"
+    }
+    return $state(cells)
+}
+
+# SCOPES
+
+proc balvane::spec::Scope {args} {
+    variable state
+    if {[llength $args] != 2} {
+        Fail "scope needs a name and a list of corners and cells"
+    }
+    lassign $args name table
+    Name scope $name
+    if {[dict exists $state(lines) $name]} {
+        Fail "duplicate scope $name, first given on line [dict get $state(lines) $name]"
+    }
+    if {![IsList $table] || [llength $table] % 2} {
+        Fail "scope $name: expected pairs of corner and cell list"
+    }
+    if {[llength $table] == 0} {
+        Fail "scope $name: no corner"
+    }
+
+    set scope {}
+    foreach {corner cells} $table {
+        Name corner $corner
+        if {[dict exists $scope $corner]} {
+            Fail "scope $name: corner $corner given twice"
+        }
+        if {$state(run) ne "" && ![dict exists $state(run) corners $corner]} {
+            Fail "scope $name: corner $corner is not in the run spec [dict get $state(run) file]"
+        }
+        if {![IsList $cells] || [llength $cells] == 0} {
+            Fail "scope $name: corner $corner has no cell list"
+        }
+        set seen {}
+        foreach cell $cells {
+            Name cell $cell
+            if {$cell in $seen} {
+                Fail "scope $name: cell $cell given twice at $corner"
+            }
+            if {$state(cells) ne "" && ![dict exists $state(cells) $cell]} {
+                Fail "scope $name: cell $cell is not in the cell list"
+            }
+            lappend seen $cell
+        }
+        dict set scope $corner $seen
+    }
+
+    dict set state(scopes) $name $scope
+    dict set state(lines) $name $state(line)
+}
+
+proc balvane::spec::read_scopes {path args} {
+    variable state
+    set values [Options read_scopes $args {-run -cells}]
+    array unset state
+    array set state {scopes {} lines {} run {} cells {}}
+    if {[dict exists $values run]} {
+        set state(run) [dict get $values run]
+    }
+    if {[dict exists $values cells]} {
+        set state(cells) [dict get $values cells]
+    }
+    Evaluate $path {scope ::balvane::spec::Scope} {}
+    if {[dict size $state(scopes)] == 0} {
+        FailAt $state(line) "scope file has no scope"
+    }
+    return $state(scopes)
+}

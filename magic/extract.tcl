@@ -1,0 +1,111 @@
+# magic/extract.tcl -- RC extraction of one standard cell; runs inside Magic.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         magic/extract.tcl
+#
+# started by balvane::extract::cell (lib/extract.tcl) in a scratch run
+# folder, which is the current directory: every file Magic writes lands
+# there.  Inputs come from the environment:
+#
+#   BALVANE_EXTRACT_CELL  cell name, e.g. sky130_fd_sc_hd__buf_8
+#   BALVANE_EXTRACT_MAG   the kit's layout of that cell (a .mag file)
+#
+# Outputs, in the run folder:
+#
+#   CELL.c.spice   devices and capacitance per net (coupling and substrate),
+#                  from a plain extraction
+#   CELL.rc.spice  devices and resistor network from extresist
+#   CELL.ext       the second extraction (its "substrate" line is read)
+#
+# Two passes, because extresist adds every coupling capacitor to the
+# grounded capacitance of the nets it splits, while ext2spice still writes
+# the coupling capacitor itself: its capacitance is counted twice (and, for
+# some nets, a net's own substrate capacitance is lost).  lib/extract.tcl
+# takes the resistor network from the second pass and the capacitors from
+# the first, and checks that both describe the same devices.
+#
+# Exit status 0 when both netlists were written, 1 otherwise (message on
+# stderr).
+
+proc balvane_ext2spice {out args} {
+    # "lvs" sets hierarchy, ngspice format, no device merging, no global
+    # nets and no renumbering, but also drops all parasitics (cthresh and
+    # rthresh infinite, extresist off); the thresholds are set back here.
+    ext2spice lvs
+    ext2spice format ngspice
+    ext2spice scale off
+    ext2spice merge none
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    foreach a $args {
+        ext2spice {*}$a
+    }
+    file delete -force $out
+    ext2spice -o $out
+    if {![file exists $out]} {
+        error "ext2spice wrote no $out"
+    }
+}
+
+proc balvane_extract {} {
+    foreach v {BALVANE_EXTRACT_CELL BALVANE_EXTRACT_MAG} {
+        if {![info exists ::env($v)] || $::env($v) eq ""} {
+            error "$v is not set"
+        }
+    }
+    set cell $::env(BALVANE_EXTRACT_CELL)
+    set mag $::env(BALVANE_EXTRACT_MAG)
+    if {![file readable $mag]} {
+        error "cannot read layout $mag"
+    }
+    if {[file rootname [file tail $mag]] ne $cell} {
+        error "layout $mag is not cell $cell"
+    }
+
+    # Batch mode: no background DRC, no crash backups.
+    drc off
+    catch {crashbackups stop}
+
+    # Load by full path, so that no search path (MAGTYPE, ~/design, ...)
+    # can substitute another view of the cell.
+    load [file rootname $mag]
+    if {[cellname list self] ne $cell} {
+        error "loading $mag gave cell [cellname list self]"
+    }
+    # The box on the cell makes it extresist's top cell: without it,
+    # extresist only treats the nets that have a port.
+    select top cell
+
+    # ngspice() is the style whose units are microns, which is what the
+    # kit's models expect (.option scale=1.0u in sky130.lib.spice).
+    extract style ngspice()
+    extract path .
+    extract do capacitance
+    extract do coupling
+
+    # Pass 1: capacitance.
+    extract no resistance
+    extract all
+    if {![file exists $cell.ext]} {
+        error "extract all wrote no $cell.ext"
+    }
+    balvane_ext2spice $cell.c.spice {extresist off}
+
+    # Pass 2: resistance network (writes $cell.res.ext).
+    extract do resistance
+    extract all
+    file delete -force $cell.res.ext
+    extresist all
+    if {![file exists $cell.res.ext]} {
+        error "extresist wrote no $cell.res.ext"
+    }
+    balvane_ext2spice $cell.rc.spice {extresist on}
+}
+
+if {[catch {balvane_extract} msg]} {
+    puts stderr "magic/extract.tcl: $msg"
+    flush stderr
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,5 @@
+echo "balvane point @POINT@"
+@ALTERS@
+destroy all
+tran @TSTEP@ @TSTOP@
+meas tran charge integ i(V@INPUT@) from=0 to=@TSTOP@

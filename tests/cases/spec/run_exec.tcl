@@ -1,0 +1,3 @@
+corner  tt_025C_1v80 -section tt -vdd 1.80 -temp 25
+
+model   [exec cat /etc/hostname]

@@ -1,0 +1,2 @@
+model   $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+corner  tt_050C_1v80 -section tt -vdd 1.80 -temp 50

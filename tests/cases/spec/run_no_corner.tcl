@@ -1,0 +1,2 @@
+model   $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+options {reltol=1e-4}

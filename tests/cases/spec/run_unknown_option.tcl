@@ -1,0 +1,2 @@
+model   $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+corner  tt_025C_1v80 -section tt -voltage 1.80 -temp 25

@@ -1,0 +1,2 @@
+scope ci   {tt_025C_1v80 {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkinv_8}}
+scope full {tt_025C_1v80 {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__nand2_1}}

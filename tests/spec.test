@@ -1,0 +1,236 @@
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set top [file dirname $here]
+source [file join $top lib spec.tcl]
+
+proc case {name} {
+    file join $::here cases spec $name
+}
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc run {name args} {
+    balvane::spec::read_run [case $name] {*}$args
+}
+
+proc run_failure {name args} {
+    failure [list balvane::spec::read_run [case $name] {*}$args]
+}
+
+proc cells_failure {name} {
+    failure [list balvane::spec::read_cells [case $name]]
+}
+
+# DEFAULT FILES
+
+test spec-default-run {the default run spec loads with the real PDK} -body {
+    set spec [balvane::spec::read_run [file join $top spec run.tcl]]
+    set tt [dict get $spec corners tt_025C_1v80]
+    list [dict keys [dict get $spec corners]] [dict get $spec options] \
+        [file isfile [dict get $spec model]] [dict get $tt section] [dict get $tt header] \
+        [dict get $tt shipped] [file isfile [dict get $tt liberty]] \
+        [expr {[dict get $tt model] eq [dict get $spec model]}] \
+        [dict get $spec corners ff_n40C_1v95 temp] [dict get $spec drift]
+} -result {{tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} reltol=1e-4 1 tt tt_025C_1v80 1 1 1 -40\
+    {table_pct 1.0 table_ps 0.5 crossing_ps 0.5 mse_pct 10}}
+
+test spec-default-cells {the default cell list loads} -body {
+    set cells [balvane::spec::read_cells [file join $top spec cells.tcl]]
+    set drivers {}
+    dict for {name cell} $cells {
+        if {[dict get $cell driver]} {
+            lappend drivers [string map {sky130_fd_sc_hd__ ""} $name]
+        }
+    }
+    list [dict size $cells] $drivers \
+        [dict get $cells sky130_fd_sc_hd__ebufn_4 three_state] \
+        [dict get $cells sky130_fd_sc_hd__ebufn_4 inputs] \
+        [dict get $cells sky130_fd_sc_hd__mux2_2 inputs] \
+        [dict keys [dict get $cells sky130_fd_sc_hd__fa_1 outputs]] \
+        [dict get $cells sky130_fd_sc_hd__fa_1 outputs SUM]
+} -result {6 {buf_8 ebufn_4 clkinv_8} {Z TE_B} {A TE_B} {A0 S A1} {COUT SUM} A^B^CIN}
+
+test spec-default-scopes {the default scopes load against the default run spec and cells} -body {
+    set scopes [balvane::spec::read_scopes [file join $top spec scopes.tcl] \
+        -run [balvane::spec::read_run [file join $top spec run.tcl]] \
+        -cells [balvane::spec::read_cells [file join $top spec cells.tcl]]]
+    list [dict keys $scopes] [dict get $scopes ci] [dict keys [dict get $scopes full]]
+} -result {{ci full} {tt_025C_1v80 {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkinv_8}}\
+    {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}}
+
+# CORNERS THAT LOAD
+
+test spec-header {a corner the kit does not ship borrows the header of a shipped one} -body {
+    set corner [dict get [run run_header.tcl] corners tt_n40C_1v80]
+    list [dict get $corner header] [dict get $corner shipped] [dict get $corner temp] \
+        [file tail [dict get $corner liberty]]
+} -result {tt_025C_1v80 0 -40 sky130_fd_sc_hd__tt_025C_1v80.lib}
+
+test spec-corner-model {a corner model overrides the global one} -body {
+    set corners [dict get [run run_corner_model.tcl] corners]
+    list [lrange [file split [dict get $corners tt_025C_1v80 model]] end-1 end] \
+        [lrange [file split [dict get $corners ss_100C_1v60 model]] end-1 end]
+} -result {{combined sky130.lib.spice} {ngspice sky130.lib.spice}}
+
+test spec-kitlib {a kitlib folder of empty Liberty files serves the shipped-corner lookup} -body {
+    set corner [dict get [run run_kitlib.tcl -kitlib [case kitlib]] corners tt_050C_1v80]
+    list [dict get $corner shipped] [dict get $corner header] \
+        [expr {[dict get $corner liberty] eq [case kitlib/sky130_fd_sc_hd__tt_050C_1v80.lib]}]
+} -result {1 tt_050C_1v80 1}
+
+test spec-kitlib-real {the same corner is not shipped by the real kit} -body {
+    run_failure run_kitlib.tcl
+} -match glob -result "[case run_kitlib.tcl]:2: corner tt_050C_1v80 is not shipped*no -header"
+
+test spec-pdk-root-option {-pdk_root replaces PDK_ROOT} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    file isfile [dict get [run run_header.tcl -pdk_root $saved] model]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -result 1
+
+test spec-pdk-root-missing {without PDK_ROOT or -pdk_root the run spec is refused} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    run_failure run_header.tcl
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -match glob -result "*no PDK root*"
+
+# RUN SPEC ERRORS
+
+test spec-run-puts {puts is not a spec command} -body {
+    run_failure run_puts.tcl
+} -match glob -result "[case run_puts.tcl]:2: unknown command \"puts\"*"
+
+test spec-run-exec {exec cannot run from a spec} -body {
+    run_failure run_exec.tcl
+} -match glob -result "[case run_exec.tcl]:3: unknown command \"exec\"*"
+
+test spec-run-open {open cannot run from a spec} -body {
+    run_failure run_open.tcl
+} -match glob -result "[case run_open.tcl]:2: unknown command \"open\"*"
+
+test spec-run-misspelt {a misspelt command is named with the expected ones} -body {
+    run_failure run_misspelt.tcl
+} -match glob -result "[case run_misspelt.tcl]:2: unknown command \"corners\"*corner*"
+
+test spec-run-model-missing {a missing model file is refused} -body {
+    run_failure run_model_missing.tcl
+} -match glob -result "[case run_model_missing.tcl]:2: model file */missing.lib.spice does not exist"
+
+test spec-run-nokit {a corner of a kit that is not installed is refused} -body {
+    run_failure run_nokit.tcl
+} -match glob -result "[case run_nokit.tcl]:2: corner nokit_025C_1v80 is not shipped*no -header"
+
+test spec-run-header-unshipped {-header must name a shipped corner} -body {
+    run_failure run_header_unshipped.tcl
+} -match glob -result "[case run_header_unshipped.tcl]:3: corner tt_n40C_1v80: -header tt_050C_1v80 is not a shipped corner*"
+
+test spec-run-no-vdd {-vdd is required} -body {
+    run_failure run_no_vdd.tcl
+} -match glob -result "[case run_no_vdd.tcl]:2: corner tt_025C_1v80: option -vdd is missing"
+
+test spec-run-bad-temp {-temp must be a number} -body {
+    run_failure run_bad_temp.tcl
+} -match glob -result "[case run_bad_temp.tcl]:2: corner tt_025C_1v80: -temp \"hot\" is not a number"
+
+test spec-run-unknown-option {an unknown corner option is refused} -body {
+    run_failure run_unknown_option.tcl
+} -match glob -result "[case run_unknown_option.tcl]:2: corner tt_025C_1v80: unknown option \"-voltage\"*"
+
+test spec-run-duplicate {a corner given twice is refused} -body {
+    run_failure run_duplicate.tcl
+} -match glob -result "[case run_duplicate.tcl]:4: duplicate corner tt_025C_1v80, first given on line 2"
+
+test spec-run-no-model {a run spec without model is refused} -body {
+    run_failure run_no_model.tcl
+} -match glob -result "[case run_no_model.tcl]:2: run spec has no model"
+
+test spec-run-no-corner {a run spec without corner is refused} -body {
+    run_failure run_no_corner.tcl
+} -match glob -result "[case run_no_corner.tcl]:2: run spec has no corner"
+
+test spec-run-no-file {a spec file that does not exist is named} -body {
+    run_failure run_absent.tcl
+} -match glob -result "[case run_absent.tcl]:0: spec file does not exist"
+
+test spec-run-multiline {an error in a continued command names its first line} -body {
+    run_failure run_multiline.tcl
+} -match glob -result "[case run_multiline.tcl]:6: corner ss_100C_1v60: option -temp is missing"
+
+test spec-run-section {a section that the model file lacks is refused} -body {
+    run_failure run_section.tcl
+} -match glob -result "[case run_section.tcl]:2: corner tt_025C_1v80: section typical is not in */sky130.lib.spice"
+
+# CELL LIST ERRORS
+
+test spec-cells-unknown-command {an unknown command in the cell list} -body {
+    cells_failure cells_unknown_command.tcl
+} -match glob -result "[case cells_unknown_command.tcl]:2: unknown command \"pin\"*"
+
+test spec-cells-unknown-option {an unknown cell option} -body {
+    cells_failure cells_unknown_option.tcl
+} -match glob -result "[case cells_unknown_option.tcl]:2: cell sky130_fd_sc_hd__clkinv_8: unknown option \"-buffer\"*"
+
+test spec-cells-bad-character {a function with an operator that is not allowed} -body {
+    cells_failure cells_bad_character.tcl
+} -match glob -result "[case cells_bad_character.tcl]:2: cell sky130_fd_sc_hd__mux2_2 output X: character \"\\*\" is not allowed*"
+
+test spec-cells-unbalanced {a function with an open parenthesis} -body {
+    cells_failure cells_unbalanced.tcl
+} -match glob -result "[case cells_unbalanced.tcl]:2: cell sky130_fd_sc_hd__a21oi_1 output Y: unbalanced parenthesis*"
+
+test spec-cells-missing-operator {two pins without an operator between them} -body {
+    cells_failure cells_missing_operator.tcl
+} -match glob -result "[case cells_missing_operator.tcl]:2: *missing operator before \"A2\"*"
+
+test spec-cells-duplicate {a cell given twice} -body {
+    cells_failure cells_duplicate.tcl
+} -match glob -result "[case cells_duplicate.tcl]:3: duplicate cell sky130_fd_sc_hd__buf_8, first given on line 1"
+
+test spec-cells-empty {a cell without outputs} -body {
+    cells_failure cells_empty.tcl
+} -match glob -result "[case cells_empty.tcl]:2: cell sky130_fd_sc_hd__clkinv_8: empty output list"
+
+test spec-cells-three-state-output {a three-state enable on a pin that is not an output} -body {
+    cells_failure cells_three_state_output.tcl
+} -match glob -result "[case cells_three_state_output.tcl]:2: *-three_state names X, which is not an output"
+
+# SCOPE ERRORS
+
+set default_run [balvane::spec::read_run [file join $top spec run.tcl]]
+set default_cells [balvane::spec::read_cells [file join $top spec cells.tcl]]
+
+test spec-scopes-unchecked {without -run and -cells any corner and cell is taken} -body {
+    dict get [balvane::spec::read_scopes [case scopes_corner.tcl]] full
+} -result {tt_025C_1v80 sky130_fd_sc_hd__buf_8 tt_100C_1v80 sky130_fd_sc_hd__buf_8}
+
+test spec-scopes-corner {a scope corner outside the run spec} -body {
+    failure {balvane::spec::read_scopes [case scopes_corner.tcl] -run $default_run}
+} -match glob -result "[case scopes_corner.tcl]:2: scope full: corner tt_100C_1v80 is not in the run spec*"
+
+test spec-scopes-cell {a scope cell outside the cell list} -body {
+    failure {balvane::spec::read_scopes [case scopes_cell.tcl] -run $default_run -cells $default_cells}
+} -match glob -result "[case scopes_cell.tcl]:2: scope full: cell sky130_fd_sc_hd__nand2_1 is not in the cell list"
+
+test spec-scopes-duplicate {a scope given twice} -body {
+    failure {balvane::spec::read_scopes [case scopes_duplicate.tcl]}
+} -match glob -result "[case scopes_duplicate.tcl]:2: duplicate scope ci, first given on line 1"
+
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+if {$failed && [info script] eq $::argv0} {
+    exit 1
+}
