@@ -1,0 +1,49 @@
+# Balvane
+
+Balvane is a regression bench for sky130 hd standard cells. It re-extracts each cell from the kit's layout with Magic (resistance and capacitance), simulates it in ngspice at every corner of a run spec, and writes one NLDM Liberty file per cell and corner. The bench is written in Tcl. It will also build behavioural macromodels of the output drivers and a drift report against the last accepted run. Those parts are not built yet and stand on the pending list.
+
+## Set-up
+
+On a machine with the tools below, two commands do all the set-up:
+
+```
+make         # characterise the default run spec (spec/run.tcl, scope full) into build/lib/
+make test    # run the tests; the last line reads "N passed, N failed"
+```
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib (sha256, tcltest) | the bench itself |
+| ngspice | every electrical number |
+| Magic with the sky130A kit in `$PDK_ROOT` | extraction (`make netlists`) |
+| OpenSTA (`sta`) and Yosys | reading the Liberty files |
+| `signoff` | the project's sign-off |
+
+`signoff` is the sign-off command installed on the machine. The project configures it in signoff/tt.toml and runs it whole with `signoff run signoff/tt.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+
+## Inputs
+
+| file | content |
+|---|---|
+| spec/run.tcl | model file, simulator options, corners, drift thresholds |
+| spec/cells.tcl | the six cells with their Liberty functions; drivers are marked |
+| spec/scopes.tcl | the corners and cells of each scope (`ci`, `full`) |
+| netlists/CELL.spice | RC netlists extracted by `make netlists` (generated, committed) |
+
+The spec files are Tcl scripts read in a safe interpreter. An unknown command, a missing model file, or a corner with neither a shipped hd Liberty nor `-header` stops the run with the file and line.
+
+## Outputs
+
+| file | content |
+|---|---|
+| build/lib/CORNER/CELL.lib | one library per cell and corner |
+| build/lib/balvane_CORNER.lib | the cell libraries of a corner, joined by `balvane merge` |
+| samples/CELL.lib | the tt libraries, committed by `make samples` (generated) |
+
+Thresholds, units, derate, operating conditions, supply voltages, table templates and the driver waveform are copied from the header of the shipped hd Liberty of the corner, and every table uses the index values of the shipped table for now. Decks and their ngspice output are cached under build/cache, keyed by the SHA-256 of the deck, of every file it includes, of the ngspice version and of the options. `BALVANE_JOBS` sets the number of ngspice runs at once (default: all cores).
+
+## Checks
+
+`make test` runs every tcltest file under tests/. `.ci/run` installs what is missing, runs `make test`, characterises the `ci` scope, extracts the netlists afresh, runs `signoff run signoff/tt.toml` whole, and prints signoff/pending. It fails when the sign-off fails or when the pending list holds an accuracy check as missed.
+
+signoff/pending holds a row for every cell, corner, arc type, part, fault and next-release item that is not built yet, and for every missed figure with its measured value. Rows under `balvane:unbuilt:` are parts not built yet, rows under `balvane:missed:` are parts left out of the library with their error, and rows under `balvane:test:` are test cases that fail and stay in as known misses. A missed kit median, arc, stand-in median, timed path or playback figure may never stand there.
