@@ -11,13 +11,19 @@ proc balvane::cache::sha256_text {text} {
 
 # File hashes are kept for the life of the process, keyed by path, size and
 # modification time, because the model closure alone is several megabytes.
+# The time has whole seconds only, so a file modified in the current second
+# is hashed again on every call: an edit later in that second keeps the stamp.
 proc balvane::cache::file_hash {path} {
     variable file_hashes
     if {![file isfile $path]} {
         error "cache: included file $path does not exist"
     }
+    set now [clock seconds]
     file stat $path info
     set stamp [list $path $info(size) $info(mtime)]
+    if {$info(mtime) >= $now} {
+        return [sha2::sha256 -hex -filename $path]
+    }
     if {![dict exists $file_hashes $stamp]} {
         dict set file_hashes $stamp [sha2::sha256 -hex -filename $path]
     }
@@ -41,11 +47,11 @@ proc balvane::cache::closure {path {seen {}}} {
     close $channel
 
     foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.(include|inc|lib)\s+("[^"]+"|'[^']+'|\S+)} $line -> kind target]} {
+        if {![regexp -nocase {^\s*\.(include|inc|lib)\s+("[^"]+"|'[^']+'|\S+)(\s+\S+)?} $line -> kind target section]} {
             continue
         }
         set target [string trim $target {"'}]
-        if {[string tolower $kind] eq "lib" && [string first . $target] < 0 && [string first / $target] < 0} {
+        if {[string tolower $kind] eq "lib" && $section eq ""} {
             # ".lib SECTION" opens a section; only ".lib FILE SECTION" names a file
             continue
         }

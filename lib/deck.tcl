@@ -32,6 +32,9 @@ proc balvane::deck::number {value} {
 # Time from 0% to 100% of a straight input ramp whose table slew is SLEW. The
 # table slew is the time between the slew thresholds, divided by the derate.
 proc balvane::deck::ramp_time {slew thresholds edge} {
+    if {![string is double -strict $slew] || $slew <= 0} {
+        error "deck: slew '$slew' is not a positive number"
+    }
     set lower [dict get $thresholds slew_lower_threshold_pct_$edge]
     set upper [dict get $thresholds slew_upper_threshold_pct_$edge]
     set derate [dict get $thresholds slew_derate_from_library]
@@ -47,6 +50,9 @@ proc balvane::deck::stop_time {ramp load max_load} {
     variable tail_per_load
     if {$max_load <= 0} {
         error "deck: largest load $max_load"
+    }
+    if {![string is double -strict $load] || $load < 0} {
+        error "deck: load '$load' is negative or not a number"
     }
     return [expr {$ramp_start + $ramp + $tail_base + $tail_per_load * $load / $max_load}]
 }

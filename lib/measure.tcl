@@ -9,11 +9,12 @@ proc balvane::measure::error_lines {text} {
     set found {}
     foreach line [split $text \n] {
         set trimmed [string trim $line]
-        if {[regexp -nocase {^(error|fatal)\b} $trimmed]
+        if {[regexp -nocase {^(error|fatal)\y} $trimmed]
             || [regexp -nocase {\mfailed!?$} $trimmed]
             || [regexp -nocase {timestep too small} $trimmed]
             || [regexp -nocase {singular matrix} $trimmed]
             || [regexp -nocase {no such vector} $trimmed]
+            || [regexp -nocase {no such command} $trimmed]
             || [regexp -nocase {^\s*(tran|op|dc) simulation\(s\) aborted} $trimmed]
             || [regexp -nocase {could not find} $trimmed]
             || [regexp -nocase {^unknown (subckt|model|parameter|command)} $trimmed]} {
@@ -58,7 +59,10 @@ proc balvane::measure::parse {stdout stderr exit_code expected {label deck}} {
         if {$point eq "" || [lsearch -exact [dict get $expected $point] $measure] < 0} {
             error "$label: measure line outside its point: [string trim $line]"
         }
-        if {![regexp $number_pattern $value] || ![string is double -strict $value]} {
+        # An integer with a leading zero would be read as octal, and an
+        # exponent past the double range as Inf.
+        if {![regexp $number_pattern $value] || [regexp {^[-+]?0[0-9]+$} $value]
+            || ![string is double -strict $value] || abs(double($value)) > 1.7976931348623157e308} {
             error "$label: point $point, measure $measure: garbled value '$value'"
         }
         if {[dict exists $results $point $measure]} {

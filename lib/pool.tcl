@@ -29,6 +29,13 @@ proc balvane::pool::run {jobs folder {workers ""}} {
         return [dict create]
     }
     set workers [expr {min($workers, [llength $jobs])}]
+    set names {}
+    foreach job $jobs {
+        if {[dict get $job name] in $names} {
+            error "pool: two jobs are named [dict get $job name]"
+        }
+        lappend names [dict get $job name]
+    }
 
     array unset state
     set state(queue) $jobs
@@ -63,7 +70,13 @@ proc balvane::pool::start_next {worker} {
     puts -nonewline $channel [dict get $job deck]
     close $channel
 
-    set command "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b deck.sp >stdout.txt 2>stderr.txt </dev/null; echo \$? >exit_code.txt"
+    # ngspice starts a second OpenMP thread for device evaluation whatever
+    # OMP_NUM_THREADS says, unless num_threads is set before the circuit loads.
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set command "cd [list $dir] || exit 1; OMP_NUM_THREADS=1 ngspice -b deck.sp >stdout.txt 2>stderr.txt </dev/null; echo \$? >exit_code.txt"
     set pipe [open [list | sh -c $command] r]
     fconfigure $pipe -blocking 0
     incr state(running)

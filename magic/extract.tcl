@@ -1,31 +1,8 @@
-# magic/extract.tcl -- RC extraction of one standard cell; runs inside Magic.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         magic/extract.tcl
-#
-# started by balvane::extract::cell (lib/extract.tcl) in a scratch run
-# folder, which is the current directory: every file Magic writes lands
-# there.  Inputs come from the environment:
-#
-#   BALVANE_EXTRACT_CELL  cell name, e.g. sky130_fd_sc_hd__buf_8
-#   BALVANE_EXTRACT_MAG   the kit's layout of that cell (a .mag file)
-#
-# Outputs, in the run folder:
-#
-#   CELL.c.spice   devices and capacitance per net (coupling and substrate),
-#                  from a plain extraction
-#   CELL.rc.spice  devices and resistor network from extresist
-#   CELL.ext       the second extraction (its "substrate" line is read)
-#
-# Two passes, because extresist adds every coupling capacitor to the
-# grounded capacitance of the nets it splits, while ext2spice still writes
-# the coupling capacitor itself: its capacitance is counted twice (and, for
-# some nets, a net's own substrate capacitance is lost).  lib/extract.tcl
-# takes the resistor network from the second pass and the capacitors from
-# the first, and checks that both describe the same devices.
-#
-# Exit status 0 when both netlists were written, 1 otherwise (message on
-# stderr).
+# Two passes are made. extresist adds every coupling capacitor to the
+# grounded capacitance of the nets it splits while ext2spice still writes the
+# coupling capacitor, so its capacitance would count twice. The capacitors are
+# therefore taken from a plain extraction and the resistors from extresist,
+# and lib/extract.tcl joins the two.
 
 proc balvane_ext2spice {out args} {
     # "lvs" sets hierarchy, ngspice format, no device merging, no global

@@ -1,0 +1,112 @@
+Characterisation
+================
+
+We characterise each cell from its own RC netlist, extracted from the kit's
+layout, in ngspice with the run spec's model library. One deck holds one cell
+at one corner, so the models load once per cell. The deck's control block
+walks through every point, and every number in the written Liberty comes from
+those runs.
+
+Extraction
+----------
+
+``make netlists`` runs Magic headless with the kit's technology on each
+cell's ``.mag`` file and writes ``netlists/CELL.spice`` in the kit's port
+order. Two extractions are made in one Magic session:
+
+- a plain extraction with ``cthresh 0``, which gives the capacitance of every
+  net, coupling included
+- ``extract do resistance`` with ``extresist all``, which gives the devices
+  and the resistor network of each net
+
+We take the capacitors from the first and the resistors from the second,
+because extresist adds each coupling capacitor to the grounded capacitance of
+the nets that it splits while ext2spice still writes the coupling capacitor.
+Taken alone, the second extraction counts that capacitance twice. On net A of
+buf_8 it gave 1.39 fF against 0.805 fF from the plain extraction (Magic
+8.3.629, extraction run of 2026-12-19). Each net's capacitance is spread
+over up to four of its resistor nodes, weighted by the capacitance that
+extresist placed there, so every net keeps Magic's total. Both extractions
+must give the same devices on the same nets, or the cell fails.
+
+extresist only splits nets that have a port unless the whole cell is selected
+first, so the script selects the top cell. Magic is started with ``HOME`` set
+to its empty run folder, because Magic 8.3.629 crashes when ``HOME`` is unset.
+Elements are sorted before they are written, since Magic's order changes
+between runs, and the netlists are byte-identical from run to run.
+``make rebuilt-netlists`` writes a fresh extraction under ``build/netlists``,
+which signoff compares byte for byte with the committed files.
+
+Decks and points
+----------------
+
+Arcs come from the cell's Liberty function in ``spec/cells.tcl``. Every input
+that an output depends on gets one timing group per sense, and the tables of a
+group take the slowest sensitising side state at every entry. Every table uses
+the index values of the same table in the shipped Liberty of the corner.
+
+Each input is a PWL source and each output a load capacitor. A point sets them
+with ``alter``, destroys the previous plot, runs ``tran`` and measures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measure
+   * - cell_rise, cell_fall
+     - input crossing at ``input_threshold_pct`` to output crossing at
+       ``output_threshold_pct``, both of the edge's own direction
+   * - rise_transition, fall_transition
+     - output between ``slew_lower_threshold_pct`` and
+       ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library``
+   * - rise_capacitance, fall_capacitance
+     - charge drawn from the input source over the whole run, divided by VDD
+
+The input is a straight ramp from 20 ps on. Its 0% to 100% time is the table
+slew times the derate, divided by the span between the slew thresholds (0.6
+for 20% to 80%), which is the shipped ``normalized_driver_waveform``.
+Thresholds, derate, units and templates are read from the header of the
+shipped corner. The run stops 2 ns after the ramp, plus 50 ns times the ratio
+of the point's load to the largest load of the table, and the largest time
+step is a thousandth of the stop time. Pin capacitance is taken at the middle
+slew and the smallest load of the pin's first arc.
+
+A point prints its name (group, table, state and grid index) before its
+measures. A deck fails as a whole on a non-zero exit code, on any error line
+or ``failed`` measure on either output stream, on a garbled number and on a
+missing or repeated point or measure. No value is ever filled in.
+
+Runs and cache
+--------------
+
+ngspice runs in batch mode, one deck per worker folder and ``BALVANE_JOBS``
+workers at once (all cores by default). Each worker folder holds a
+``.spiceinit`` that sets ``num_threads=1``, because ngspice 45 otherwise starts
+a second OpenMP thread for device evaluation whatever ``OMP_NUM_THREADS``
+says. Results do not change with the thread count.
+
+The cache key is the SHA-256 of the deck text, of every file in the include
+closure of the netlist and of the model file, of the ngspice version line and
+of the options. An entry ends with the hash of its own body, and an entry
+that is cut short or altered is deleted and run again.
+
+Liberty
+-------
+
+Each cell and corner gets a whole library named
+``balvane_CELL_CORNER``. Its header copies the shipped corner's units,
+thresholds, slew derate, operating conditions, supply voltages, the templates
+that its tables use and the normalized driver waveform. Area comes from the
+kit's LEF. ``balvane merge`` joins the libraries of one corner into
+``build/lib/balvane_CORNER.lib``, and refuses headers that differ.
+
+Limits of this version
+----------------------
+
+- A group with several side states simulates every state on the whole grid.
+  The five-point screening of side states is written and tested but not yet
+  used by the deck generator.
+- The tables keep the kit's seven by seven grids. Grid refinement is not
+  built.
+- Three-state arcs and the capacitance of a three-state pin with the driver
+  off are not built, so ebufn_4 is not characterised.

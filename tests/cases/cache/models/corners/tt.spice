@@ -1,0 +1,2 @@
+.param corner_shift = 0
+.include "../devices/fet.spice"

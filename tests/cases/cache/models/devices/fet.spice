@@ -1,0 +1,2 @@
+.model fake_nmos nmos level=1 vto=0.45
+.model fake_pmos pmos level=1 vto=-0.45

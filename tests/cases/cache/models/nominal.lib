@@ -1,0 +1,3 @@
+.lib nominal
+.param mismatch_sigma = 0
+.endl nominal

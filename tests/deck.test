@@ -1,0 +1,197 @@
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require balvane
+
+set cases [file join [file dirname [file normalize [info script]]] cases deck]
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Rise and fall thresholds differ on purpose, so that a mix-up shows
+set thresholds [dict create \
+    input_threshold_pct_rise 40.0 input_threshold_pct_fall 60.0 \
+    output_threshold_pct_rise 45.0 output_threshold_pct_fall 55.0 \
+    slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
+    slew_lower_threshold_pct_fall 10.0 slew_upper_threshold_pct_fall 90.0 \
+    slew_derate_from_library 1.0]
+
+set netlist [file join $cases fake_and2.spice]
+set context [dict create cell fake_and2 corner tt_025C_1v80 model [file join $cases models.lib] \
+    section tt netlist $netlist temp 25 vdd 1.8 options reltol=1e-4 \
+    ports [balvane::flow::netlist_ports $netlist fake_and2] inputs {A B} outputs X thresholds $thresholds]
+
+proc point {args} {
+    dict merge [dict create name g0.cell_rise.s0.1.2 kind timing input A output X \
+        input_edge rise output_edge rise slew 60e-12 load 10e-15 max_load 100e-15 \
+        state {B 1}] $args
+}
+
+proc close_to {value expected} {
+    expr {abs($value - $expected) <= 1e-9 * abs($expected)}
+}
+
+# RAMP
+
+test deck-ramp-time {the full ramp is the slew over the span of the slew thresholds} -body {
+    list [close_to [balvane::deck::ramp_time 60e-12 $thresholds rise] 100e-12] \
+        [close_to [balvane::deck::ramp_time 60e-12 $thresholds fall] 75e-12] \
+        [close_to [balvane::deck::ramp_time 60e-12 [dict replace $thresholds slew_derate_from_library 0.5] rise] 50e-12]
+} -result {1 1 1}
+
+test deck-ramp-bad-thresholds {slew thresholds out of order, or a derate of zero} -body {
+    list [failure {balvane::deck::ramp_time 60e-12 [dict replace $thresholds slew_upper_threshold_pct_rise 20.0] rise}] \
+        [failure {balvane::deck::ramp_time 60e-12 [dict replace $thresholds slew_derate_from_library 0.0] fall}]
+} -result {{deck: slew thresholds 20.0 to 20.0 with derate 1.0} {deck: slew thresholds 10.0 to 90.0 with derate 0.0}}
+
+test deck-ramp-bad-slew {a slew that is not a positive number} -body {
+    lmap slew {fast "" 0 0.0 -1e-12 1e-12x} {
+        failure {balvane::deck::ramp_time $slew $thresholds rise}
+    }
+} -result {{deck: slew 'fast' is not a positive number} {deck: slew '' is not a positive number}\
+    {deck: slew '0' is not a positive number} {deck: slew '0.0' is not a positive number}\
+    {deck: slew '-1e-12' is not a positive number} {deck: slew '1e-12x' is not a positive number}}
+
+test deck-ramp-smallest-slew {the smallest positive slew is taken} -body {
+    expr {[balvane::deck::ramp_time 1e-300 $thresholds rise] > 0}
+} -result 1
+
+# LEVELS
+
+test deck-levels-rise {levels of a rising input and a rising output} -body {
+    set levels [balvane::deck::levels $thresholds 2.0 rise rise]
+    lmap key {input output slew_from slew_to} {
+        format %.4f [dict get $levels $key]
+    }
+} -result {0.8000 0.9000 0.4000 1.6000}
+
+test deck-levels-fall {a falling output measures its slew from the upper threshold down} -body {
+    set levels [balvane::deck::levels $thresholds 2.0 fall fall]
+    lmap key {input output slew_from slew_to} {
+        format %.4f [dict get $levels $key]
+    }
+} -result {1.2000 1.1000 1.8000 0.2000}
+
+test deck-levels-mixed {an inverting point takes the input edge and the output edge apart} -body {
+    list [lmap key {input output slew_from slew_to} {format %.4f [dict get [balvane::deck::levels $thresholds 2.0 rise fall] $key]}] \
+        [lmap key {input output slew_from slew_to} {format %.4f [dict get [balvane::deck::levels $thresholds 2.0 fall rise] $key]}]
+} -result {{0.8000 1.1000 1.8000 0.2000} {1.2000 0.9000 0.4000 1.6000}}
+
+# STOP TIME
+
+test deck-stop-time {the stop time grows with the load} -body {
+    set stops [lmap load {0 25e-15 50e-15 100e-15} {
+        balvane::deck::stop_time 100e-12 $load 100e-15
+    }]
+    list [lsort -real -increasing -unique $stops] [close_to [lindex $stops 0] [expr {20e-12 + 100e-12 + 2e-9}]] \
+        [close_to [lindex $stops end] [expr {20e-12 + 100e-12 + 2e-9 + 50e-9}]]
+} -match glob -result {{* * * *} 1 1}
+
+test deck-stop-time-bad {a largest load of zero and a negative load fail} -body {
+    list [failure {balvane::deck::stop_time 100e-12 0 0}] \
+        [failure {balvane::deck::stop_time 100e-12 -1e-18 100e-15}] \
+        [failure {balvane::deck::stop_time 100e-12 many 100e-15}]
+} -result {{deck: largest load 0} {deck: load '-1e-18' is negative or not a number}\
+    {deck: load 'many' is negative or not a number}}
+
+# POINTS
+
+test deck-point-timing {the control lines of a timing point} -body {
+    balvane::deck::point_text $context [point]
+} -result {echo "balvane point g0.cell_rise.s0.1.2"
+alter @VA[pwl] = [ 0 0 2e-11 0 1.2e-10 1.8 1 1.8 ]
+alter @VB[pwl] = [ 0 1.8 1 1.8 ]
+alter Cload_X = 1e-14
+destroy all
+tran 7.12e-12 7.12e-09
+meas tran delay trig v(A) val=0.72 rise=1 targ v(X) val=0.81 rise=1
+meas tran transition trig v(X) val=0.36 rise=1 targ v(X) val=1.44 rise=1
+}
+
+test deck-point-capacitance {the control lines of a capacitance point} -body {
+    balvane::deck::point_text $context [point name cap.B.fall kind capacitance input B input_edge fall \
+        state {A 0}]
+} -result {echo "balvane point cap.B.fall"
+alter @VA[pwl] = [ 0 0 1 0 ]
+alter @VB[pwl] = [ 0 1.8 2e-11 1.8 9.5e-11 0 1 0 ]
+alter Cload_X = 1e-14
+destroy all
+tran 7.095e-12 7.095e-09
+meas tran charge integ i(VB) from=0 to=7.095e-09
+}
+
+test deck-bad-edge {an edge that is neither rise nor fall} -body {
+    list [failure {balvane::deck::point_text $context [point input_edge up]}] \
+        [failure {balvane::deck::point_text $context [point output_edge Fall]}]
+} -result {{deck: edge 'up' is neither rise nor fall} {deck: edge 'Fall' is neither rise nor fall}}
+
+test deck-bad-slew {a point whose slew is not a number} -body {
+    failure {balvane::deck::point_text $context [point slew 60ps]}
+} -result {deck: slew '60ps' is not a positive number}
+
+test deck-point-name {a point name with a space or a quote} -body {
+    list [failure {balvane::deck::point_text $context [point name "g0 cell_rise"]}] \
+        [failure {balvane::deck::point_text $context [point name {g0"x}]}] \
+        [failure {balvane::deck::point_text $context [point name ""]}]
+} -result {{deck: point name 'g0 cell_rise' is not a plain word} {deck: point name 'g0"x' is not a plain word}\
+    {deck: point name '' is not a plain word}}
+
+test deck-side-level-missing {a side input without a level} -body {
+    failure {balvane::deck::point_text $context [point state {}]}
+} -result {deck: point g0.cell_rise.s0.1.2 gives no level for input B}
+
+test deck-bad-kind {a point of an unknown kind} -body {
+    list [failure {balvane::deck::point_text $context [point kind power]}] \
+        [failure {balvane::deck::measures power}] [balvane::deck::measures timing] \
+        [balvane::deck::measures capacitance]
+} -result {{deck: point g0.cell_rise.s0.1.2 has kind 'power'} {deck: no measures for kind 'power'}\
+    {delay transition} charge}
+
+# CELL DECK
+
+test deck-cell-deck {a whole deck for two points} -body {
+    set deck [balvane::deck::cell_deck $context [list [point] [point name cap.A.rise kind capacitance]]]
+    list [lindex [split $deck \n] 0] [lsearch -all -inline -regexp [split $deck \n] {^(\.lib|\.include|\.temp|\.options|Xdut|VA |VB |Cload)}] \
+        [regexp -all {echo "balvane point} $deck] [string range $deck end-10 end]
+} -result [list {* balvane characterisation of fake_and2 at tt_025C_1v80} \
+    [list ".lib \"[file join $cases models.lib]\" tt" ".include \"[file join $cases fake_and2.spice]\"" \
+        {.temp 25} {.options reltol=1e-4} {VA A 0 PWL(0 0 1 0)} {VB B 0 PWL(0 0 1 0)} \
+        {Cload_X X 0 1e-15} {Xdut VGND A B VPWR X VNB VPB fake_and2}] \
+    2 ".endc\n.end\n"]
+
+test deck-missing-port {a port that the netlist lacks} -body {
+    list [failure {balvane::deck::cell_deck [dict replace $context ports {VGND A VPWR X VNB VPB}] [list [point]]}] \
+        [failure {balvane::deck::cell_deck [dict replace $context ports {VGND A B VPWR X VPB}] [list [point]]}] \
+        [failure {balvane::deck::cell_deck [dict replace $context ports {VGND A B VPWR VNB VPB}] [list [point]]}]
+} -result {{deck: fake_and2 has no port B} {deck: fake_and2 has no port VNB} {deck: fake_and2 has no port X}}
+
+test deck-netlist-ports {the port order of the netlist, continuation line included} -body {
+    dict get $context ports
+} -result {VGND A B VPWR X VNB VPB}
+
+# IN NGSPICE
+
+# fake_and2 passes A only while B is high
+proc and2_run {level} {
+    set scratch [exec mktemp -d -t balvane-deck.XXXXXX]
+    set deck [balvane::deck::cell_deck $::context [list [point name B$level state [list B $level]]]]
+    set output [dict get [balvane::pool::run [list [dict create name and2 deck $deck]] $scratch 1] and2]
+    file delete -force $scratch
+    balvane::measure::parse [dict get $output stdout] [dict get $output stderr] [dict get $output exit_code] \
+        [list B$level {delay transition}]
+}
+
+test deck-side-level-applied {a deck runs in ngspice, and its side input level reaches the cell} -body {
+    list [expr {[dict get [and2_run 1] B1 delay] > 0}] [failure {and2_run 0}]
+} -match glob -result {1 {deck: ngspice reported * error line(s), first: meas tran delay * failed!}}
+
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+if {$failed && [info script] eq $::argv0} {
+    exit 1
+}
