@@ -68,7 +68,7 @@ test spec-default-scopes {the default scopes load against the default run spec a
 
 # CORNERS THAT LOAD
 
-test spec-header {a corner the kit does not ship borrows the header of a shipped one} -body {
+test spec-header-corner {a corner the kit does not ship borrows the header of a shipped one} -body {
     set corner [dict get [run run_header.tcl] corners tt_n40C_1v80]
     list [dict get $corner header] [dict get $corner shipped] [dict get $corner temp] \
         [file tail [dict get $corner liberty]]
