@@ -5,7 +5,7 @@ CELLS    := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__clk
 CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CI_CORNER := tt_025C_1v80
 
-.PHONY: all full ci merge netlists rebuilt-netlists samples test signoff pending clean
+.PHONY: all full ci merge netlists rebuilt-netlists samples test signoff signoff-full pending clean
 
 # MAIN JOB
 all: full
@@ -39,6 +39,9 @@ test:
 
 signoff: ci rebuilt-netlists
 	signoff run signoff/tt.toml
+
+signoff-full: full
+	signoff run signoff/full.toml
 
 pending:
 	$(BALVANE) pending signoff/pending

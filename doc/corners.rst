@@ -39,9 +39,12 @@ corner (``-header``) and is reported as not compared with the kit.
 Shift of the shipped ss and ff tables
 -------------------------------------
 
-The shipped ss and ff tables do not follow the combined library. A probe of
-buf_8 cell_rise on the 49 kit grid points (RC netlist, run of 2026-12-19) gave
-these median errors against the shipped tables:
+The shipped ss and ff tables do not follow the combined library. The Balvane
+architecture (section Corners and model libraries) records a probe of buf_8
+cell_rise on the 49 kit grid points (RC netlist, run of 2026-12-19) with these
+median errors against the shipped tables. The project has not repeated the
+probe. Its own tt run gives 4.5% for the same table (reports, tt
+characterisation).
 
 .. list-table::
    :header-rows: 1
@@ -100,10 +103,10 @@ a single bad table. An ebufn_4 disable table wrong by a factor of 2 at ss, for
 example, would pass a pooled median and every other gate.
 
 A cell that misses is left out of that corner's written library and stands on
-the pending list by name with its measured median. The row names an accuracy
-check, so CI fails while it stands, although the full scope itself is run by
-``make`` and not in CI. A corner whose combined-library tables miss signoff's
-arcs bound is handled the same way.
+the pending list by name (``balvane:missed:cell/CELL/CORNER``) with its
+measured median, so the check passes on what is written. A row that holds the
+stand-in check itself as missed fails CI. A corner whose combined-library
+tables miss signoff's arcs bound is handled the same way.
 
 The full-scope stand-in costs about as much as two more corners of arc work,
 which at about 23 core-minutes per corner adds about 46 core-minutes to the

@@ -111,5 +111,7 @@ at most twice the specification's. The worst edge or bit counts for each
 driver, load and temperature.
 
 The figures are held by ``[[spec]]`` rows in signoff's tt configuration, with
-the temperature points given through ``at``. A missed figure stands on the
-pending list with its measured value, and CI fails while it is there.
+the temperature points given through ``at``. A driver whose macromodel misses a
+bound is left out of the written models and stands on the pending list by name
+with its measured error. A row that holds a playback figure itself as missed
+fails CI.
