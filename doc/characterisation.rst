@@ -32,8 +32,17 @@ must give the same devices on the same nets, or the cell fails.
 extresist only splits nets that have a port unless the whole cell is selected
 first, so the script selects the top cell. Magic is started with ``HOME`` set
 to its empty run folder, because Magic 8.3.629 crashes when ``HOME`` is unset.
-Elements are sorted before they are written, since Magic's order changes
-between runs, and the netlists are byte-identical from run to run.
+Each session loads a copy of the layout in its own run folder, because Magic
+locks the ``.mag`` file that it loads and a second session on the same cell
+would fail.
+
+Magic writes capacitors in another order, and with their terminals swapped,
+from one session to the next. Every element therefore has its terminals put in
+name order and the elements are sorted before any capacitance is summed or
+spread, and the spreading works in whole zeptofarads, so that no sum depends
+on Magic's order. Thirteen fresh sessions of all six cells, ten of them
+running at the same time as others, gave identical bytes (extraction runs of
+2026-12-19).
 ``make rebuilt-netlists`` writes a fresh extraction under ``build/netlists``,
 which signoff compares byte for byte with the committed files.
 
@@ -43,7 +52,9 @@ Decks and points
 Arcs come from the cell's Liberty function in ``spec/cells.tcl``. Every input
 that an output depends on gets one timing group per sense, and the tables of a
 group take the slowest sensitising side state at every entry. Every table uses
-the index values of the same table in the shipped Liberty of the corner.
+the refined index values of its group in ``spec/grids/CORNER/CELL.tcl``, or the
+index values of the same table in the shipped Liberty where a cell has no grid
+file.
 
 Each input is a PWL source and each output a load capacitor. A point sets them
 with ``alter``, destroys the previous plot, runs ``tran`` and measures:
@@ -60,7 +71,7 @@ with ``alter``, destroys the previous plot, runs ``tran`` and measures:
      - output between ``slew_lower_threshold_pct`` and
        ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library``
    * - rise_capacitance, fall_capacitance
-     - charge drawn from the input source over the whole run, divided by VDD
+     - charge drawn from the input source while its ramp runs, divided by VDD
 
 The input is a straight ramp from 20 ps on. Its 0% to 100% time is the table
 slew times the derate, divided by the span between the slew thresholds (0.6
@@ -69,12 +80,37 @@ Thresholds, derate, units and templates are read from the header of the
 shipped corner. The run stops 2 ns after the ramp, plus 50 ns times the ratio
 of the point's load to the largest load of the table, and the largest time
 step is a thousandth of the stop time. Pin capacitance is taken at the middle
-slew and the smallest load of the pin's first arc.
+slew and the smallest load of the kit grid of the pin's first arc. Counting
+only the charge of the ramp keeps the Miller charge of the edge apart, so that
+rise and fall differ. The charge of the whole run depends only on the two
+settled states and is the same for both edges.
 
 A point prints its name (group, table, state and grid index) before its
 measures. A deck fails as a whole on a non-zero exit code, on any error line
 or ``failed`` measure on either output stream, on a garbled number and on a
 missing or repeated point or measure. No value is ever filled in.
+
+Grid refinement
+---------------
+
+The kit's seven by seven grids are too coarse for bilinear interpolation to
+stay within the arcs bound (5% or 2 ps) between grid points. The delay of a
+slow input ramp passes through zero in the last slew interval, where the bound
+is at its 2 ps floor, and the curvature there is large. ``make refine`` starts
+from the kit grid of every group and simulates the middle of every interval
+along each axis and the centre of every grid cell. Where the error of the
+bilinear value at such a point uses more than half the bound in any of the
+four tables, the middle of that interval is added (both intervals for a cell
+centre). At most three rounds add values, and a last round checks every
+middle and centre of the final grid against the whole bound. A group that
+still misses stops the run.
+
+The index values are written to ``spec/grids/CORNER/CELL.tcl`` and committed,
+so CI and every baseline use the same points without refining again. A grid
+that differs in size from the kit's template gets a template of its own
+(``balvane_del_ROWS_COLUMNS``) with the kit template's variables.
+``reports/grid_refinement.md`` lists the added values and the worst remaining
+error of every group.
 
 Runs and cache
 --------------
@@ -106,7 +142,7 @@ Limits of this version
 - A group with several side states simulates every state on the whole grid.
   The five-point screening of side states is written and tested but not yet
   used by the deck generator.
-- The tables keep the kit's seven by seven grids. Grid refinement is not
-  built.
+- Refinement checks the middles and centres of the final grid, not every
+  point between them.
 - Three-state arcs and the capacitance of a three-state pin with the driver
   off are not built, so ebufn_4 is not characterised.

@@ -8,6 +8,11 @@ they could show with a failing case. The plan was then fixed, and the fixes of
 rows 1 to 12 are in the Balvane architecture. Later work that changes the
 architecture gets the same review.
 
+Rows 16 to 18 come from the review of the characterisation as first built,
+by a reviewer who saw only the requirements, the plan and the characterisation
+note. That reviewer ran short ngspice and Magic experiments on the kit's
+netlists and layouts.
+
 Rows 13 to 15 come from a second reading of the plan. They were found by
 reading alone. The parts they touch are not built, so none of them could be
 simulated yet. Their fixes are written into the playback and corners method
@@ -197,3 +202,45 @@ notes, and each case stays open on the pending list until its part is built.
      - Corners part: the full-scope stand-in over the six cells, with a tcltest
        in which one cell above 10% must fail although the pooled median passes,
        and buf_8's stand-in in CI. Not built yet.
+   * - 16
+     - The kit's seven by seven grids miss the bound between grid points. With
+       bilinear interpolation, buf_8 A to X rise at tt gave 50.5 ps at a slew of
+       3.387 ns and 0.5 fF where ngspice gave 63.9 ps, an error of 13.4 ps
+       against a bound of 3.2 ps. clkinv_8, a21oi_1 and the ss and ff corners
+       missed in the same way, always in the last slew interval, where the
+       delay passes through zero. signoff's one point between grid points per
+       table happened to fall elsewhere, so CI passed.
+     - high
+     - Grid refinement is built (``make refine``). Every interval middle and
+       cell centre is simulated, and the middle of each interval whose error
+       uses more than half the bound is added, for at most three rounds. The
+       refined index values are committed under spec/grids and used by every
+       run.
+     - The last round of ``make refine`` over every interval middle and cell
+       centre (reports, grid refinement), tests/refine.test, and signoff's arcs
+       check between grid points in CI.
+   * - 17
+     - The charge for pin capacitance was taken over the whole run, which only
+       depends on the two settled states. rise_capacitance therefore always
+       equalled fall_capacitance, the fall value read 6% to 18% above the
+       kit's, and a swapped edge could not be seen.
+     - medium
+     - The charge is taken over the input ramp only. buf_8 A now gives 7.28 fF
+       rising and 6.45 fF falling against the kit's 7.34 fF and 6.68 fF.
+       clkinv_8 A still reads 15.6% above the kit on its fall (21.78 fF against
+       18.84 fF), which is within signoff's rough comparison but open.
+     - ``hand-capacitance-rise-fall`` (10 fF rising and 20 fF falling, in both
+       orders) and ``hand-capacitance-10f`` in tests/hand.test.
+   * - 18
+     - The extracted netlists were not certain to be byte-identical between
+       Magic sessions. Magic swaps capacitor terminals and reorders lines from
+       one session to the next, and several nets have nodes of exactly equal
+       weight. The fix of this case also found that Magic locks the layout it
+       loads, so two sessions on one cell at the same time failed.
+     - low
+     - Every element has its terminals in name order and is sorted before any
+       capacitance is summed or spread, and the spreading works in whole
+       zeptofarads. Each session loads its own copy of the layout.
+     - ``order-1`` to ``order-3``, ``slots-1``, ``slots-2``, ``canonical-1``
+       and ``session-1`` in tests/extract.test, and the netlists'
+       ``[[rebuilt]]`` entry in CI.

@@ -135,6 +135,10 @@ proc balvane::deck::point_text {context point} {
             return [string map $map [template timing_point.sp]]
         }
         capacitance {
+            # Only the charge drawn while the input ramps is counted, so that
+            # rise and fall differ as the cell's Miller charge does.
+            variable ramp_start
+            lappend map @RAMP_FROM@ [number $ramp_start] @RAMP_TO@ [number [expr {$ramp_start + $ramp}]]
             return [string map $map [template capacitance_point.sp]]
         }
         default {

@@ -320,23 +320,47 @@ proc balvane::extract::net_of {node nets} {
     return ""
 }
 
-# Spread WEIGHTS (dict node -> weight) over PIECES slots: the node list in
-# which each node appears about in proportion to its weight.
+# Spread WEIGHTS (dict node -> whole number) over PIECES slots: the node
+# list in which each node appears about in proportion to its weight.  The
+# nodes are walked in name order, and each takes every slot whose midpoint
+# its running sum reaches.
 proc balvane::extract::slots {weights pieces} {
-    set total 0.0
-    foreach node [lsort [dict keys $weights]] {
-        set total [expr {$total + [dict get $weights $node]}]
+    set total 0
+    dict for {node weight} $weights {
+        incr total $weight
     }
     set out [list]
-    set sofar 0.0
+    set sofar 0
     foreach node [lsort [dict keys $weights]] {
-        set sofar [expr {$sofar + [dict get $weights $node]}]
-        set upto [expr {round($pieces * $sofar / $total)}]
+        incr sofar [dict get $weights $node]
+        # Integer arithmetic, so that a running sum exactly on a midpoint
+        # always takes the slot and the tie goes to the node named first.
+        set upto [expr {(2 * $pieces * $sofar + $total) / (2 * $total)}]
         while {[llength $out] < $upto} {
             lappend out $node
         }
     }
     return $out
+}
+
+# Capacitance in whole zeptofarads (Magic writes steps of 10 zF).
+proc balvane::extract::zepto {farads} {
+    return [expr {round(abs($farads) * 1e21)}]
+}
+
+# R or C elements {a b text value} with the terminals of each in name order,
+# sorted.
+proc balvane::extract::canonical {elements} {
+    set out [list]
+    foreach e $elements {
+        lassign $e a b
+        if {[string compare $a $b] > 0} {
+            lset e 0 $b
+            lset e 1 $a
+        }
+        lappend out $e
+    }
+    return [lsort $out]
 }
 
 # Join C (the capacitance netlist) and RC (the resistance netlist) of
@@ -349,6 +373,13 @@ proc balvane::extract::join_netlists {cell C RC substrate ports} {
     check_ports $cell $ports [dict get $C ports] capacitance
     check_ports $cell $ports [dict get $RC ports] resistance
 
+    # Magic writes the capacitors in another order in every session and
+    # swaps their terminals, so every element is put in one order before
+    # anything is summed or chosen.
+    set ccaps [canonical [dict get $C C]]
+    set rcaps [canonical [dict get $RC C]]
+    set rres [canonical [dict get $RC R]]
+
     # Nets: every node of the capacitance netlist, and the ports.
     set nets [dict create]
     foreach p $ports {dict set nets $p 1}
@@ -356,7 +387,7 @@ proc balvane::extract::join_netlists {cell C RC substrate ports} {
     foreach d [dict get $C devices] {
         foreach n [lindex $d 1] {dict set nets $n 1}
     }
-    foreach c [dict get $C C] {
+    foreach c $ccaps {
         dict set nets [lindex $c 0] 1
         dict set nets [lindex $c 1] 1
     }
@@ -387,7 +418,7 @@ proc balvane::extract::join_netlists {cell C RC substrate ports} {
             dict set netof $rn $cn
         }
     }
-    foreach r [dict get $RC R] {
+    foreach r $rres {
         foreach rn [lrange $r 0 1] {
             set n [net_of $rn $nets]
             if {$n eq ""} {
@@ -398,19 +429,19 @@ proc balvane::extract::join_netlists {cell C RC substrate ports} {
     }
 
     # Weight of each node of a split net: the capacitance to the substrate
-    # that extresist puts there (any sign: Magic can write negative
-    # pieces), plus a little for being a node at all.
+    # that extresist puts there in zF (any sign: Magic can write negative
+    # pieces), plus 1 zF for being a node at all.
     set weights [dict create]
     dict for {rn n} $netof {
-        dict set weights $n $rn 1e-21
+        dict set weights $n $rn 1
     }
-    foreach c [dict get $RC C] {
+    foreach c $rcaps {
         lassign $c a b text v
         foreach {x y} [list $a $b $b $a] {
             if {[dict exists $netof $x] && [net_of $y $nets] eq $substrate
                     && [dict get $netof $x] ne $substrate} {
                 dict set weights [dict get $netof $x] $x \
-                    [expr {[dict get $weights [dict get $netof $x] $x] + abs($v)}]
+                    [expr {[dict get $weights [dict get $netof $x] $x] + [zepto $v]}]
             }
         }
     }
@@ -424,7 +455,7 @@ proc balvane::extract::join_netlists {cell C RC substrate ports} {
     # The capacitance netlist's capacitors, spread over the slots.
     set shares [dict create]
     set total 0.0
-    foreach c [dict get $C C] {
+    foreach c $ccaps {
         lassign $c a b text v
         if {$a eq $b || $v == 0.0} continue
         set total [expr {$total + $v}]
@@ -452,16 +483,15 @@ proc balvane::extract::join_netlists {cell C RC substrate ports} {
                [expr {$written * 1e15}] fF out"
     }
 
-    # Resistors: terminals in order, sorted.
+    # Resistors
     set res [list]
-    foreach r [dict get $RC R] {
+    foreach r $rres {
         lassign $r a b text v
         if {$v <= 0} {
             error "extract $cell: resistor $a $b of $text ohm"
         }
-        lappend res [list {*}[lsort [list $a $b]] $text]
+        lappend res [list $a $b $text]
     }
-    set res [lsort $res]
 
     # Every port must reach an element (a port whose name went to pieces
     # would float silently in a simulation).

@@ -65,8 +65,32 @@ proc balvane::flow::same_grid {tables first second label} {
     }
 }
 
-# Everything needed to simulate and write one cell at one corner.
-proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist} {
+proc balvane::flow::group_key {group} {
+    list [dict get $group input] [dict get $group output] [dict get $group sense]
+}
+
+# One timing point. SLEW, LOAD and MAX_LOAD are in library units.
+proc balvane::flow::timing_point {name group edge state slew load max_load units} {
+    lassign $edge table input_edge output_edge
+    dict create name $name kind timing input [dict get $group input] output [dict get $group output] \
+        input_edge $input_edge output_edge $output_edge \
+        slew [expr {$slew * [dict get $units time]}] \
+        load [expr {$load * [dict get $units capacitance]}] \
+        max_load [expr {$max_load * [dict get $units capacitance]}] state $state
+}
+
+# A grid that differs in size from the kit's table gets a template of its own,
+# which the Liberty writer adds to the header.
+proc balvane::flow::template_for {header template slews loads} {
+    if {[balvane::liberty::template_size $header $template] eq [list [llength $slews] [llength $loads]]} {
+        return $template
+    }
+    return balvane_del_[llength $slews]_[llength $loads]
+}
+
+# Everything needed to simulate and write one cell at one corner. GRIDS, when
+# given, holds the refined index values of every group (see spec::read_grid).
+proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids ""}} {
     variable tables
     set label "$cell at $corner_name"
     set header [balvane::liberty::read_header [dict get $corner liberty]]
@@ -84,11 +108,20 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist} {
         inputs $inputs outputs $outputs thresholds $thresholds]
 
     set groups [balvane::arcs::groups $cell_spec]
+    if {$grids ne ""} {
+        set keys [lmap group $groups {group_key $group}]
+        foreach key [dict keys $grids] {
+            if {$key ni $keys} {
+                error "$label: the grid file holds group $key, which the cell does not have"
+            }
+        }
+    }
     set points {}
     set layout {}
     set group_index 0
     foreach group $groups {
         set grid [kit_grid $kit_groups $group $label]
+        set kit $grid
         foreach table $tables {
             if {![dict exists $grid $table]} {
                 error "$label: the kit group [dict get $group input] to [dict get $group output] has no $table"
@@ -96,33 +129,44 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist} {
         }
         same_grid $grid cell_rise rise_transition $label
         same_grid $grid cell_fall fall_transition $label
+        if {$grids ne ""} {
+            set key [group_key $group]
+            if {![dict exists $grids $key]} {
+                error "$label: the grid file has no group $key"
+            }
+            foreach table $tables {
+                set slews [dict get $grids $key slews]
+                set loads [dict get $grids $key loads]
+                dict set grid $table template [template_for $header [dict get $grid $table template] $slews $loads]
+                dict set grid $table slews $slews
+                dict set grid $table loads $loads
+            }
+        }
         set max_load [tcl::mathfunc::max {*}[dict get $grid cell_rise loads] {*}[dict get $grid cell_fall loads]]
 
         foreach edge [balvane::arcs::edges [dict get $group sense]] {
-            lassign $edge table input_edge output_edge
+            set table [lindex $edge 0]
             set slews [dict get $grid $table slews]
             set loads [dict get $grid $table loads]
             set state_index 0
             foreach state [dict get $group states] {
                 for {set i 0} {$i < [llength $slews]} {incr i} {
                     for {set j 0} {$j < [llength $loads]} {incr j} {
-                        lappend points [dict create name g$group_index.$table.s$state_index.$i.$j \
-                            kind timing input [dict get $group input] output [dict get $group output] \
-                            input_edge $input_edge output_edge $output_edge \
-                            slew [expr {[lindex $slews $i] * [dict get $units time]}] \
-                            load [expr {[lindex $loads $j] * [dict get $units capacitance]}] \
-                            max_load [expr {$max_load * [dict get $units capacitance]}] state $state]
+                        lappend points [timing_point g$group_index.$table.s$state_index.$i.$j $group $edge $state \
+                            [lindex $slews $i] [lindex $loads $j] $max_load $units]
                     }
                 }
                 incr state_index
             }
         }
-        lappend layout [dict create group $group grid $grid index $group_index]
+        lappend layout [dict create group $group grid $grid kit $kit index $group_index max_load $max_load]
         incr group_index
     }
 
-    # Pin capacitance at the middle slew and the smallest load of the first
-    # arc from the pin, with its side inputs at the first sensitising state.
+    # Pin capacitance at the middle slew and the smallest load of the kit grid
+    # of the first arc from the pin, with its side inputs at the first
+    # sensitising state. The kit grid keeps the point where it was when the
+    # grid is refined.
     set capacitance {}
     foreach pin $inputs {
         set found ""
@@ -135,8 +179,8 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist} {
         if {$found eq ""} {
             error "$label: input $pin has no timing arc, so its capacitance has no set-up"
         }
-        set slews [dict get $found grid cell_rise slews]
-        set loads [dict get $found grid cell_rise loads]
+        set slews [dict get $found kit cell_rise slews]
+        set loads [dict get $found kit cell_rise loads]
         set slew [expr {[lindex $slews [expr {[llength $slews] / 2}]] * [dict get $units time]}]
         set load [expr {[lindex $loads 0] * [dict get $units capacitance]}]
         set max_load [expr {[tcl::mathfunc::max {*}$loads] * [dict get $units capacitance]}]
@@ -229,13 +273,8 @@ proc balvane::flow::cell_data {job results area} {
     return [dict create name [dict get $job context cell] area $area inputs $inputs outputs $outputs]
 }
 
-# Characterise every cell and corner of a scope and write one Liberty file per
-# cell and corner under BUILD/lib/CORNER/.
-proc balvane::flow::characterise {args} {
-    variable root
-    set options [options [dict create -root $root -scope ci -run spec/run.tcl \
-        -cells spec/cells.tcl -scopes spec/scopes.tcl -netlists netlists -build build \
-        -workers "" -lef ""] $args]
+# Run spec, cells and scope of a run, with paths resolved from the root.
+proc balvane::flow::load {options} {
     dict with options {}
     set at [list apply {{root path} {
         expr {[file pathtype $path] eq "absolute" ? $path : [file join $root $path]}
@@ -251,10 +290,8 @@ proc balvane::flow::characterise {args} {
     if {$lef eq ""} {
         set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
     }
-    set build [{*}$at ${-build}]
 
-    # DECKS
-    set jobs [dict create]
+    set items [dict create]
     dict for {corner_name cell_list} [dict get $scopes ${-scope}] {
         set corner [dict get $run corners $corner_name]
         dict set corner options [dict get $run options]
@@ -262,35 +299,41 @@ proc balvane::flow::characterise {args} {
             dict set corner model [dict get $run model]
         }
         foreach cell $cell_list {
-            set netlist [file join [{*}$at ${-netlists}] $cell.spice]
-            dict set jobs $corner_name/$cell [cell_job $corner_name $corner $cell [dict get $cells $cell] $netlist]
+            dict set items $corner_name/$cell [dict create corner_name $corner_name corner $corner \
+                cell $cell cell_spec [dict get $cells $cell] \
+                netlist [file join [{*}$at ${-netlists}] $cell.spice] \
+                grid_file [file join [{*}$at ${-grids}] $corner_name $cell.tcl]]
         }
     }
+    return [dict create run $run items $items lef $lef build [{*}$at ${-build}] \
+        grids [{*}$at ${-grids}]]
+}
 
-    # SIMULATION
+# Simulate decks through the cache and the pool. DECKS maps a name to a dict
+# with deck, context, expected and label. Returns NAME -> parsed results and
+# the number of decks that ran; any failed deck fails the whole call.
+proc balvane::flow::simulate {decks build workers} {
     set cache [file join $build cache]
     set to_run {}
     set outputs [dict create]
     set keys [dict create]
-    dict for {name job} $jobs {
-        set context [dict get $job context]
-        set key [balvane::cache::key [dict get $job deck] \
+    dict for {name item} $decks {
+        set context [dict get $item context]
+        set key [balvane::cache::key [dict get $item deck] \
             [list [dict get $context netlist] [dict get $context model]] [dict get $context options]]
         dict set keys $name $key
         set stored [balvane::cache::fetch $cache $key]
         if {$stored ne ""} {
             dict set outputs $name $stored
         } else {
-            lappend to_run [dict create name $name deck [dict get $job deck]]
+            lappend to_run [dict create name $name deck [dict get $item deck]]
         }
     }
-    set ran [balvane::pool::run $to_run [file join $build run] ${-workers}]
+    set ran [balvane::pool::run $to_run [file join $build run] $workers]
 
-    # TABLES AND LIBERTY
-    set written {}
-    set point_count 0
+    set results [dict create]
     set failures {}
-    dict for {name job} $jobs {
+    dict for {name item} $decks {
         if {[dict exists $ran $name]} {
             set output [dict get $ran $name]
         } else {
@@ -298,26 +341,59 @@ proc balvane::flow::characterise {args} {
         }
         if {[catch {
             balvane::measure::parse [dict get $output stdout] [dict get $output stderr] \
-                [dict get $output exit_code] [dict get $job expected] [dict get $job label]
-        } results]} {
-            lappend failures $results
+                [dict get $output exit_code] [dict get $item expected] [dict get $item label]
+        } parsed]} {
+            lappend failures $parsed
             continue
         }
         if {[dict exists $ran $name]} {
             balvane::cache::store $cache [dict get $keys $name] [dict get $output exit_code] \
                 [dict get $output stdout] [dict get $output stderr]
         }
+        dict set results $name $parsed
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] of [dict size $decks] decks failed:\n[join $failures \n]"
+    }
+    return [list $results [llength $to_run]]
+}
+
+proc balvane::flow::default_options {} {
+    variable root
+    dict create -root $root -scope ci -run spec/run.tcl -cells spec/cells.tcl \
+        -scopes spec/scopes.tcl -netlists netlists -grids spec/grids -build build -workers "" -lef ""
+}
+
+# Characterise every cell and corner of a scope and write one Liberty file per
+# cell and corner under BUILD/lib/CORNER/. A cell with a refined grid file
+# under spec/grids/CORNER/ uses its index values, the others the kit's.
+proc balvane::flow::characterise {args} {
+    set options [options [default_options] $args]
+    set setup [load $options]
+    set build [dict get $setup build]
+
+    set jobs [dict create]
+    dict for {name item} [dict get $setup items] {
+        dict with item {}
+        set grids ""
+        if {[file exists $grid_file]} {
+            set grids [balvane::spec::read_grid $grid_file]
+        }
+        dict set jobs $name [cell_job $corner_name $corner $cell $cell_spec $netlist $grids]
+    }
+    lassign [simulate $jobs $build [dict get $options -workers]] results simulated
+
+    set written {}
+    set point_count 0
+    dict for {name job} $jobs {
         incr point_count [llength [dict get $job points]]
         lassign [split $name /] corner_name cell
-        set data [cell_data $job $results [balvane::liberty::lef_area $lef $cell]]
-        set corner [dict get $run corners $corner_name]
+        set data [cell_data $job [dict get $results $name] [balvane::liberty::lef_area [dict get $setup lef] $cell]]
+        set corner [dict get $setup run corners $corner_name]
         set path [file join $build lib $corner_name $cell.lib]
         balvane::liberty::write_cell_library $path [dict get $job header] \
             [dict create name $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp]] $data
         lappend written $path
     }
-    if {[llength $failures]} {
-        error "[llength $failures] of [dict size $jobs] decks failed:\n[join $failures \n]"
-    }
-    return [dict create written $written decks [dict size $jobs] simulated [llength $to_run] points $point_count]
+    return [dict create written $written decks [dict size $jobs] simulated $simulated points $point_count]
 }

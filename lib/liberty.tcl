@@ -19,6 +19,14 @@ namespace eval balvane::liberty {
     variable parsed [dict create]
 }
 
+proc balvane::liberty::lsequence {count} {
+    set values {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend values $index
+    }
+    return $values
+}
+
 # READING
 
 # Split Liberty text into tokens: words, quoted strings and punctuation.
@@ -234,6 +242,24 @@ proc balvane::liberty::template_variables {header template label} {
     error "$label: template $template is not in the header"
 }
 
+# Number of index values of a template, as {index_1 index_2}.
+proc balvane::liberty::template_size {header template} {
+    foreach node [children $header lu_table_template group] {
+        if {[lindex [dict get $node args] 0] eq $template} {
+            set size {}
+            foreach axis {index_1 index_2} {
+                set index [lindex [children $node $axis complex] 0]
+                if {$index eq ""} {
+                    error "template $template has no $axis"
+                }
+                lappend size [llength [numbers [lindex [dict get $index args] 0] "template $template $axis"]]
+            }
+            return $size
+        }
+    }
+    error "template $template is not in the header"
+}
+
 # Index grids of a shipped cell. Returns a list of dicts, one per timing group:
 # output, related_pin, timing_sense, timing_type, and tables (dict TABLE ->
 # dict template slews loads). Only the index values are read.
@@ -409,10 +435,20 @@ proc balvane::liberty::header_text {header corner templates} {
             append text [emit $node 1]
         }
     }
+    set known [lmap node [children $header lu_table_template group] {lindex [dict get $node args] 0}]
     foreach name $templates {
-        if {[lsearch -exact [lmap node [children $header lu_table_template group] {lindex [dict get $node args] 0}] $name] < 0} {
+        if {$name in $known} {
+            continue
+        }
+        if {![regexp {^balvane_del_([0-9]+)_([0-9]+)$} $name -> rows columns]} {
             error "$label: template $name is not in the header"
         }
+        set node [dict create kind group name lu_table_template args [list $name] children [list \
+            [dict create kind simple name variable_1 value input_net_transition] \
+            [dict create kind simple name variable_2 value total_output_net_capacitance] \
+            [dict create kind complex name index_1 args [list [join [lsequence $rows] {, }]]] \
+            [dict create kind complex name index_2 args [list [join [lsequence $columns] {, }]]]]]
+        append text [emit $node 1]
     }
     foreach node [children $header normalized_driver_waveform group] {
         append text [emit $node 1]

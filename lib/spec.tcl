@@ -548,3 +548,58 @@ proc balvane::spec::read_scopes {path args} {
     }
     return $state(scopes)
 }
+
+# GRIDS
+
+proc balvane::spec::Increasing {what values} {
+    if {![IsList $values] || [llength $values] < 2} {
+        Fail "$what: needs at least two values"
+    }
+    set previous ""
+    foreach value $values {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+            Fail "$what: \"$value\" is not a positive number"
+        }
+        if {$previous ne "" && $value <= $previous} {
+            Fail "$what: $value does not follow $previous upwards"
+        }
+        set previous $value
+    }
+    return $values
+}
+
+proc balvane::spec::Grid {args} {
+    variable state
+    if {[llength $args] != 7} {
+        Fail "grid needs INPUT OUTPUT SENSE -slews LIST -loads LIST"
+    }
+    lassign $args input output sense
+    Name pin $input
+    Name pin $output
+    if {$sense ni {positive_unate negative_unate}} {
+        Fail "grid $input $output: sense \"$sense\" is neither positive_unate nor negative_unate"
+    }
+    set key [list $input $output $sense]
+    if {[dict exists $state(lines) $key]} {
+        Fail "duplicate grid $key, first given on line [dict get $state(lines) $key]"
+    }
+    set values [Options "grid $key" [lrange $args 3 end] {-slews -loads}]
+    Require "grid $key" $values {slews loads}
+    dict set state(grids) $key [dict create \
+        slews [Increasing "grid $key -slews" [dict get $values slews]] \
+        loads [Increasing "grid $key -loads" [dict get $values loads]]]
+    dict set state(lines) $key $state(line)
+}
+
+# Refined index values of one cell at one corner, as a dict
+# {INPUT OUTPUT SENSE} -> dict slews loads, in library units.
+proc balvane::spec::read_grid {path} {
+    variable state
+    array unset state
+    array set state {grids {} lines {}}
+    Evaluate $path {grid ::balvane::spec::Grid} {}
+    if {[dict size $state(grids)] == 0} {
+        FailAt $state(line) "grid file has no grid"
+    }
+    return $state(grids)
+}

@@ -44,9 +44,13 @@ proc balvane_extract {} {
     drc off
     catch {crashbackups stop}
 
-    # Load by full path, so that no search path (MAGTYPE, ~/design, ...)
-    # can substitute another view of the cell.
-    load [file rootname $mag]
+    # Load a copy in the run folder, by full path, so that no search path
+    # (MAGTYPE, ~/design, ...) can substitute another view of the cell.
+    # Magic locks the file that it loads, and a second session on the same
+    # layout, or a user who cannot write the kit, gets the cell read-only
+    # with no edit cell to extract.
+    file copy -force $mag $cell.mag
+    load [file join [pwd] $cell]
     if {[cellname list self] ne $cell} {
         error "loading $mag gave cell [cellname list self]"
     }

@@ -2,4 +2,4 @@ echo "balvane point @POINT@"
 @ALTERS@
 destroy all
 tran @TSTEP@ @TSTOP@
-meas tran charge integ i(V@INPUT@) from=0 to=@TSTOP@
+meas tran charge integ i(V@INPUT@) from=@RAMP_FROM@ to=@RAMP_TO@

@@ -122,7 +122,7 @@ alter @VB[pwl] = [ 0 1.8 2e-11 1.8 9.5e-11 0 1 0 ]
 alter Cload_X = 1e-14
 destroy all
 tran 7.095e-12 7.095e-09
-meas tran charge integ i(VB) from=0 to=7.095e-09
+meas tran charge integ i(VB) from=2e-11 to=9.5e-11
 }
 
 test deck-bad-edge {an edge that is neither rise nor fall} -body {

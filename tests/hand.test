@@ -93,6 +93,21 @@ test hand-capacitance-10f {charge over vdd of an ideal 10 fF input, both edges} 
         [near [dict get $pin rise_capacitance] 0.010 1.0] [near [dict get $pin fall_capacitance] 0.010 1.0]
 } -result {1 1 ok ok ok ok}
 
+# fake_cap_updown draws 10 fF of charge on a rising input and 20 fF on a
+# falling one, so a swapped edge shows in either order of the points.
+test hand-capacitance-rise-fall {unequal rise and fall capacitance land in their own fields, both orders} -body {
+    set job [dict create label fake_cap_updown context [dict create cell fake_cap_updown vdd $vdd inputs A] \
+        thresholds $thresholds units {time 1e-9 capacitance 1e-12} cell_spec {outputs {X A}} \
+        capacitance {A {max_transition 1.5}} layout {}]
+    set checks {}
+    foreach order {{rise fall} {fall rise}} {
+        set points [lmap edge $order {capacitance_point cap.A.$edge $edge}]
+        set pin [dict get [balvane::flow::cell_data $job [simulate [context fake_cap_updown] $points] 1.0] inputs A]
+        lappend checks [near [dict get $pin rise_capacitance] 0.010 1.0] [near [dict get $pin fall_capacitance] 0.020 1.0]
+    }
+    set checks
+} -result {ok ok ok ok}
+
 # RISE AND FALL IN BOTH ORDERS
 
 # fake_updown charges its output through 1 kOhm and discharges it through

@@ -229,6 +229,48 @@ test spec-scopes-duplicate {a scope given twice} -body {
     failure {balvane::spec::read_scopes [case scopes_duplicate.tcl]}
 } -match glob -result "[case scopes_duplicate.tcl]:2: duplicate scope ci, first given on line 1"
 
+# GRIDS
+
+proc grid_failure {name} {
+    failure [list balvane::spec::read_grid [case $name]]
+}
+
+test spec-grid {a refined grid file with a continued line} -body {
+    balvane::spec::read_grid [case grid_good.tcl]
+} -result {{A X positive_unate} {slews {0.01 0.5 1.5} loads {0.0005 0.01}} {A Y negative_unate} {slews {0.01 1.5} loads {0.0005 0.02 0.3}}}
+
+test spec-grid-flat {index values that do not rise} -body {
+    grid_failure grid_flat.tcl
+} -result "[case grid_flat.tcl]:1: grid A X positive_unate -slews: 0.5 does not follow 0.5 upwards"
+
+test spec-grid-garbled {a load that is no number} -body {
+    grid_failure grid_garbled.tcl
+} -result "[case grid_garbled.tcl]:1: grid A X positive_unate -loads: \"abc\" is not a positive number"
+
+test spec-grid-sense {a sense that a grid cannot have} -body {
+    grid_failure grid_sense.tcl
+} -result "[case grid_sense.tcl]:1: grid A X: sense \"non_unate\" is neither positive_unate nor negative_unate"
+
+test spec-grid-duplicate {a group given twice} -body {
+    grid_failure grid_duplicate.tcl
+} -result "[case grid_duplicate.tcl]:2: duplicate grid A X positive_unate, first given on line 1"
+
+test spec-grid-single {an axis of one value} -body {
+    grid_failure grid_single.tcl
+} -result "[case grid_single.tcl]:1: grid A X positive_unate -slews: needs at least two values"
+
+test spec-grid-no-loads {a grid without loads} -body {
+    grid_failure grid_no_loads.tcl
+} -result "[case grid_no_loads.tcl]:1: grid needs INPUT OUTPUT SENSE -slews LIST -loads LIST"
+
+test spec-grid-empty {a grid file with no grid} -body {
+    grid_failure grid_empty.tcl
+} -result "[case grid_empty.tcl]:1: grid file has no grid"
+
+test spec-grid-exec {a grid file cannot run commands} -body {
+    grid_failure grid_exec.tcl
+} -match glob -result "[case grid_exec.tcl]:2: unknown command \"exec\"*"
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {

@@ -1,0 +1,1 @@
+grid A X positive_unate -slews {0.01 0.5}

@@ -1,0 +1,82 @@
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require balvane
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Tables as functions of slew and load, in ns and pF
+proc plane {table slew load} {
+    expr {0.1 + 0.2 * $slew + 3.0 * $load + 0.5 * $slew * $load}
+}
+
+proc bowl {table slew load} {
+    expr {$table eq "cell_rise" ? 100.0 * $slew * $slew : 1.0}
+}
+
+proc rounded {errors} {
+    lmap error $errors {format %.4f [dict get $error ratio]}
+}
+
+test refine-check-points {every interval middle along each axis and every cell centre} -body {
+    lmap point [balvane::refine::check_points {1 2 3} {1 2}] {
+        list [dict get $point slew] [dict get $point load] [dict get $point slew_interval] [dict get $point load_interval]
+    }
+} -result {{1.5 1 0 -1} {1 1.5 -1 0} {1.5 1.5 0 0} {1.5 2 0 -1} {2.5 1 1 -1} {2 1.5 -1 0} {2.5 1.5 1 0} {2.5 2 1 -1} {3 1.5 -1 0}}
+
+test refine-bound {five percent, or 2 ps where that is more} -body {
+    list [balvane::refine::bound 1.0 1e-9] [balvane::refine::bound 0.01 1e-9] [balvane::refine::bound -1.0 1e-9] \
+        [balvane::refine::bound 30.0 1e-12]
+} -result {0.05 0.002 0.05 2.0}
+
+test refine-errors-plane {a table that bilinear interpolation holds exactly has no error} -body {
+    lsort -unique [rounded [balvane::refine::errors {0.01 0.1 1.5} {0.001 0.01 0.5} plane 1e-9]]
+} -result 0.0000
+
+# 100 s^2 at slew 1.5 between 1 and 2: 225 simulated, 250 interpolated, an
+# error of 25 against a bound of 11.25 (5% of 225), so 2.2222. Between 2 and 3:
+# 625 against 650, 25 over 31.25, so 0.8.
+test refine-errors-hand {a curved table against a hand calculation} -body {
+    set errors [balvane::refine::errors {1 2 3} {1 2} bowl 1e-9]
+    lsort -unique [lmap error $errors {
+        if {[dict get $error table] ne "cell_rise" || [dict get $error slew_interval] < 0} continue
+        list [dict get $error slew] [format %.4f [dict get $error ratio]]
+    }]
+} -result {{1.5 2.2222} {2.5 0.8000}}
+
+proc error_at {i j ratio} {
+    dict create slew_interval $i load_interval $j ratio $ratio table cell_rise
+}
+
+test refine-additions-limit {half the bound adds nothing, just past it adds the middle} -body {
+    list [balvane::refine::additions {1 2 4} {1 3} [list [error_at 1 -1 0.5]]] \
+        [balvane::refine::additions {1 2 4} {1 3} [list [error_at 1 -1 0.5001]]] \
+        [balvane::refine::additions {1 2 4} {1 3} [list [error_at -1 0 0.6]]]
+} -result {{{1 2 4} {1 3}} {{1 2 3 4} {1 3}} {{1 2 4} {1 2 3}}}
+
+test refine-additions-centre {a cell centre adds the middle of both intervals, once} -body {
+    balvane::refine::additions {1 2 4} {1 3} [list [error_at 0 0 0.9] [error_at 0 -1 0.7]]
+} -result {{1 1.5 2 4} {1 2 3}}
+
+test refine-worst {the largest ratio wins in either order} -body {
+    list [dict get [balvane::refine::worst [list [error_at 0 0 0.3] [error_at 1 0 0.7]]] slew_interval] \
+        [dict get [balvane::refine::worst [list [error_at 1 0 0.7] [error_at 0 0 0.3]]] slew_interval]
+} -result {1 1}
+
+test refine-errors-garbled {a table value that is no number fails} -body {
+    failure {balvane::refine::errors {1 2} {1 2} {apply {{table slew load} {return x}}} 1e-9}
+} -match glob -result "*not a plain decimal number*"
+
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+if {$failed && [info script] eq $::argv0} {
+    exit 1
+}
