@@ -268,7 +268,7 @@ proc balvane::refine::run {args} {
     }
 
     # GRID FILES AND SUMMARY
-    set lines [list "| corner | cell | arc | added slews (ns) | added loads (pF) | rounds | checked | worst error / bound |" \
+    set lines [list "| corner | cell | arc | added slews (ns) | added loads (pF) | rounds that added | points checked | worst error / bound |" \
         "|---|---|---|---|---|---|---|---|"]
     set misses {}
     dict for {name job} $jobs {
@@ -282,14 +282,22 @@ proc balvane::refine::run {args} {
 
             set kit_slews [lmap value [dict get $layout grid cell_rise slews] {key $value}]
             set kit_loads [lmap value [dict get $layout grid cell_rise loads] {key $value}]
-            set last [lindex [lsort -integer [dict keys [dict get $history $name $group_index]]] end]
-            set final [dict get $history $name $group_index $last]
+            set rounds_run [lsort -integer [dict keys [dict get $history $name $group_index]]]
+            set final [dict get $history $name $group_index [lindex $rounds_run end]]
+            set grown 0
+            foreach round [lrange $rounds_run 1 end] {
+                set before [dict get $history $name $group_index [expr {$round - 1}]]
+                set after [dict get $history $name $group_index $round]
+                if {[dict get $before slews] ne [dict get $after slews] || [dict get $before loads] ne [dict get $after loads]} {
+                    incr grown
+                }
+            }
             set worst [dict get $final worst]
             lappend lines [format "| %s | %s | %s to %s, %s | %s | %s | %d | %d | %.2f (%s at %s ns, %s pF) |" \
                 $corner_name $cell [dict get $group input] [dict get $group output] [dict get $group sense] \
                 [join [lmap value $slews {expr {$value in $kit_slews ? [continue] : $value}}] {, }] \
                 [join [lmap value $loads {expr {$value in $kit_loads ? [continue] : $value}}] {, }] \
-                [expr {$last - 1}] [dict get $final checked] [dict get $worst ratio] \
+                $grown [dict get $final checked] [dict get $worst ratio] \
                 [dict get $worst table] [dict get $worst slew] [dict get $worst load]]
             if {[dict get $worst ratio] > 1.0} {
                 lappend misses "$cell at $corner_name, [dict get $group input] to [dict get $group output]:\

@@ -62,6 +62,23 @@ test report-missing {a missing file fails} -body {
     failure {balvane::report::kit_medians [case nothing.csv]}
 } -match glob -result "*nothing.csv does not exist"
 
+# Kept points: cell_rise 10% and 100% (median 55%), cell_fall 2%.
+test report-keep {only the kept grid points count} -body {
+    rounded [balvane::report::kit_medians [case small.csv] {c1 {{0 0} {0 2}}}]
+} -result {c1 cell_fall 2.000 1 c1 cell_rise 55.000 2}
+
+test report-keep-cell {a cell without kept points fails} -body {
+    failure {balvane::report::kit_medians [case small.csv] {c2 {{0 0}}}}
+} -match glob -result "*small.csv:2: no grid points are given for c1"
+
+test report-kit-indices {refined indices that sit on kit values} -body {
+    balvane::report::kit_indices {0.01 0.02 0.05} {0.001 0.0015 0.002} {0.0100000 0.05} {0.001 0.002}
+} -result {{0 0} {0 2} {2 0} {2 2}}
+
+test report-kit-indices-missing {a refined grid that lost a kit value fails} -body {
+    failure {balvane::report::kit_indices {0.01 0.02} {0.001 0.002} {0.01 0.05} {0.001 0.002}}
+} -result "report: the refined grid holds 2 of the kit's 4 points"
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {
