@@ -228,7 +228,8 @@ notes, and each case stays open on the pending list until its part is built.
      - The charge is taken over the input ramp only. buf_8 A now gives 7.28 fF
        rising and 6.45 fF falling against the kit's 7.34 fF and 6.68 fF.
        clkinv_8 A still reads 15.6% above the kit on its fall (21.78 fF against
-       18.84 fF), which is within signoff's rough comparison but open.
+       18.84 fF), which is within signoff's rough comparison but open (CI run
+       on commit 3c126c1, reports, tt characterisation).
      - ``hand-capacitance-rise-fall`` (10 fF rising and 20 fF falling, in both
        orders) and ``hand-capacitance-10f`` in tests/hand.test.
    * - 18

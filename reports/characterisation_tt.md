@@ -1,10 +1,10 @@
 # Characterisation of buf_8 and clkinv_8 at tt_025C_1v80
 
-The figures below come from two runs of `.ci/run` on commit 79238c3, each in a fresh clone with an empty HOME, on 2026-12-19. The first run was pinned to two cores (`taskset -c 0,1`), the second had the machine's eight cores. Both ended in `SIGNOFF PASS tt`.
+The figures below come from one run of `.ci/run` on commit 3c126c1 on 2026-12-19, in a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1`). It ended in `SIGNOFF PASS tt`. The tables use the refined grids of spec/grids/tt_025C_1v80 (reports, grid refinement).
 
 ## Kit comparison
 
-The medians are errors of our tables against the shipped tt_025C_1v80 tables at the 49 kit grid points of each table. They were printed by `tclsh bin/balvane kit-medians build/signoff/tt/models/reference.tt_025C_1v80.csv` from the reference table of the eight-core run. signoff gave 3.4% as the median over all 392 entries (`kit_median_error_tt_025C_1v80_extracted_pct`), against its bound of 10%.
+The medians are errors of our tables against the shipped tt_025C_1v80 tables at the kit's own 49 grid points of each table. They were printed by `tclsh bin/balvane kit-medians build/signoff/tt/models/reference.tt_025C_1v80.csv tt_025C_1v80` from the reference table of that run, which leaves out the refined points.
 
 | cell | table | entries | median error |
 |---|---|---|---|
@@ -17,28 +17,39 @@ The medians are errors of our tables against the shipped tt_025C_1v80 tables at 
 | sky130_fd_sc_hd__clkinv_8 | fall_transition | 49 | 1.9% |
 | sky130_fd_sc_hd__clkinv_8 | rise_transition | 49 | 1.3% |
 
-The buf_8 fall_transition table is the furthest from the kit. Its median is within the bound, but with 1.8% of margin.
+signoff compares every point of our refined tables with the kit's tables interpolated there, and gave 4.5% as the median over all 1,948 entries (`kit_median_error_tt_025C_1v80_extracted_pct`), against its bound of 10%. On the refined points the kit's own interpolation error adds to ours. The buf_8 fall_transition table then reads 12.3% on its own, against 8.2% on the kit's points. That table is the furthest from the kit either way.
+
+Pin capacitances against the kit's:
+
+| pin | rise_capacitance | kit | fall_capacitance | kit |
+|---|---|---|---|---|
+| buf_8 A | 7.28 fF | 7.34 fF | 6.45 fF | 6.68 fF |
+| clkinv_8 A | 21.97 fF | 21.58 fF | 21.78 fF | 18.84 fF |
+
+The clkinv_8 fall capacitance is 15.6% above the kit's. signoff compares capacitance only roughly (within a factor of 1.35), and the cause is not found yet.
 
 ## Simulation count
 
 | item | count |
 |---|---|
 | decks (one per cell and corner) | 2 |
-| timing points (2 cells, 2 tables, 49 grid points) | 196 |
-| capacitance points (1 input, rise and fall, 2 cells) | 4 |
-| ngspice points in all | 200 |
+| buf_8 timing points (13 slews by 19 loads, two edges) | 494 |
+| clkinv_8 timing points (16 slews by 15 loads, two edges) | 480 |
+| capacitance points (one input, rise and fall, two cells) | 4 |
+| ngspice points in all | 978 |
 
-One buf_8 deck took 32.8 s on one thread, of which about 6.5 s is the model load and the first point, so a point costs about 0.27 s. The two decks together take about 1.1 core-minutes.
+On the kit's 7 by 7 grids the same two cells took 200 points. Before refinement, one buf_8 deck of 100 points took 32.8 s on one thread, of which about 6.5 s is the model load and the first point, so a point costs about 0.27 s.
 
 ## CI wall time
 
-| machine | `.ci/run` wall time |
-|---|---|
-| two cores (`taskset -c 0,1`) | 87 s |
-| eight cores | 95 s |
+| machine | `.ci/run` wall time | grids |
+|---|---|---|
+| two cores (`taskset -c 0,1`) | 311 s | refined (this run) |
+| two cores (`taskset -c 0,1`) | 87 s | kit (commit 79238c3) |
+| eight cores | 95 s | kit (commit 79238c3) |
 
-The ci scope has only two decks, so more than two cores cannot help, and the two runs differ by noise from other work on the machine. Separate runs of the parts on the same machine took about 8 s for `make test`, 33 s for the longer deck, 6 s for hashing the model closure into the cache key and 4 s for the fresh extraction of six cells. The rest of the time goes to `signoff run` and the Liberty steps, which were not timed on their own.
+The ci scope has only two decks, so more than two cores cannot help, and the two kit-grid runs differ by noise from other work on the machine.
 
 ## Against the budget
 
-The plan budgets 23 core-minutes for the tt arcs of all six cells (2,188 points, about 0.63 s a point) and 1 core-minute for six model loads. The two cells built so far need 1.1 core-minutes for 200 points, model loads included, so a point costs less than half of the budgeted figure. The plan expects the whole CI to take about 57 core-minutes, or about 30 minutes on two cores. What is built now takes under 2 minutes on two cores. The other cells, corners and the macromodels are not built, so most of the budget is not yet tested.
+The plan budgets 23 core-minutes for the tt arcs of all six cells (2,188 points on kit grids, about 3,000 with refined grids, about 0.63 s a point) and 1 core-minute for six model loads. The two cells built so far need about 4.5 core-minutes for 978 points. The refined grids hold 4.9 times the kit's points for these two cells, far more than the plan's estimate of about 1.4 times. If the other cells grow alike, the tt arcs of six cells come to about 10,700 points, or about 48 core-minutes at 0.27 s a point, instead of 23. With the rest of the plan's budget that would exceed the 60-minute limit on two cores, so the refinement target (half the arcs bound) and the CI sample must be weighed again when the other cells are built. What is built now takes about 5 minutes on two cores.
