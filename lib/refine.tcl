@@ -186,8 +186,6 @@ proc balvane::refine::wanted_points {grids jobs} {
         foreach layout [dict get $job layout] {
             set group_index [dict get $layout index]
             lassign [dict get $grids $name $group_index] slews loads
-            set points [concat \
-                [lmap pair [lmap slew $slews {lmap load $loads {list $slew $load}}] {set pair}] ]
             set coordinates {}
             foreach slew $slews {
                 foreach load $loads {
