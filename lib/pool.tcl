@@ -76,8 +76,8 @@ proc balvane::pool::start_next {worker} {
     puts $channel "set num_threads=1"
     close $channel
 
-    set command "cd [list $dir] || exit 1; OMP_NUM_THREADS=1 ngspice -b deck.sp >stdout.txt 2>stderr.txt </dev/null; echo \$? >exit_code.txt"
-    set pipe [open [list | sh -c $command] r]
+    set command {cd "$1" || exit 1; OMP_NUM_THREADS=1 ngspice -b deck.sp >stdout.txt 2>stderr.txt </dev/null; echo $? >exit_code.txt}
+    set pipe [open [list | sh -c $command sh $dir] r]
     fconfigure $pipe -blocking 0
     incr state(running)
     fileevent $pipe readable [list ::balvane::pool::finished $pipe $worker [dict get $job name] $dir]

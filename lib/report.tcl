@@ -93,6 +93,43 @@ proc balvane::report::kit_indices {slews loads kit_slews kit_loads} {
     return $kept
 }
 
+# The grid indices to count for every cell of a reference table at CORNER: the
+# kit's own points of a refined grid, or every point of a cell that kept the
+# kit grid (no grid file).
+proc balvane::report::kit_keep {csv run_spec grids corner} {
+    set run [balvane::spec::read_run $run_spec]
+    if {![dict exists $run corners $corner]} {
+        error "report: corner $corner is not in $run_spec"
+    }
+    set liberty [dict get $run corners $corner liberty]
+    set header [balvane::liberty::read_header $liberty]
+    set keep [dict create]
+    foreach cell [dict keys [kit_medians $csv]] {
+        set kit [balvane::liberty::grids $header [balvane::liberty::read_cell $liberty $cell] $cell]
+        set path [file join $grids $corner $cell.tcl]
+        if {![file exists $path]} {
+            set refined [dict create]
+            foreach group $kit {
+                dict set refined [list [dict get $group related_pin] [dict get $group output]] \
+                    [dict create slews [dict get $group tables cell_rise slews] loads [dict get $group tables cell_rise loads]]
+            }
+        } else {
+            set refined [dict create]
+            dict for {key grid} [balvane::spec::read_grid $path] {
+                dict set refined [lrange $key 0 1] $grid
+            }
+        }
+        if {[dict size $refined] != 1 || [llength $kit] != 1} {
+            error "report: $cell has more than one timing group, which the kit comparison by grid point does not handle yet"
+        }
+        set grid [lindex [dict values $refined] 0]
+        set group [lindex $kit 0]
+        dict set keep $cell [kit_indices [dict get $grid slews] [dict get $grid loads] \
+            [dict get $group tables cell_rise slews] [dict get $group tables cell_rise loads]]
+    }
+    return $keep
+}
+
 proc balvane::report::kit_median_table {path {keep ""}} {
     set lines [list "| cell | table | entries | median error |" "|---|---|---|---|"]
     dict for {cell tables} [kit_medians $path $keep] {

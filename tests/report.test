@@ -79,6 +79,21 @@ test report-kit-indices-missing {a refined grid that lost a kit value fails} -bo
     failure {balvane::report::kit_indices {0.01 0.02} {0.001 0.002} {0.01 0.05} {0.001 0.002}}
 } -result "report: the refined grid holds 2 of the kit's 4 points"
 
+set run_spec [file join [file dirname $here] spec run.tcl]
+
+test report-kit-keep-kit-grid {a cell with no grid file keeps every kit point} -body {
+    set keep [balvane::report::kit_keep [case buf_8.csv] $run_spec [file join $here cases report nogrids] tt_025C_1v80]
+    list [dict keys $keep] [llength [dict get $keep sky130_fd_sc_hd__buf_8]] [lindex [dict get $keep sky130_fd_sc_hd__buf_8] end]
+} -result {sky130_fd_sc_hd__buf_8 49 {6 6}}
+
+test report-kit-keep-lost-points {a grid file that lost kit points fails} -body {
+    failure {balvane::report::kit_keep [case buf_8.csv] $run_spec [file join $here cases report grids] tt_025C_1v80}
+} -result "report: the refined grid holds 4 of the kit's 49 points"
+
+test report-kit-keep-corner {a corner outside the run spec fails} -body {
+    failure {balvane::report::kit_keep [case buf_8.csv] $run_spec [file join $here cases report grids] nokit_025C_1v80}
+} -result "report: corner nokit_025C_1v80 is not in $run_spec"
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {
