@@ -2,10 +2,11 @@ Characterisation
 ================
 
 We characterise each cell from its own RC netlist, extracted from the kit's
-layout, in ngspice with the run spec's model library. One deck holds one cell
-at one corner, so the models load once per cell. The deck's control block
-walks through every point, and every number in the written Liberty comes from
-those runs.
+layout, in ngspice with the run spec's model library. A deck holds up to 200
+points of one cell at one corner, so the models load once for many points and
+a large cell still spreads over the cores. The deck's control block walks
+through its points, and every number in the written Liberty comes from those
+runs.
 
 Extraction
 ----------
@@ -159,11 +160,13 @@ Decks and points
 ----------------
 
 Arcs come from the cell's Liberty function in ``spec/cells.tcl``. Every input
-that an output depends on gets one timing group per sense, and the tables of a
-group take the slowest sensitising side state at every entry. Every table uses
-the refined index values of its group in ``spec/grids/CORNER/CELL.tcl``, or the
-index values of the same table in the shipped Liberty where a cell has no grid
-file.
+that an output depends on gets one timing group per sense, so mux2_2's S has a
+positive and a negative unate group. A group has one or more sensitising side
+states (the levels of the other inputs that let the input through in that
+sense), and each table entry takes the slowest of them, because a Liberty arc
+without ``when`` must hold for every state. Every table uses the refined index
+values of its group in ``spec/grids/CORNER/CELL.tcl``, or the index values of
+the same table in the shipped Liberty where a cell has no grid file.
 
 Each input is a PWL source and each output a load capacitor. A point sets them
 with ``alter``, destroys the previous plot, runs ``tran`` and measures:
@@ -181,23 +184,85 @@ with ``alter``, destroys the previous plot, runs ``tran`` and measures:
        ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library``
    * - rise_capacitance, fall_capacitance
      - charge drawn from the input source while its ramp runs, divided by VDD
+   * - settling check
+     - output voltage at the last time point
 
 The input is a straight ramp from 20 ps on. Its 0% to 100% time is the table
 slew times the derate, divided by the span between the slew thresholds (0.6
 for 20% to 80%), which is the shipped ``normalized_driver_waveform``.
 Thresholds, derate, units and templates are read from the header of the
-shipped corner. The run stops 2 ns after the ramp, plus 50 ns times the ratio
-of the point's load to the largest load of the table, and the largest time
-step is a thousandth of the stop time. Pin capacitance is taken at the middle
-slew and the smallest load of the kit grid of the pin's first arc. Counting
-only the charge of the ramp keeps the Miller charge of the edge apart, so that
-rise and fall differ. The charge of the whole run depends only on the two
-settled states and is the same for both edges.
+shipped corner. Pin capacitance is taken at the middle slew and the smallest
+load of the kit grid of the pin's first arc. Counting only the charge of the
+ramp keeps the Miller charge of the edge apart, so that rise and fall differ.
+The charge of the whole run depends only on the two settled states and is the
+same for both edges.
 
-A point prints its name (group, table, state and grid index) before its
+Each cell and corner runs in two stages.
+
+1. Screening. Every state of every table is simulated at the four corners and
+   the centre of the table's grid, with a long stop time: 2 ns after the ramp
+   plus 50 ns times the ratio of the point's load to the largest load of the
+   table, at a largest step of a thousandth of the stop time. The pin
+   capacitance points run here too.
+2. Fill. Where one state is the slowest in both delay and transition at all
+   five points, only that state fills the grid. Otherwise every state fills
+   the whole grid, and each entry takes the slowest. Every grid point is
+   simulated in this stage, the five screening points included, so a table
+   comes from one kind of run.
+
+A fill point stops after its own edge, at the ramp end plus three times its
+expected delay and transition. The expected values come from the screening
+points of its table: the bilinear value of the four corners (slowest state,
+negative delays as zero), scaled up by the ratio of the centre's value to the
+corners' value there when the centre is the larger. The largest time step is
+the stop time over 500, and at most the expected transition over 16, because a
+slow ramp on a light load gives a sharp output edge late in a long run.
+
+Every timing point checks at its stop time that its output lies within 1% of
+VDD of the rail its edge ends on. A point that has not settled fails its deck,
+named in the error, and nothing of that deck is used.
+
+The step rule was chosen by ``make steps`` (``lib/steps.tcl``), which runs a
+fixed sample on the kit grid of every built cell at tt_025C_1v80 (slew and load
+indices 0, 2, 4 and 6 of every table, in the states that screening chose)
+under several rules, and compares each with the same points at a step of the
+stop time over 5,000. ``reports/time_steps.md`` holds the figures. The rule of
+500 and 16 steps left at most 0.06 of the arcs bound over the four cells, where
+the long stop at 1,000 steps left 0.12, and it costs about half as much a
+point (runs of 2026-12-20 on this change).
+
+A point prints its name (stage, group, table, state and grid index) before its
 measures. A deck fails as a whole on a non-zero exit code, on any error line
-or ``failed`` measure on either output stream, on a garbled number and on a
-missing or repeated point or measure. No value is ever filled in.
+or ``failed`` measure on either output stream, on a garbled number, on a
+missing or repeated point or measure and on an unsettled output. No value is
+ever filled in. The other decks still run, and the run then stops with every
+failed deck listed.
+
+Decks and cores
+~~~~~~~~~~~~~~~
+
+The points of a stage are split into decks of at most 200 points
+(``-deck_points``), as even as the count allows, so that the job list
+balances over the cores. A point's result does not depend on its deck, because
+every point starts from its own operating point, and a test holds the Liberty
+of a fake cell byte for byte equal from one deck and from 29. The pool starts
+the costliest deck first, by points times the netlist's element count, and a
+cell's fill decks join the queue as soon as its screening is in. Both
+``characterise`` and ``refine`` print a progress line on standard error after
+every deck: decks and points done of those known so far, cells still in
+screening, failed decks and the time since the start.
+
+Cells held out of the library
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A cell whose model misses at a corner is left out of that corner's written
+library. It stands on the pending list as ``NAME:liberty:CELL/CORNER/present``,
+the form in which signoff takes a missing cell, with its measured error.
+``characterise`` reads these rows and writes such a cell to
+``build/held/CORNER/CELL.lib``, which ``balvane merge`` and the tt samples do
+not read. ``make held`` runs ``signoff run signoff/held.toml --only reference``
+on the held-out tt libraries and prints their kit medians, so the error on the
+list can be checked on every CI run.
 
 Grid refinement
 ---------------
@@ -212,7 +277,9 @@ bilinear value at such a point uses more than half the bound in any of the
 four tables, the middle of that interval is added (both intervals for a cell
 centre). At most three rounds add values, and a last round checks every
 middle and centre of the final grid against the whole bound. A group that
-still misses stops the run.
+still misses stops the run. Every round screens the side states on its own
+grid and simulates the new points in the states that screening chose, with
+the stop time and step of the fill stage.
 
 The index values are written to ``spec/grids/CORNER/CELL.tcl`` and committed,
 so CI and every baseline use the same points without refining again. A grid
@@ -231,9 +298,12 @@ a second OpenMP thread for device evaluation whatever ``OMP_NUM_THREADS``
 says. Results do not change with the thread count.
 
 The cache key is the SHA-256 of the deck text, of every file in the include
-closure of the netlist and of the model file, of the ngspice version line and
-of the options. An entry ends with the hash of its own body, and an entry
-that is cut short or altered is deleted and run again.
+closure of the netlist and of the model file, of the ngspice version line, of
+the ngspice binary and of the options. The binary is the file that ``PATH``
+gives for ``ngspice``, with symbolic links followed to their target; a wrapper
+script on ``PATH`` is hashed itself, since it is what runs. Without an ngspice
+on ``PATH`` no key is made. An entry ends with the hash of its own body, and an
+entry that is cut short or altered is deleted and run again.
 
 Liberty
 -------
@@ -248,9 +318,6 @@ kit's LEF. ``balvane merge`` joins the libraries of one corner into
 Limits of this version
 ----------------------
 
-- A group with several side states simulates every state on the whole grid.
-  The five-point screening of side states is written and tested but not yet
-  used by the deck generator.
 - Refinement checks the middles and centres of the final grid, not every
   point between them.
 - Three-state arcs and the capacitance of a three-state pin with the driver

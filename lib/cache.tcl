@@ -2,11 +2,29 @@ package require sha256
 
 namespace eval balvane::cache {
     variable file_hashes [dict create]
-    variable ngspice_version ""
+    variable ngspice_versions [dict create]
+    variable sha256sum [lindex [auto_execok sha256sum] 0]
 }
 
+# Text goes through sha256sum as well: tcllib's sha256 in plain Tcl took 24 s
+# to check the trailers of seven cached decks.
 proc balvane::cache::sha256_text {text} {
-    return [sha2::sha256 -hex [encoding convertto utf-8 $text]]
+    variable sha256sum
+    if {$sha256sum eq ""} {
+        error "cache: sha256sum is not installed, so no text can be hashed"
+    }
+    set channel [open |[list $sha256sum] r+]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [encoding convertto utf-8 $text]
+    chan close $channel write
+    set output [read $channel]
+    if {[catch {close $channel} message]} {
+        error "cache: sha256sum failed on a text: $message"
+    }
+    if {![regexp {^([0-9a-f]{64})\s} $output -> digest]} {
+        error "cache: sha256sum printed no digest for a text: $output"
+    }
+    return $digest
 }
 
 # File hashes are kept for the life of the process, keyed by path, size and
@@ -22,18 +40,69 @@ proc balvane::cache::file_hash {path} {
     file stat $path info
     set stamp [list $path $info(size) $info(mtime)]
     if {$info(mtime) >= $now} {
-        return [sha2::sha256 -hex -filename $path]
+        return [file_digest $path]
     }
     if {![dict exists $file_hashes $stamp]} {
-        dict set file_hashes $stamp [sha2::sha256 -hex -filename $path]
+        dict set file_hashes $stamp [file_digest $path]
     }
     return [dict get $file_hashes $stamp]
+}
+
+# Files are hashed by coreutils' sha256sum, because tcllib's sha256 in plain
+# Tcl takes about 50 s for the ngspice binary and 20 s for the model closure.
+proc balvane::cache::file_digest {path} {
+    variable sha256sum
+    if {$sha256sum eq ""} {
+        error "cache: sha256sum is not installed, so $path cannot be hashed"
+    }
+    if {[catch {exec $sha256sum -- $path} output]} {
+        error "cache: sha256sum could not hash $path: $output"
+    }
+    if {![regexp {^([0-9a-f]{64})\s} $output -> digest]} {
+        error "cache: sha256sum printed no digest for $path: $output"
+    }
+    return $digest
 }
 
 # Every file that a SPICE file pulls in through .include, .inc and .lib,
 # followed recursively. Relative paths are taken from the including file's
 # folder, as ngspice does.
 proc balvane::cache::closure {path {seen {}}} {
+    variable closures
+    if {[llength $seen] == 0} {
+        set root [file normalize $path]
+        if {[info exists closures] && [dict exists $closures $root]} {
+            lassign [dict get $closures $root] files stamps
+            if {[Stamps $files] eq $stamps} {
+                return $files
+            }
+        }
+        set files [Closure $path]
+        set stamps [Stamps $files]
+        if {[lsearch -exact $stamps fresh] < 0} {
+            dict set closures $root [list $files $stamps]
+        }
+        return $files
+    }
+    Closure $path $seen
+}
+
+# Size and modification time of every file, or "fresh" for one modified in
+# the current second, whose stamp cannot be trusted yet
+proc balvane::cache::Stamps {files} {
+    set now [clock seconds]
+    lmap path $files {
+        if {[catch {file stat $path info}]} {
+            list missing
+        } elseif {$info(mtime) >= $now} {
+            list fresh
+        } else {
+            list $info(size) $info(mtime)
+        }
+    }
+}
+
+proc balvane::cache::Closure {path {seen {}}} {
     set path [file normalize $path]
     if {[lsearch -exact $seen $path] >= 0} {
         return $seen
@@ -58,35 +127,71 @@ proc balvane::cache::closure {path {seen {}}} {
         if {[file pathtype $target] ne "absolute"} {
             set target [file join [file dirname $path] $target]
         }
-        set seen [closure $target $seen]
+        set seen [Closure $target $seen]
     }
     return $seen
 }
 
+# The ngspice that PATH gives, as a real file: symbolic links are followed to
+# their target. A wrapper script stays as it is, because it is what runs.
+proc balvane::cache::ngspice_binary {} {
+    set found [lindex [auto_execok ngspice] 0]
+    if {$found eq ""} {
+        error "cache: no ngspice on PATH"
+    }
+    set path [file normalize $found]
+    set hops 0
+    while {![catch {file type $path} type] && $type eq "link"} {
+        if {[incr hops] > 40} {
+            error "cache: ngspice at $found is a loop of symbolic links"
+        }
+        set path [file normalize [file join [file dirname $path] [file readlink $path]]]
+    }
+    if {![file isfile $path]} {
+        error "cache: ngspice at $found leads to $path, which is not a file"
+    }
+    return $path
+}
+
+proc balvane::cache::ngspice_hash {} {
+    return [file_hash [ngspice_binary]]
+}
+
+# Kept per binary path, size and modification time, as file hashes are, so
+# that an ngspice replaced under the same path is asked again.
 proc balvane::cache::ngspice_version {} {
-    variable ngspice_version
-    if {$ngspice_version eq ""} {
+    variable ngspice_versions
+    set binary [ngspice_binary]
+    file stat $binary info
+    set stamp [list $binary $info(size) $info(mtime)]
+    if {$info(mtime) >= [clock seconds] || ![dict exists $ngspice_versions $stamp]} {
         set output [exec ngspice --version 2>@1]
+        set version ""
         foreach line [split $output \n] {
             if {[regexp {ngspice-\S+} $line]} {
-                set ngspice_version [string trim $line " *"]
+                set version [string trim $line " *"]
                 break
             }
         }
-        if {$ngspice_version eq ""} {
+        if {$version eq ""} {
             error "cache: no version line in 'ngspice --version'"
         }
+        dict set ngspice_versions $stamp $version
     }
-    return $ngspice_version
+    return [dict get $ngspice_versions $stamp]
 }
 
 # The key covers the deck, every file in its include closure, the simulator
-# version and the options.
-proc balvane::cache::key {deck_text included_files options {version ""}} {
+# version and binary, and the options. VERSION and BINARY_HASH stand in for
+# the installed ngspice when given.
+proc balvane::cache::key {deck_text included_files options {version ""} {binary_hash ""}} {
     if {$version eq ""} {
         set version [ngspice_version]
     }
-    set parts [list deck [sha256_text $deck_text] version $version options $options]
+    if {$binary_hash eq ""} {
+        set binary_hash [ngspice_hash]
+    }
+    set parts [list deck [sha256_text $deck_text] version $version ngspice $binary_hash options $options]
     set files {}
     foreach root $included_files {
         foreach path [closure $root] {

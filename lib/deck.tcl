@@ -4,7 +4,11 @@ namespace eval balvane::deck {
     variable ramp_start 20e-12          ;# input edge starts after the operating point
     variable tail_base 2e-9             ;# settling time added to every point
     variable tail_per_load 50e-9        ;# more settling time at the largest load
-    variable steps 1000                 ;# the maximum time step is tstop / steps
+    variable steps 500                  ;# the maximum time step is tstop / steps
+    variable edge_steps 16              ;# and at most the expected output transition / edge_steps
+    variable screen_steps 1000          ;# steps of a point without its own stop time
+    variable settle_margin 3.0          ;# edge stop: ramp end plus this many delays and transitions
+    variable settle_band 0.01           ;# settled output lies within this share of vdd from its rail
 }
 
 proc balvane::deck::template {name} {
@@ -57,6 +61,36 @@ proc balvane::deck::stop_time {ramp load max_load} {
     return [expr {$ramp_start + $ramp + $tail_base + $tail_per_load * $load / $max_load}]
 }
 
+# Stop time from the point's expected delay and transition, in seconds. A
+# negative delay (a slow ramp on a light load) adds nothing.
+proc balvane::deck::edge_stop {ramp delay transition} {
+    variable ramp_start
+    variable settle_margin
+    foreach {name value} [list delay $delay transition $transition] {
+        if {![string is double -strict $value]} {
+            error "deck: expected $name '$value' is not a number"
+        }
+    }
+    if {$transition <= 0} {
+        error "deck: expected transition $transition is not positive"
+    }
+    return [expr {$ramp_start + $ramp + $settle_margin * (max($delay, 0.0) + $transition)}]
+}
+
+# The settling check of a timing point: its output at the stop time must lie
+# within the band of the rail that its edge ends on. Returns an empty string
+# or the reason it failed.
+proc balvane::deck::unsettled {point value vdd} {
+    variable settle_band
+    set rail [expr {[dict get $point output_edge] eq "rise" ? $vdd : 0.0}]
+    set distance [expr {abs($value - $rail)}]
+    if {$distance <= $settle_band * $vdd} {
+        return ""
+    }
+    format "point %s has not settled at its stop time: output %.4g V, %.2f%% of vdd from its rail" \
+        [dict get $point name] $value [expr {100.0 * $distance / $vdd}]
+}
+
 # Input and output levels of a point, in volts.
 proc balvane::deck::levels {thresholds vdd input_edge output_edge} {
     set output_lower [expr {[dict get $thresholds slew_lower_threshold_pct_$output_edge] * $vdd / 100.0}]
@@ -106,9 +140,14 @@ proc balvane::deck::alters {context point ramp} {
 
 # The control lines of one point. A point is a dict with name, kind (timing
 # or capacitance), input, input_edge, slew, load, max_load, state (levels of
-# the other inputs) and, for timing, output and output_edge.
+# the other inputs) and, for timing, output and output_edge. A point with
+# expected delay and transition (seconds) stops after its own edge; the others
+# take the long stop of the load. A point may set its own steps and
+# edge_steps.
 proc balvane::deck::point_text {context point} {
     variable steps
+    variable edge_steps
+    variable screen_steps
     set name [dict get $point name]
     if {![regexp {^[A-Za-z0-9_.:/+-]+$} $name]} {
         error "deck: point name '$name' is not a plain word"
@@ -116,9 +155,31 @@ proc balvane::deck::point_text {context point} {
     set input_edge [dict get $point input_edge]
     check_edge $input_edge
     set ramp [ramp_time [dict get $point slew] [dict get $context thresholds] $input_edge]
-    set stop [stop_time $ramp [dict get $point load] [dict get $point max_load]]
+    set counts [dict create steps $steps edge_steps $edge_steps]
+    foreach key {steps edge_steps} {
+        if {[dict exists $point $key]} {
+            set count [dict get $point $key]
+            if {![string is integer -strict $count] || $count < ($key eq "steps" ? 1 : 0)} {
+                error "deck: point $name asks for $count $key"
+            }
+            dict set counts $key $count
+        }
+    }
+    if {[dict exists $point expected]} {
+        # A slow ramp on a light load gives a sharp output edge late in a
+        # long run, so the step also follows the expected transition.
+        lassign [dict get $point expected] delay transition
+        set stop [edge_stop $ramp $delay $transition]
+        set step [expr {$stop / [dict get $counts steps]}]
+        if {[dict get $counts edge_steps] > 0} {
+            set step [expr {min($step, $transition / [dict get $counts edge_steps])}]
+        }
+    } else {
+        set stop [stop_time $ramp [dict get $point load] [dict get $point max_load]]
+        set step [expr {$stop / $screen_steps}]
+    }
     set map [list @POINT@ $name @ALTERS@ [alters $context $point $ramp] \
-        @TSTEP@ [number [expr {$stop / $steps}]] @TSTOP@ [number $stop] \
+        @TSTEP@ [number $step] @TSTOP@ [number $stop] \
         @INPUT@ [dict get $point input]]
 
     switch -- [dict get $point kind] {
@@ -150,7 +211,7 @@ proc balvane::deck::point_text {context point} {
 # Measures that each kind of point prints.
 proc balvane::deck::measures {kind} {
     switch -- $kind {
-        timing { return {delay transition} }
+        timing { return {delay transition settle} }
         capacitance { return {charge} }
     }
     error "deck: no measures for kind '$kind'"

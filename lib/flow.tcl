@@ -5,11 +5,23 @@ namespace eval balvane::flow {
 
 proc balvane::flow::options {defaults arguments} {
     set options $defaults
+    if {[llength $arguments] % 2} {
+        error "option [lindex $arguments end] has no value"
+    }
     foreach {name value} $arguments {
         if {![dict exists $defaults $name]} {
             error "unknown option $name (expected one of [join [dict keys $defaults] {, }])"
         }
         dict set options $name $value
+    }
+    foreach name {-workers -deck_points} {
+        if {![dict exists $options $name]} {
+            continue
+        }
+        set value [dict get $options $name]
+        if {$value ne "" && (![regexp {^[0-9]+$} $value] || [scan $value %d] < 1)} {
+            error "option $name must be a positive integer, not '$value'"
+        }
     }
     return $options
 }
@@ -69,14 +81,19 @@ proc balvane::flow::group_key {group} {
     list [dict get $group input] [dict get $group output] [dict get $group sense]
 }
 
-# One timing point. SLEW, LOAD and MAX_LOAD are in library units.
-proc balvane::flow::timing_point {name group edge state slew load max_load units} {
+# One timing point. SLEW, LOAD and MAX_LOAD are in library units, EXPECTED
+# is the estimated delay and transition in seconds (see estimate).
+proc balvane::flow::timing_point {name group edge state slew load max_load units {expected ""}} {
     lassign $edge table input_edge output_edge
-    dict create name $name kind timing input [dict get $group input] output [dict get $group output] \
+    set point [dict create name $name kind timing input [dict get $group input] output [dict get $group output] \
         input_edge $input_edge output_edge $output_edge \
         slew [expr {$slew * [dict get $units time]}] \
         load [expr {$load * [dict get $units capacitance]}] \
-        max_load [expr {$max_load * [dict get $units capacitance]}] state $state
+        max_load [expr {$max_load * [dict get $units capacitance]}] state $state]
+    if {$expected ne ""} {
+        dict set point expected $expected
+    }
+    return $point
 }
 
 # A grid that differs in size from the kit's table gets a template of its own,
@@ -116,7 +133,6 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids "
             }
         }
     }
-    set points {}
     set layout {}
     set group_index 0
     foreach group $groups {
@@ -144,21 +160,6 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids "
         }
         set max_load [tcl::mathfunc::max {*}[dict get $grid cell_rise loads] {*}[dict get $grid cell_fall loads]]
 
-        foreach edge [balvane::arcs::edges [dict get $group sense]] {
-            set table [lindex $edge 0]
-            set slews [dict get $grid $table slews]
-            set loads [dict get $grid $table loads]
-            set state_index 0
-            foreach state [dict get $group states] {
-                for {set i 0} {$i < [llength $slews]} {incr i} {
-                    for {set j 0} {$j < [llength $loads]} {incr j} {
-                        lappend points [timing_point g$group_index.$table.s$state_index.$i.$j $group $edge $state \
-                            [lindex $slews $i] [lindex $loads $j] $max_load $units]
-                    }
-                }
-                incr state_index
-            }
-        }
         lappend layout [dict create group $group grid $grid kit $kit index $group_index max_load $max_load]
         incr group_index
     }
@@ -168,6 +169,7 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids "
     # sensitising state. The kit grid keeps the point where it was when the
     # grid is refined.
     set capacitance {}
+    set capacitance_points {}
     foreach pin $inputs {
         set found ""
         foreach item $layout {
@@ -185,24 +187,157 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids "
         set load [expr {[lindex $loads 0] * [dict get $units capacitance]}]
         set max_load [expr {[tcl::mathfunc::max {*}$loads] * [dict get $units capacitance]}]
         foreach edge {rise fall} {
-            lappend points [dict create name cap.$pin.$edge kind capacitance input $pin \
+            lappend capacitance_points [dict create name cap.$pin.$edge kind capacitance input $pin \
                 input_edge $edge slew $slew load $load max_load $max_load \
                 state [lindex [dict get $found group states] 0]]
         }
         dict set capacitance $pin max_transition [tcl::mathfunc::max {*}$slews]
     }
 
-    set expected [dict create]
-    foreach point $points {
-        dict set expected [dict get $point name] [balvane::deck::measures [dict get $point kind]]
-    }
     return [dict create label $label context $context header $header thresholds $thresholds units $units \
-        points $points expected $expected layout $layout capacitance $capacitance \
-        deck [balvane::deck::cell_deck $context $points] cell_spec $cell_spec]
+        layout $layout capacitance $capacitance capacitance_points $capacitance_points cell_spec $cell_spec]
 }
 
-# Turn parsed measures into the cell dict of the Liberty writer.
-proc balvane::flow::cell_data {job results area} {
+# SIDE-STATE SCREENING
+
+# Every state of every table at the four corners and the centre of its grid,
+# with the long stop time, and the pin capacitance points.
+proc balvane::flow::screen_points {job} {
+    set points {}
+    foreach item [dict get $job layout] {
+        set group [dict get $item group]
+        set index [dict get $item index]
+        foreach edge [balvane::arcs::edges [dict get $group sense]] {
+            set table [lindex $edge 0]
+            set slews [dict get $item grid $table slews]
+            set loads [dict get $item grid $table loads]
+            set state_index 0
+            foreach state [dict get $group states] {
+                foreach pair [balvane::tables::screen_points $slews $loads] {
+                    lassign $pair i j
+                    lappend points [timing_point x$index.$table.s$state_index.$i.$j $group $edge $state \
+                        [lindex $slews $i] [lindex $loads $j] [dict get $item max_load] [dict get $job units]]
+                }
+                incr state_index
+            }
+        }
+    }
+    concat $points [dict get $job capacitance_points]
+}
+
+# Screened values of one table: STATE -> {i j} -> value of MEASURE.
+proc balvane::flow::screened {job screen index table measure} {
+    set item [lindex [dict get $job layout] $index]
+    set slews [dict get $item grid $table slews]
+    set loads [dict get $item grid $table loads]
+    set values [dict create]
+    set count [llength [dict get $item group states]]
+    for {set state 0} {$state < $count} {incr state} {
+        foreach pair [balvane::tables::screen_points $slews $loads] {
+            lassign $pair i j
+            set name x$index.$table.s$state.$i.$j
+            if {![dict exists $screen $name $measure]} {
+                error "[dict get $job label]: screening point $name has no $measure"
+            }
+            dict set values $state $pair [dict get $screen $name $measure]
+        }
+    }
+    return $values
+}
+
+# States that fill a table: the one state that is slowest in delay and in
+# transition at every screening point, or else every state.
+proc balvane::flow::fill_states {job screen index table} {
+    set delay [balvane::tables::fill_states [screened $job $screen $index $table delay]]
+    set transition [balvane::tables::fill_states [screened $job $screen $index $table transition]]
+    if {[llength $delay] == 1 && $delay eq $transition} {
+        return $delay
+    }
+    return [dict keys [screened $job $screen $index $table delay]]
+}
+
+# Expected delay and transition in seconds at a slew and load (library
+# units): the bilinear value of the four grid corners, slowest state, scaled
+# up by the centre's own value where the corners underestimate it.
+proc balvane::flow::estimate {job screen index table slew load} {
+    set item [lindex [dict get $job layout] $index]
+    set slews [dict get $item grid $table slews]
+    set loads [dict get $item grid $table loads]
+    set last_i [expr {[llength $slews] - 1}]
+    set last_j [expr {[llength $loads] - 1}]
+    set centre [list [expr {$last_i / 2}] [expr {$last_j / 2}]]
+    set result {}
+    foreach measure {delay transition} {
+        set by_state [screened $job $screen $index $table $measure]
+        set slowest [dict create]
+        dict for {state values} $by_state {
+            dict for {pair value} $values {
+                set value [expr {max($value, 0.0)}]
+                if {![dict exists $slowest $pair] || $value > [dict get $slowest $pair]} {
+                    dict set slowest $pair $value
+                }
+            }
+        }
+        set corners [list [dict get $slowest {0 0}] [dict get $slowest [list 0 $last_j]] \
+            [dict get $slowest [list $last_i 0]] [dict get $slowest [list $last_i $last_j]]]
+        set at_centre [Corners $slews $loads $corners [lindex $slews [lindex $centre 0]] [lindex $loads [lindex $centre 1]]]
+        set scale 1.0
+        if {$at_centre > 0 && [dict get $slowest $centre] > $at_centre} {
+            set scale [expr {[dict get $slowest $centre] / $at_centre}]
+        }
+        lappend result [expr {$scale * [Corners $slews $loads $corners $slew $load]}]
+    }
+    return $result
+}
+
+# Bilinear value of the four corner values of a grid. An axis with a single
+# index value has no slope.
+proc balvane::flow::Corners {slews loads corners slew load} {
+    lassign $corners low_low low_high high_low high_high
+    set weights {}
+    foreach index [list $slews $loads] x [list $slew $load] {
+        set first [lindex $index 0]
+        set last [lindex $index end]
+        lappend weights [expr {$last > $first ? ($x - $first) / double($last - $first) : 0.0}]
+    }
+    lassign $weights u w
+    expr {(1.0 - $u) * ((1.0 - $w) * $low_low + $w * $low_high) + $u * ((1.0 - $w) * $high_low + $w * $high_high)}
+}
+
+# Every grid point of every table in its fill states, each with its expected
+# edge. Returns the points and the plan, INDEX.TABLE -> state indices.
+proc balvane::flow::grid_fill {job name screen} {
+    set points {}
+    set plan [dict create]
+    foreach item [dict get $job layout] {
+        set group [dict get $item group]
+        set index [dict get $item index]
+        foreach edge [balvane::arcs::edges [dict get $group sense]] {
+            set table [lindex $edge 0]
+            set slews [dict get $item grid $table slews]
+            set loads [dict get $item grid $table loads]
+            set states [fill_states $job $screen $index $table]
+            dict set plan $index.$table $states
+            foreach state_index $states {
+                set state [lindex [dict get $group states] $state_index]
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        set slew [lindex $slews $i]
+                        set load [lindex $loads $j]
+                        lappend points [timing_point g$index.$table.s$state_index.$i.$j $group $edge $state \
+                            $slew $load [dict get $item max_load] [dict get $job units] \
+                            [estimate $job $screen $index $table $slew $load]]
+                    }
+                }
+            }
+        }
+    }
+    dict create points $points plan $plan
+}
+
+# Turn parsed measures into the cell dict of the Liberty writer. PLAN gives
+# the states that fill each table (see grid_fill); by default every state.
+proc balvane::flow::cell_data {job results area {plan ""}} {
     variable tables
     set label [dict get $job label]
     set vdd [dict get $job context vdd]
@@ -238,7 +373,15 @@ proc balvane::flow::cell_data {job results area} {
             set loads [dict get $grid $delay_table loads]
             set delays [dict create]
             set transitions [dict create]
-            for {set state 0} {$state < [llength [dict get $group states]]} {incr state} {
+            if {$plan ne ""} {
+                if {![dict exists $plan $index.$delay_table]} {
+                    error "$label: no states were planned for group $index, $delay_table"
+                }
+                set states [dict get $plan $index.$delay_table]
+            } else {
+                set states [lsearch -all [dict get $group states] *]
+            }
+            foreach state $states {
                 set delay_rows {}
                 set slew_rows {}
                 for {set i 0} {$i < [llength $slews]} {incr i} {
@@ -246,6 +389,9 @@ proc balvane::flow::cell_data {job results area} {
                     set slew_row {}
                     for {set j 0} {$j < [llength $loads]} {incr j} {
                         set point g$index.$delay_table.s$state.$i.$j
+                        if {![dict exists $results $point]} {
+                            error "$label: point $point is missing from the results"
+                        }
                         set transition [dict get $results $point transition]
                         if {$transition <= 0} {
                             error "$label: point $point has a transition of $transition s"
@@ -309,91 +455,277 @@ proc balvane::flow::load {options} {
         grids [{*}$at ${-grids}]]
 }
 
-# Simulate decks through the cache and the pool. DECKS maps a name to a dict
-# with deck, context, expected and label. Returns NAME -> parsed results and
-# the number of decks that ran; any failed deck fails the whole call.
-proc balvane::flow::simulate {decks build workers} {
-    set cache [file join $build cache]
-    set to_run {}
-    set outputs [dict create]
-    set keys [dict create]
-    dict for {name item} $decks {
-        set context [dict get $item context]
-        set key [balvane::cache::key [dict get $item deck] \
-            [list [dict get $context netlist] [dict get $context model]] [dict get $context options]]
-        dict set keys $name $key
-        set stored [balvane::cache::fetch $cache $key]
-        if {$stored ne ""} {
-            dict set outputs $name $stored
-        } else {
-            lappend to_run [dict create name $name deck [dict get $item deck]]
-        }
-    }
-    set ran [balvane::pool::run $to_run [file join $build run] $workers]
+# STAGED SIMULATION
 
-    set results [dict create]
-    set failures {}
-    dict for {name item} $decks {
-        if {[dict exists $ran $name]} {
-            set output [dict get $ran $name]
-        } else {
-            set output [dict get $outputs $name]
+# Points split into decks of at most LIMIT points, as even as the count allows.
+proc balvane::flow::split_points {points limit} {
+    set count [llength $points]
+    if {$count == 0} {
+        return {}
+    }
+    set decks [expr {($count + $limit - 1) / $limit}]
+    set size [expr {$count / $decks}]
+    set larger [expr {$count % $decks}]
+    set chunks {}
+    set start 0
+    for {set deck 0} {$deck < $decks} {incr deck} {
+        set end [expr {$start + $size + ($deck < $larger ? 1 : 0)}]
+        lappend chunks [lrange $points $start $end-1]
+        set start $end
+    }
+    return $chunks
+}
+
+# Elements of a netlist, as the relative cost of one of its points
+proc balvane::flow::netlist_weight {path} {
+    variable weights
+    if {![info exists weights] || ![dict exists $weights $path]} {
+        set channel [open $path r]
+        set count [llength [regexp -all -inline -line {^[XxMmRrCc]\S*\s} [read $channel]]]
+        close $channel
+        dict set weights $path [expr {max($count, 1)}]
+    }
+    dict get $weights $path
+}
+
+# Simulate the screening points of every job, and as soon as a job's
+# screening is in, its fill points. ITEMS maps a name to a dict with job,
+# screen (points) and fill (a command prefix called with the name and the
+# screening results that returns a dict with points and plan). Decks hold at
+# most LIMIT points. Returns a pair: NAME -> dict results (screening and
+# fill together) plan, and the totals of decks, decks run and points. Any
+# failed deck fails the whole call, after the rest ran.
+proc balvane::flow::run_staged {items build workers limit {what characterise}} {
+    variable Run
+    set Run [dict create items $items build $build limit $limit what $what \
+        decks [dict create] left [dict create] results [dict create] plans [dict create] \
+        failures {} started [clock milliseconds] decks_done 0 decks_known 0 \
+        points_done 0 points_known 0 ran 0 timings {}]
+    set queue {}
+    dict for {name item} $items {
+        dict set Run results $name [dict create]
+        lappend queue {*}[Stage $name screen [dict get $item screen]]
+    }
+    balvane::pool::run $queue [file join $build run] $workers ::balvane::flow::Finished
+
+    set failures [dict get $Run failures]
+    dict for {name item} $items {
+        if {![dict exists $Run plans $name] && ![llength $failures]} {
+            lappend failures "[dict get $item job label]: its fill stage never ran"
         }
-        if {[catch {
-            balvane::measure::parse [dict get $output stdout] [dict get $output stderr] \
-                [dict get $output exit_code] [dict get $item expected] [dict get $item label]
-        } parsed]} {
-            lappend failures $parsed
-            continue
-        }
-        if {[dict exists $ran $name]} {
-            balvane::cache::store $cache [dict get $keys $name] [dict get $output exit_code] \
-                [dict get $output stdout] [dict get $output stderr]
-        }
-        dict set results $name $parsed
     }
     if {[llength $failures]} {
-        error "[llength $failures] of [dict size $decks] decks failed:\n[join $failures \n]"
+        error "[llength $failures] of [dict get $Run decks_known] decks failed:\n[join $failures \n]"
     }
-    return [list $results [llength $to_run]]
+    set result [dict create]
+    dict for {name item} $items {
+        dict set result $name [dict create results [dict get $Run results $name] plan [dict get $Run plans $name]]
+    }
+    Timings $build $what [dict get $Run timings]
+    list $result [dict create decks [dict get $Run decks_known] ran [dict get $Run ran] \
+        points [dict get $Run points_known] seconds [expr {([clock milliseconds] - [dict get $Run started]) / 1000.0}] \
+        core_seconds [tcl::mathfunc::double [::tcl::mathop::+ 0 {*}[lmap row [dict get $Run timings] {lindex $row 2}]]]]
+}
+
+# Decks of one stage of one job. Cached decks are delivered at once; the
+# others are returned as pool jobs.
+proc balvane::flow::Stage {name stage points} {
+    variable Run
+    set job [dict get $Run items $name job]
+    set context [dict get $job context]
+    set chunks [split_points $points [dict get $Run limit]]
+    dict set Run left $name [llength $chunks]
+    if {[llength $chunks] == 0} {
+        return [Advance $name $stage]
+    }
+    set weight [netlist_weight [dict get $context netlist]]
+    set jobs {}
+    set cached {}
+    set number 0
+    foreach chunk $chunks {
+        set deck_name $name/$stage/$number
+        incr number
+        set expected [dict create]
+        foreach point $chunk {
+            dict set expected [dict get $point name] [balvane::deck::measures [dict get $point kind]]
+        }
+        set text [balvane::deck::cell_deck $context $chunk]
+        set key [balvane::cache::key $text [list [dict get $context netlist] [dict get $context model]] \
+            [dict get $context options]]
+        dict set Run decks $deck_name [dict create name $name stage $stage key $key points $chunk \
+            expected $expected label "[dict get $job label], $stage deck $number of [llength $chunks]"]
+        dict incr Run decks_known
+        dict incr Run points_known [llength $chunk]
+        set stored [balvane::cache::fetch [file join [dict get $Run build] cache] $key]
+        if {$stored ne ""} {
+            lappend cached $deck_name $stored
+        } else {
+            lappend jobs [dict create name $deck_name deck $text cost [expr {[llength $chunk] * $weight}]]
+        }
+    }
+    foreach {deck_name stored} $cached {
+        lappend jobs {*}[Deliver $deck_name $stored 1]
+    }
+    return $jobs
+}
+
+# Pool callback for a deck that ran
+proc balvane::flow::Finished {deck_name output} {
+    variable Run
+    dict incr Run ran
+    dict lappend Run timings [list $deck_name [llength [dict get $Run decks $deck_name points]] \
+        [dict get $output seconds]]
+    Deliver $deck_name $output 0
+}
+
+proc balvane::flow::Deliver {deck_name output from_cache} {
+    variable Run
+    set deck [dict get $Run decks $deck_name]
+    set name [dict get $deck name]
+    set job [dict get $Run items $name job]
+    set label [dict get $deck label]
+    if {[catch {
+        set parsed [balvane::measure::parse [dict get $output stdout] [dict get $output stderr] \
+            [dict get $output exit_code] [dict get $deck expected] $label]
+        set unsettled {}
+        foreach point [dict get $deck points] {
+            if {[dict get $point kind] eq "timing"} {
+                set reason [balvane::deck::unsettled $point \
+                    [dict get $parsed [dict get $point name] settle] [dict get $job context vdd]]
+                if {$reason ne ""} {
+                    lappend unsettled $reason
+                }
+            }
+        }
+        if {[llength $unsettled]} {
+            error "$label: [join $unsettled {; }]"
+        }
+    } message]} {
+        dict lappend Run failures $message
+        Progress
+        return {}
+    }
+    if {!$from_cache} {
+        balvane::cache::store [file join [dict get $Run build] cache] [dict get $deck key] \
+            [dict get $output exit_code] [dict get $output stdout] [dict get $output stderr]
+    }
+    dict set Run results $name [dict merge [dict get $Run results $name] $parsed]
+    dict incr Run decks_done
+    dict incr Run points_done [llength [dict get $deck points]]
+    dict set Run left $name [expr {[dict get $Run left $name] - 1}]
+    Progress
+    if {[dict get $Run left $name] > 0} {
+        return {}
+    }
+    Advance $name [dict get $deck stage]
+}
+
+# Wall time of every deck that ran, for the budget
+proc balvane::flow::Timings {build what rows} {
+    set path [file join $build run $what.decks.tsv]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "deck\tpoints\tseconds"
+    foreach row $rows {
+        puts $channel [join $row \t]
+    }
+    close $channel
+}
+
+# A job whose stage is complete: after screening, plan and queue its fill
+proc balvane::flow::Advance {name stage} {
+    variable Run
+    if {$stage ne "screen"} {
+        return {}
+    }
+    set item [dict get $Run items $name]
+    if {[catch {{*}[dict get $item fill] $name [dict get $Run results $name]} fill]} {
+        dict lappend Run failures "[dict get $item job label]: $fill"
+        return {}
+    }
+    dict set Run plans $name [dict get $fill plan]
+    Stage $name fill [dict get $fill points]
+}
+
+proc balvane::flow::Progress {} {
+    variable Run
+    set seconds [expr {([clock milliseconds] - [dict get $Run started]) / 1000}]
+    set screening 0
+    dict for {name item} [dict get $Run items] {
+        if {![dict exists $Run plans $name]} {
+            incr screening
+        }
+    }
+    puts stderr [format "balvane %s: %d of %d decks, %d of %d points, %d jobs in screening, %d failed, %d:%02d elapsed" \
+        [dict get $Run what] [dict get $Run decks_done] [dict get $Run decks_known] \
+        [dict get $Run points_done] [dict get $Run points_known] $screening \
+        [llength [dict get $Run failures]] [expr {$seconds / 60}] [expr {$seconds % 60}]]
 }
 
 proc balvane::flow::default_options {} {
     variable root
     dict create -root $root -scope ci -run spec/run.tcl -cells spec/cells.tcl \
-        -scopes spec/scopes.tcl -netlists netlists -grids spec/grids -build build -workers "" -lef ""
+        -scopes spec/scopes.tcl -netlists netlists -grids spec/grids -build build -workers "" -lef "" \
+        -deck_points 200 -pending signoff/pending
 }
 
 # Characterise every cell and corner of a scope and write one Liberty file per
 # cell and corner under BUILD/lib/CORNER/. A cell with a refined grid file
-# under spec/grids/CORNER/ uses its index values, the others the kit's.
+# under spec/grids/CORNER/ uses its index values, the others the kit's. A
+# cell and corner that the pending list leaves out of the library (a row
+# NAME:liberty:CELL/CORNER/present) is written under BUILD/held/CORNER/.
 proc balvane::flow::characterise {args} {
     set options [options [default_options] $args]
     set setup [load $options]
     set build [dict get $setup build]
+    set held [held_out [file join [dict get $options -root] [dict get $options -pending]]]
 
-    set jobs [dict create]
+    set items [dict create]
     dict for {name item} [dict get $setup items] {
         dict with item {}
         set grids ""
         if {[file exists $grid_file]} {
             set grids [balvane::spec::read_grid $grid_file]
         }
-        dict set jobs $name [cell_job $corner_name $corner $cell $cell_spec $netlist $grids]
+        set job [cell_job $corner_name $corner $cell $cell_spec $netlist $grids]
+        dict set items $name [dict create job $job screen [screen_points $job] \
+            fill [list ::balvane::flow::grid_fill $job]]
     }
-    lassign [simulate $jobs $build [dict get $options -workers]] results simulated
+    lassign [run_staged $items $build [dict get $options -workers] [dict get $options -deck_points]] outcome totals
 
     set written {}
-    set point_count 0
-    dict for {name job} $jobs {
-        incr point_count [llength [dict get $job points]]
+    set held_paths {}
+    dict for {name item} $items {
         lassign [split $name /] corner_name cell
-        set data [cell_data $job [dict get $results $name] [balvane::liberty::lef_area [dict get $setup lef] $cell]]
+        set job [dict get $item job]
+        set data [cell_data $job [dict get $outcome $name results] \
+            [balvane::liberty::lef_area [dict get $setup lef] $cell] [dict get $outcome $name plan]]
         set corner [dict get $setup run corners $corner_name]
-        set path [file join $build lib $corner_name $cell.lib]
+        if {"$cell/$corner_name" in $held} {
+            set path [file join $build held $corner_name $cell.lib]
+            lappend held_paths $path
+        } else {
+            set path [file join $build lib $corner_name $cell.lib]
+            lappend written $path
+        }
+        file delete [file join $build lib $corner_name $cell.lib] [file join $build held $corner_name $cell.lib]
         balvane::liberty::write_cell_library $path [dict get $job header] \
             [dict create name $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp]] $data
-        lappend written $path
     }
-    return [dict create written $written decks [dict size $jobs] simulated $simulated points $point_count]
+    return [dict create written $written held $held_paths decks [dict get $totals decks] \
+        simulated [dict get $totals ran] points [dict get $totals points] \
+        seconds [dict get $totals seconds] core_seconds [dict get $totals core_seconds]]
+}
+
+# CELL/CORNER pairs that the pending list leaves out of the written library
+proc balvane::flow::held_out {path} {
+    set pairs {}
+    foreach row [balvane::pending::read $path] {
+        set parts [split [lindex $row 0] :]
+        if {[llength $parts] == 3 && [lindex $parts 1] eq "liberty"
+                && [regexp {^([^/]+)/([^/]+)/present$} [lindex $parts 2] -> cell corner]} {
+            lappend pairs $cell/$corner
+        }
+    }
+    return $pairs
 }

@@ -13,19 +13,14 @@ namespace eval balvane::interp {
         return $count
     }
 
-    # Plain decimals only. An integer with a leading zero is refused because
-    # expr would read it as octal, and an exponent past the double range
-    # because it would become Inf.
     proc Number {caller what value} {
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-                || [regexp {^[-+]?0[0-9]+$} $value]} {
+        try {
+            return [balvane::decimal $value]
+        } trap {BALVANE DECIMAL RANGE} {} {
+            Fail "$caller: $what is not finite: \"$value\""
+        } trap {BALVANE DECIMAL FORM} {} {
             Fail "$caller: $what is not a plain decimal number: \"$value\""
         }
-        set number [expr {double($value)}]
-        if {abs($number) > 1.7976931348623157e308} {
-            Fail "$caller: $what is not finite: \"$value\""
-        }
-        return $number
     }
 
     proc Index {caller what values} {
@@ -104,12 +99,36 @@ namespace eval balvane::interp {
         return [Locate $numbers $x]
     }
 
-    # The weights are applied as (1 - w) * a + w * b, so a point on a grid
-    # line or grid point returns the table value without rounding.
-    proc bilinear {slews loads values slew load} {
+    # Refinement looks up the same table thousands of times, so the numbers of
+    # a table that passed its checks are kept, nested by the exact text of its
+    # slews, loads and values. A table that fails is never kept and fails on
+    # every call. The store is emptied past 1000 tables to bound its size.
+    variable checked [dict create]
+    variable checkedCount 0
+
+    proc Checked {slews loads values} {
+        variable checked
+        variable checkedCount
+        if {[dict exists $checked $slews $loads $values]} {
+            return [dict get $checked $slews $loads $values]
+        }
+
         set slewIndex [Index bilinear slews $slews]
         set loadIndex [Index bilinear loads $loads]
         set table [Table $values [llength $slewIndex] [llength $loadIndex]]
+
+        if {[incr checkedCount] > 1000} {
+            set checked [dict create]
+            set checkedCount 1
+        }
+        dict set checked $slews $loads $values [list $slewIndex $loadIndex $table]
+        return [list $slewIndex $loadIndex $table]
+    }
+
+    # The weights are applied as (1 - w) * a + w * b, so a point on a grid
+    # line or grid point returns the table value without rounding.
+    proc bilinear {slews loads values slew load} {
+        lassign [Checked $slews $loads $values] slewIndex loadIndex table
         set slew [Number bilinear slew $slew]
         set load [Number bilinear load $load]
         Inside bilinear slew $slew slews $slewIndex

@@ -20,6 +20,9 @@ namespace eval balvane::liberty {
 }
 
 proc balvane::liberty::lsequence {count} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $count]} {
+        error "liberty: index count '$count' is not a whole number"
+    }
     set values {}
     for {set index 1} {$index <= $count} {incr index} {
         lappend values $index

@@ -1,6 +1,4 @@
-namespace eval balvane::measure {
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+namespace eval balvane::measure {}
 
 # Lines that ngspice writes on either stream when a run went wrong. A failed
 # measure prints "failed" on standard output and the reason on standard error,
@@ -29,8 +27,6 @@ proc balvane::measure::error_lines {text} {
 # non-zero exit code, a missing or repeated point or measure, a garbled number
 # or an unexpected line of the form "name = value" fails the whole deck.
 proc balvane::measure::parse {stdout stderr exit_code expected {label deck}} {
-    variable number_pattern
-
     if {$exit_code ne "0"} {
         error "$label: ngspice exited with code $exit_code"
     }
@@ -59,16 +55,13 @@ proc balvane::measure::parse {stdout stderr exit_code expected {label deck}} {
         if {$point eq "" || [lsearch -exact [dict get $expected $point] $measure] < 0} {
             error "$label: measure line outside its point: [string trim $line]"
         }
-        # An integer with a leading zero would be read as octal, and an
-        # exponent past the double range as Inf.
-        if {![regexp $number_pattern $value] || [regexp {^[-+]?0[0-9]+$} $value]
-            || ![string is double -strict $value] || abs(double($value)) > 1.7976931348623157e308} {
+        if {[catch {balvane::decimal $value} number]} {
             error "$label: point $point, measure $measure: garbled value '$value'"
         }
         if {[dict exists $results $point $measure]} {
             error "$label: point $point, measure $measure printed twice"
         }
-        dict set results $point $measure [expr {double($value)}]
+        dict set results $point $measure $number
     }
 
     dict for {name measures} $expected {

@@ -105,51 +105,88 @@ proc balvane::refine::worst {errors} {
 
 # REFINEMENT RUN
 
-# Simulated values of every point asked for so far, kept across rounds so that
-# a point is simulated once. The key is corner/cell, group, edge table, state,
-# slew and load.
-proc balvane::refine::simulate_missing {jobs wanted values build workers} {
-    set decks [dict create]
-    set names [dict create]
-    dict for {name job} $jobs {
-        set points {}
-        set count 0
-        foreach item [dict get $wanted $name] {
-            lassign $item group_index table state_index slew load
+# The job with GRIDS (group index -> {slews loads}) in place of its own.
+proc balvane::refine::with_grids {job grids} {
+    set layout {}
+    foreach item [dict get $job layout] {
+        lassign [dict get $grids [dict get $item index]] slews loads
+        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+            dict set item grid $table slews $slews
+            dict set item grid $table loads $loads
+        }
+        lappend layout $item
+    }
+    dict set job layout $layout
+    return $job
+}
+
+# Fill command of one round: every wanted point not simulated yet, in the
+# states that screening chose for its table.
+proc balvane::refine::round_fill {wanted values job name screen} {
+    variable names
+    variable states
+    set points {}
+    set plan [dict create]
+    set count 0
+    foreach item [dict get $job layout] {
+        set group_index [dict get $item index]
+        set group [dict get $item group]
+        foreach table {cell_rise cell_fall} {
+            set chosen [balvane::flow::fill_states $job $screen $group_index $table]
+            dict set plan $group_index.$table $chosen
+            dict set states $name $group_index $table $chosen
+        }
+    }
+    foreach want $wanted {
+        lassign $want group_index table slew load
+        set item [lindex [dict get $job layout] $group_index]
+        set group [dict get $item group]
+        set edge [lsearch -inline -index 0 [balvane::arcs::edges [dict get $group sense]] $table]
+        foreach state_index [dict get $plan $group_index.$table] {
             set point_key [list $name $group_index $table $state_index $slew $load]
             if {[dict exists $values $point_key]} {
                 continue
             }
-            set layout [lindex [dict get $job layout] $group_index]
-            set group [dict get $layout group]
-            set edge [lsearch -inline -index 0 [balvane::arcs::edges [dict get $group sense]] $table]
             set point_name q$count
             incr count
-            lappend points [balvane::flow::timing_point $point_name $group $edge \
-                [lindex [dict get $group states] $state_index] $slew $load [dict get $layout max_load] \
-                [dict get $job units]]
             dict set names $name $point_name $point_key
+            lappend points [balvane::flow::timing_point $point_name $group $edge \
+                [lindex [dict get $group states] $state_index] $slew $load [dict get $item max_load] \
+                [dict get $job units] [balvane::flow::estimate $job $screen $group_index $table $slew $load]]
         }
-        if {[llength $points] == 0} {
-            continue
-        }
-        set expected [dict create]
-        foreach point $points {
-            dict set expected [dict get $point name] {delay transition}
-        }
-        dict set decks $name [dict create deck [balvane::deck::cell_deck [dict get $job context] $points] \
-            context [dict get $job context] expected $expected label "refinement of [dict get $job label]"]
     }
-    if {[dict size $decks] == 0} {
-        return $values
+    dict create points $points plan $plan
+}
+
+# Simulate one round: screening on the current grids, then the wanted points
+# in the states it chose. Returns the values, grown, and the states of every
+# table, NAME -> group -> table -> state indices.
+proc balvane::refine::simulate_round {build workers limit jobs grids wanted values} {
+    variable names
+    variable states
+    set names [dict create]
+    set states [dict create]
+    set items [dict create]
+    dict for {name job} $jobs {
+        set job [with_grids $job [dict get $grids $name]]
+        set screen [lmap point [balvane::flow::screen_points $job] {
+            expr {[dict get $point kind] eq "timing" ? $point : [continue]}
+        }]
+        dict set items $name [dict create job $job screen $screen \
+            fill [list ::balvane::refine::round_fill [dict get $wanted $name] $values $job]]
     }
-    lassign [balvane::flow::simulate $decks $build $workers] results
-    dict for {name parsed} $results {
-        set job [dict get $jobs $name]
+    lassign [balvane::flow::run_staged $items $build $workers $limit refine] outcome
+
+    dict for {name item} $items {
+        set job [dict get $item job]
         set time_unit [dict get $job units time]
         set derate [dict get $job thresholds slew_derate_from_library]
+        set results [dict get $outcome $name results]
+        if {![dict exists $names $name]} {
+            continue
+        }
         dict for {point_name point_key} [dict get $names $name] {
-            set measured [dict get $parsed $point_name]
+            set measured [dict get $results $point_name]
             if {[dict get $measured transition] <= 0} {
                 error "refinement of [dict get $job label]: point $point_key has a transition of [dict get $measured transition] s"
             }
@@ -158,27 +195,36 @@ proc balvane::refine::simulate_missing {jobs wanted values build workers} {
                 transition [expr {[dict get $measured transition] / $derate / $time_unit}]]
         }
     }
-    return $values
+    list $values $states
 }
 
-# Value of a Liberty table at one point: the slowest side state.
+# Value of a Liberty table at one point: the slowest of the STATES.
 proc balvane::refine::table_value {values name group_index states table slew load} {
     switch -- $table {
         cell_rise { lassign {cell_rise delay} edge measure }
         rise_transition { lassign {cell_rise transition} edge measure }
         cell_fall { lassign {cell_fall delay} edge measure }
         fall_transition { lassign {cell_fall transition} edge measure }
+        default { error "refinement: unknown table $table" }
     }
     set worst ""
-    for {set state 0} {$state < $states} {incr state} {
-        set value [dict get $values [list $name $group_index $edge $state $slew $load] $measure]
+    foreach state [dict get $states $edge] {
+        set key [list $name $group_index $edge $state $slew $load]
+        if {![dict exists $values $key]} {
+            error "refinement: no simulated value for $key"
+        }
+        set value [dict get $values $key $measure]
         if {$worst eq "" || $value > $worst} {
             set worst $value
         }
     }
+    if {$worst eq ""} {
+        error "refinement: no state fills $name group $group_index $edge"
+    }
     return $worst
 }
 
+# Grid points and check points of every group: group, edge table, slew, load
 proc balvane::refine::wanted_points {grids jobs} {
     set wanted [dict create]
     dict for {name job} $jobs {
@@ -195,18 +241,55 @@ proc balvane::refine::wanted_points {grids jobs} {
             foreach point [check_points $slews $loads] {
                 lappend coordinates [list [dict get $point slew] [dict get $point load]]
             }
-            set states [llength [dict get $layout group states]]
             foreach table {cell_rise cell_fall} {
-                for {set state 0} {$state < $states} {incr state} {
-                    foreach pair $coordinates {
-                        lappend items [list $group_index $table $state {*}$pair]
-                    }
+                foreach pair $coordinates {
+                    lappend items [list $group_index $table {*}$pair]
                 }
             }
         }
         dict set wanted $name $items
     }
     return $wanted
+}
+
+# Refinement rounds on GRIDS (NAME -> group -> {slews loads}). SIMULATE is a
+# command prefix called with jobs, grids, wanted points and values that
+# returns the values, grown, and the states of each table. A round judges the
+# grids and adds index values where they miss; after ROUNDS rounds that may
+# add, one more round only judges. Returns the final grids and the history,
+# NAME -> group -> round -> dict slews loads worst checked.
+proc balvane::refine::grow {jobs grids simulate rounds} {
+    set values [dict create]
+    set history [dict create]
+    for {set round 1} {1} {incr round} {
+        lassign [{*}$simulate $jobs $grids [wanted_points $grids $jobs] $values] values states
+
+        set grown 0
+        dict for {name job} $jobs {
+            foreach layout [dict get $job layout] {
+                set group_index [dict get $layout index]
+                lassign [dict get $grids $name $group_index] slews loads
+                set errors [errors $slews $loads \
+                    [list ::balvane::refine::table_value $values $name $group_index \
+                        [dict get $states $name $group_index]] \
+                    [dict get $job units time]]
+                dict set history $name $group_index $round [dict create slews $slews loads $loads \
+                    worst [worst $errors] checked [llength $errors]]
+                if {$round > $rounds} {
+                    continue
+                }
+                lassign [additions $slews $loads $errors] new_slews new_loads
+                if {$new_slews ne $slews || $new_loads ne $loads} {
+                    dict set grids $name $group_index [list $new_slews $new_loads]
+                    incr grown
+                }
+            }
+        }
+        if {$grown == 0 || $round > $rounds} {
+            break
+        }
+    }
+    list $grids $history
 }
 
 # Refine the grids of every cell and corner of a scope, write them under
@@ -234,36 +317,8 @@ proc balvane::refine::run {args} {
         }
     }
 
-    set values [dict create]
-    set history [dict create]
-    for {set round 1} {1} {incr round} {
-        set values [simulate_missing $jobs [wanted_points $grids $jobs] $values $build $workers]
-
-        set grown 0
-        dict for {name job} $jobs {
-            foreach layout [dict get $job layout] {
-                set group_index [dict get $layout index]
-                lassign [dict get $grids $name $group_index] slews loads
-                set states [llength [dict get $layout group states]]
-                set errors [errors $slews $loads \
-                    [list ::balvane::refine::table_value $values $name $group_index $states] \
-                    [dict get $job units time]]
-                dict set history $name $group_index $round [dict create slews $slews loads $loads \
-                    worst [worst $errors] checked [llength $errors]]
-                if {$round > $rounds} {
-                    continue
-                }
-                lassign [additions $slews $loads $errors] new_slews new_loads
-                if {$new_slews ne $slews || $new_loads ne $loads} {
-                    dict set grids $name $group_index [list $new_slews $new_loads]
-                    incr grown
-                }
-            }
-        }
-        if {$grown == 0 || $round > $rounds} {
-            break
-        }
-    }
+    lassign [grow $jobs $grids [list ::balvane::refine::simulate_round $build $workers \
+        [dict get $options -deck_points]] $rounds] grids history
 
     # GRID FILES AND SUMMARY
     set lines [list "| corner | cell | arc | added slews (ns) | added loads (pF) | rounds that added | points checked | worst error / bound |" \

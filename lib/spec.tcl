@@ -129,9 +129,10 @@ proc balvane::spec::Require {what values keys} {
     }
 }
 
+# The text is returned as written, so that a spec value reads back unchanged
 proc balvane::spec::Number {what values key} {
     set value [dict get $values $key]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+    if {[catch {balvane::decimal $value}]} {
         Fail "$what: -$key \"$value\" is not a number"
     }
     return $value
@@ -557,13 +558,14 @@ proc balvane::spec::Increasing {what values} {
     }
     set previous ""
     foreach value $values {
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+        if {[catch {balvane::decimal $value} number] || $number <= 0} {
             Fail "$what: \"$value\" is not a positive number"
         }
-        if {$previous ne "" && $value <= $previous} {
+        if {$previous ne "" && $number <= $last} {
             Fail "$what: $value does not follow $previous upwards"
         }
         set previous $value
+        set last $number
     }
     return $values
 }

@@ -8,12 +8,8 @@ proc balvane::tables::Fail {message} {
     return -code error -errorcode {BALVANE TABLES} $message
 }
 
-# Plain decimal numbers only. Inf, NaN and hex fail, and so does an integer
-# with a leading zero, because expr would read it as octal.
 proc balvane::tables::Number {value what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-            || [regexp {^[-+]?0[0-9]+$} $value]
-            || ![string is double -strict $value]} {
+    if {[catch {balvane::decimal $value}]} {
         Fail "$what is not a number: \"$value\""
     }
 }

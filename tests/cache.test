@@ -7,6 +7,7 @@ package require balvane
 set cases [file join [file dirname [file normalize [info script]]] cases cache]
 set scratch [file normalize [exec mktemp -d -t balvane-cache.XXXXXX]]
 set version "ngspice-45 : Circuit level simulation program"
+set binary [string repeat 5a 32]
 set deck "* balvane characterisation of fake_rc at tt_025C_1v80\n.end\n"
 
 proc failure {script} {
@@ -49,11 +50,14 @@ proc poke {path offset character} {
     write_binary $path [string replace $data $offset $offset $character]
 }
 
-proc key {netlist model {options reltol=1e-4} {version ""}} {
+proc key {netlist model {options reltol=1e-4} {version ""} {binary ""}} {
     if {$version eq ""} {
         set version $::version
     }
-    balvane::cache::key $::deck [list $netlist $model] $options $version
+    if {$binary eq ""} {
+        set binary $::binary
+    }
+    balvane::cache::key $::deck [list $netlist $model] $options $version $binary
 }
 
 set work [file join $scratch tree]
@@ -96,6 +100,12 @@ test cache-key-version {the ngspice version line changes the key} -body {
     expr {[key $netlist $model reltol=1e-4 "ngspice-44 : Circuit level simulation program"] ne [key $netlist $model]}
 } -result 1
 
+test cache-key-binary {the ngspice binary hash changes the key} -body {
+    set first [key $netlist $model reltol=1e-4 $version [string repeat 0 64]]
+    list [expr {[key $netlist $model reltol=1e-4 $version [string repeat 0 63]1] ne $first}] \
+        [expr {[key $netlist $model reltol=1e-4 $version [string repeat 0 64]] eq $first}]
+} -result {1 1}
+
 test cache-key-deck {the deck text changes the key} -body {
     set before [key $netlist $model]
     set deck "* balvane characterisation of fake_rc at tt_025C_1v80\n.end\n\n"
@@ -107,6 +117,94 @@ test cache-key-deck {the deck text changes the key} -body {
 test cache-version-line {the version line of the installed ngspice} -body {
     balvane::cache::ngspice_version
 } -match regexp -result {^ngspice-\S+ : }
+
+# NGSPICE ON PATH
+
+set stand_in [file join $scratch ngspice]
+foreach folder {real links bin wrapper twin empty idle} {
+    file mkdir [file join $stand_in $folder]
+}
+
+# A stand-in ngspice that prints VERSION; EXTRA makes two of them differ
+proc stand_in {path version {extra ""}} {
+    write_binary $path "#!/bin/sh\n# stand-in ngspice$extra\necho '** $version : Circuit level simulation program'\n"
+    file attributes $path -permissions 0755
+    return $path
+}
+
+# Tcl keeps what auto_execok found in ::auto_execs, so the ngspice entry is
+# dropped on the way in and out for the changed PATH to count.
+proc with_path {folders script} {
+    set saved $::env(PATH)
+    set ::env(PATH) [join $folders :]
+    unset -nocomplain ::auto_execs(ngspice)
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $saved
+        unset -nocomplain ::auto_execs(ngspice)
+    }
+}
+
+proc stand_in_key {} {
+    balvane::cache::key $::deck [list $::netlist $::model] reltol=1e-4
+}
+
+set real [stand_in [file join $stand_in real ngspice-45] ngspice-45]
+file link -symbolic [file join $stand_in links ngspice] $real
+file link -symbolic [file join $stand_in bin ngspice] ../links/ngspice
+stand_in [file join $stand_in wrapper ngspice] ngspice-45
+stand_in [file join $stand_in twin ngspice] ngspice-45 " built again"
+write_binary [file join $stand_in idle ngspice] "#!/bin/sh\n"
+
+test cache-ngspice-links {symbolic links on PATH are followed to the file they lead to} -body {
+    with_path [list [file join $stand_in bin]] {
+        list [expr {[balvane::cache::ngspice_binary] eq $real}] \
+            [expr {[balvane::cache::ngspice_hash] eq [sha2::sha256 -hex -filename $real]}] \
+            [balvane::cache::ngspice_version]
+    }
+} -result {1 1 {ngspice-45 : Circuit level simulation program}}
+
+test cache-ngspice-wrapper {a wrapper script on PATH is hashed itself} -body {
+    set wrapper [file join $stand_in wrapper ngspice]
+    with_path [list [file join $stand_in wrapper]] {
+        list [expr {[balvane::cache::ngspice_binary] eq $wrapper}] \
+            [expr {[balvane::cache::ngspice_hash] eq [sha2::sha256 -hex -filename $wrapper]}]
+    }
+} -result {1 1}
+
+test cache-ngspice-same-version {two binaries with the same version line give two keys} -body {
+    set first [with_path [list [file join $stand_in wrapper]] {stand_in_key}]
+    set second [with_path [list [file join $stand_in twin]] {stand_in_key}]
+    set again [with_path [list [file join $stand_in wrapper]] {stand_in_key}]
+    list [with_path [list [file join $stand_in twin]] {balvane::cache::ngspice_version}] \
+        [expr {$first ne $second}] [expr {$again eq $first}]
+} -result {{ngspice-45 : Circuit level simulation program} 1 1}
+
+test cache-ngspice-replaced {an ngspice replaced under the same path gives another key} -body {
+    set before [with_path [list [file join $stand_in bin]] {stand_in_key}]
+    stand_in $real ngspice-46
+    set after [with_path [list [file join $stand_in bin]] {list [stand_in_key] [balvane::cache::ngspice_version]}]
+    stand_in $real ngspice-45
+    list [expr {[lindex $after 0] ne $before}] [lindex $after 1]
+} -result {1 {ngspice-46 : Circuit level simulation program}}
+
+test cache-ngspice-missing {without an ngspice on PATH there is no hash and no key} -body {
+    with_path [list [file join $stand_in empty] [file join $stand_in idle]] {
+        list [failure {balvane::cache::ngspice_binary}] [failure {balvane::cache::ngspice_hash}] \
+            [failure {balvane::cache::ngspice_version}] [failure {stand_in_key}] \
+            [failure {balvane::cache::key $deck [list $netlist $model] reltol=1e-4 $version}]
+    }
+} -result [lrepeat 5 "cache: no ngspice on PATH"]
+
+test cache-ngspice-dangling {a link on PATH that leads nowhere counts as no ngspice} -setup {
+    file mkdir [file join $stand_in dangling]
+    exec ln -s ../real/ngspice-44 [file join $stand_in dangling ngspice]
+} -body {
+    with_path [list [file join $stand_in dangling]] {
+        list [failure {balvane::cache::ngspice_hash}] [failure {stand_in_key}]
+    }
+} -result [lrepeat 2 "cache: no ngspice on PATH"]
 
 # INCLUDE CLOSURE
 
@@ -120,8 +218,8 @@ test cache-closure-missing {a missing included file is an error} -body {
     copy_tree [file join $cases models] $missing
     file delete [file join $missing devices fet.spice]
     list [failure {balvane::cache::closure [file join $missing top.lib]}] \
-        [failure {balvane::cache::key $deck [list $netlist [file join $missing top.lib]] reltol=1e-4 $version}] \
-        [failure {balvane::cache::key $deck [list [file join $scratch nothing.spice]] reltol=1e-4 $version}]
+        [failure {balvane::cache::key $deck [list $netlist [file join $missing top.lib]] reltol=1e-4 $version $binary}] \
+        [failure {balvane::cache::key $deck [list [file join $scratch nothing.spice]] reltol=1e-4 $version $binary}]
 } -result [list "cache: included file [file join $scratch missing devices fet.spice] does not exist" \
     "cache: included file [file join $scratch missing devices fet.spice] does not exist" \
     "cache: included file [file join $scratch nothing.spice] does not exist"]
@@ -159,6 +257,18 @@ test cache-truncated-entry {a cut or edited entry is refused and deleted, so the
 } -result {{} 0 {} 0 {} 0 {} 0 {} 0 {} 0 1}
 
 file delete -force $scratch
+test cache-file-digest {sha256sum gives tcllib's digest, and a missing file fails} -body {
+    set path [makeFile "* tiny\n.end" digest.sp]
+    list [expr {[balvane::cache::file_digest $path] eq [sha2::sha256 -hex -filename $path]}] \
+        [string match "cache: sha256sum could not hash*" [failure {balvane::cache::file_digest $path.none}]]
+} -result {1 1}
+
+test cache-text-digest {sha256sum gives tcllib's digest of a text, non-ASCII included} -body {
+    lmap text [list "" "* deck\n.end\n" "µs ohm Ω"] {
+        expr {[balvane::cache::sha256_text $text] eq [sha2::sha256 -hex [encoding convertto utf-8 $text]]}
+    }
+} -result {1 1 1}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {

@@ -111,7 +111,41 @@ destroy all
 tran 7.12e-12 7.12e-09
 meas tran delay trig v(A) val=0.72 rise=1 targ v(X) val=0.81 rise=1
 meas tran transition trig v(X) val=0.36 rise=1 targ v(X) val=1.44 rise=1
+let settle = v(X)[length(time)-1]
+print settle
 }
+
+# Ramp 100 ps from 20 ps, then three times 40 ps and 30 ps, at 500 steps
+test deck-point-own-stop {a point with its expected edge stops after it} -body {
+    set text [balvane::deck::point_text $context [point expected {40e-12 30e-12}]]
+    lsearch -inline [split $text \n] tran*
+} -result {tran 6.6e-13 3.3e-10}
+
+# The same point at 50 steps: 6.6 ps over the stop, 1.875 ps over the edge
+test deck-point-edge-steps {the step follows the expected transition where that is finer} -body {
+    list [lsearch -inline [split [balvane::deck::point_text $context [point expected {40e-12 30e-12} steps 50]] \n] tran*] \
+        [lsearch -inline [split [balvane::deck::point_text $context [point expected {40e-12 30e-12} steps 50 edge_steps 0]] \n] tran*] \
+        [failure {balvane::deck::point_text $context [point expected {40e-12 30e-12} steps 0]}] \
+        [failure {balvane::deck::point_text $context [point expected {40e-12 30e-12} edge_steps x]}]
+} -result {{tran 1.875e-12 3.3e-10} {tran 6.6e-12 3.3e-10} {deck: point g0.cell_rise.s0.1.2 asks for 0 steps}\
+    {deck: point g0.cell_rise.s0.1.2 asks for x edge_steps}}
+
+test deck-edge-stop {a negative expected delay adds nothing; a garbled or zero transition fails} -body {
+    list [balvane::deck::number [balvane::deck::edge_stop 100e-12 -40e-12 30e-12]] \
+        [failure {balvane::deck::edge_stop 100e-12 x 30e-12}] \
+        [failure {balvane::deck::edge_stop 100e-12 40e-12 0}]
+} -result {2.1e-10 {deck: expected delay 'x' is not a number} {deck: expected transition 0 is not positive}}
+
+# The band is 1% of vdd: 18 mV at 1.8 V
+test deck-unsettled-band {an output just inside the band of its rail passes, just outside fails} -body {
+    list [balvane::deck::unsettled [point] 1.7821 1.8] \
+        [balvane::deck::unsettled [point] 1.7819 1.8] \
+        [balvane::deck::unsettled [point output_edge fall] 0.0179 1.8] \
+        [balvane::deck::unsettled [point output_edge fall] 0.0181 1.8] \
+        [balvane::deck::unsettled [point output_edge fall] 1.8 1.8]
+} -result {{} {point g0.cell_rise.s0.1.2 has not settled at its stop time: output 1.782 V, 1.01% of vdd from its rail}\
+    {} {point g0.cell_rise.s0.1.2 has not settled at its stop time: output 0.0181 V, 1.01% of vdd from its rail}\
+    {point g0.cell_rise.s0.1.2 has not settled at its stop time: output 1.8 V, 100.00% of vdd from its rail}}
 
 test deck-point-capacitance {the control lines of a capacitance point} -body {
     balvane::deck::point_text $context [point name cap.B.fall kind capacitance input B input_edge fall \
@@ -150,7 +184,7 @@ test deck-bad-kind {a point of an unknown kind} -body {
         [failure {balvane::deck::measures power}] [balvane::deck::measures timing] \
         [balvane::deck::measures capacitance]
 } -result {{deck: point g0.cell_rise.s0.1.2 has kind 'power'} {deck: no measures for kind 'power'}\
-    {delay transition} charge}
+    {delay transition settle} charge}
 
 # CELL DECK
 
@@ -183,7 +217,7 @@ proc and2_run {level} {
     set output [dict get [balvane::pool::run [list [dict create name and2 deck $deck]] $scratch 1] and2]
     file delete -force $scratch
     balvane::measure::parse [dict get $output stdout] [dict get $output stderr] [dict get $output exit_code] \
-        [list B$level {delay transition}]
+        [list B$level {delay transition settle}]
 }
 
 test deck-side-level-applied {a deck runs in ngspice, and its side input level reaches the cell} -body {

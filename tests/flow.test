@@ -124,6 +124,156 @@ test flow-options {an unknown option of characterise fails} -body {
     failure {balvane::flow::characterise -scop ci}
 } -match glob -result "unknown option -scop*"
 
+test flow-options-workers {a worker or deck size that is no positive integer fails, naming the option} -body {
+    set defaults [balvane::flow::default_options]
+    list [failure {balvane::flow::options $defaults {-workers 0}}] \
+        [failure {balvane::flow::options $defaults {-workers 1.5}}] \
+        [failure {balvane::flow::options $defaults {-workers -2}}] \
+        [failure {balvane::flow::options $defaults {-deck_points 0}}] \
+        [failure {balvane::flow::options $defaults {-workers}}] \
+        [dict get [balvane::flow::options $defaults {-workers 1 -deck_points 7}] -workers]
+} -result {{option -workers must be a positive integer, not '0'} {option -workers must be a positive integer, not '1.5'}\
+    {option -workers must be a positive integer, not '-2'} {option -deck_points must be a positive integer, not '0'}\
+    {option -workers has no value} 1}
+
+# SCREENING
+
+# A three-by-three grid: screening points are the corners and the centre
+set grid3 [dict create]
+foreach table {cell_rise rise_transition cell_fall fall_transition} {
+    dict set grid3 $table [dict create template del_1_3_3 slews {0.01 0.1 1.0} loads {0.001 0.01 0.1}]
+}
+
+proc screen_job {} {
+    dict create label "fake at tt" units [dict create time 1e-9 capacitance 1e-12] \
+        layout [list [dict create group $::group grid $::grid3 index 0 max_load 0.1]]
+}
+
+# Delay VALUE0 and VALUE1 seconds for the two states at the five points, with
+# the transition twice the delay unless TRANSITION1 overrides state 1.
+proc screen {values0 values1 {transitions1 ""}} {
+    set screen [dict create]
+    foreach table {cell_rise cell_fall} {
+        foreach {state values} [list 0 $values0 1 $values1] {
+            foreach pair {{0 0} {0 2} {2 0} {2 2} {1 1}} value $values position {0 1 2 3 4} {
+                set transition [expr {2 * $value}]
+                if {$state == 1 && $transitions1 ne ""} {
+                    set transition [lindex $transitions1 $position]
+                }
+                dict set screen x0.$table.s$state.[lindex $pair 0].[lindex $pair 1] \
+                    [dict create delay $value transition $transition]
+            }
+        }
+    }
+    return $screen
+}
+
+test flow-screen-points {both states of both tables at the corners and the centre} -body {
+    set job [screen_job]
+    dict set job capacitance_points {}
+    lmap point [balvane::flow::screen_points $job] {dict get $point name}
+} -result {x0.cell_rise.s0.0.0 x0.cell_rise.s0.0.2 x0.cell_rise.s0.2.0 x0.cell_rise.s0.2.2 x0.cell_rise.s0.1.1\
+    x0.cell_rise.s1.0.0 x0.cell_rise.s1.0.2 x0.cell_rise.s1.2.0 x0.cell_rise.s1.2.2 x0.cell_rise.s1.1.1\
+    x0.cell_fall.s0.0.0 x0.cell_fall.s0.0.2 x0.cell_fall.s0.2.0 x0.cell_fall.s0.2.2 x0.cell_fall.s0.1.1\
+    x0.cell_fall.s1.0.0 x0.cell_fall.s1.0.2 x0.cell_fall.s1.2.0 x0.cell_fall.s1.2.2 x0.cell_fall.s1.1.1}
+
+test flow-fill-one-state {the state slowest at all five points fills alone, in both orders} -body {
+    set slow {20e-12 40e-12 60e-12 80e-12 50e-12}
+    set fast {10e-12 30e-12 50e-12 70e-12 40e-12}
+    list [balvane::flow::fill_states [screen_job] [screen $slow $fast] 0 cell_rise] \
+        [balvane::flow::fill_states [screen_job] [screen $fast $slow] 0 cell_rise]
+} -result {0 1}
+
+test flow-fill-every-state {a slowest state that changes across the grid fills every state} -body {
+    list [balvane::flow::fill_states [screen_job] \
+            [screen {20e-12 40e-12 60e-12 80e-12 50e-12} {10e-12 30e-12 50e-12 90e-12 40e-12}] 0 cell_rise] \
+        [balvane::flow::fill_states [screen_job] \
+            [screen {20e-12 40e-12 60e-12 80e-12 50e-12} {10e-12 30e-12 50e-12 70e-12 51e-12}] 0 cell_fall]
+} -result {{0 1} {0 1}}
+
+test flow-fill-transition-disagrees {a state slowest in delay but not in transition fills with the others} -body {
+    balvane::flow::fill_states [screen_job] \
+        [screen {20e-12 40e-12 60e-12 80e-12 50e-12} {10e-12 30e-12 50e-12 70e-12 40e-12} \
+            {10e-12 30e-12 50e-12 170e-12 40e-12}] 0 cell_rise
+} -result {0 1}
+
+test flow-fill-missing {a screening point without its value fails} -body {
+    set screen [screen {20e-12 40e-12 60e-12 80e-12 50e-12} {10e-12 30e-12 50e-12 70e-12 40e-12}]
+    dict unset screen x0.cell_rise.s1.1.1
+    failure {balvane::flow::fill_states [screen_job] $screen 0 cell_rise}
+} -result {fake at tt: screening point x0.cell_rise.s1.1.1 has no delay}
+
+# Corners 10, 30, 50 and 70 ps at (0.01, 0.001), (0.01, 0.1), (1.0, 0.001) and
+# (1.0, 0.1); bilinear at (0.505, 0.0505) is 40 ps, halfway on both axes.
+test flow-estimate-corners {expected delay and transition are the bilinear value of the slowest corners} -body {
+    set screen [screen {10e-12 30e-12 50e-12 70e-12 5e-12} {-5e-12 20e-12 40e-12 60e-12 1e-12}]
+    lmap value [balvane::flow::estimate [screen_job] $screen 0 cell_rise 0.505 0.0505] {format %.4g $value}
+} -result {4e-11 8e-11}
+
+# The centre (0.1, 0.01) lies at weights 0.0909 and 0.0909 of the corners:
+# bilinear 10 + 20 (0.0909) + 40 (0.0909) = 15.45 ps, and the centre holds
+# 30.9 ps, so every estimate is doubled.
+test flow-estimate-centre {a centre above the corners' value scales the estimate up} -body {
+    set screen [screen {10e-12 30e-12 50e-12 70e-12 30.909e-12} {1e-12 1e-12 1e-12 1e-12 1e-12}]
+    lmap value [balvane::flow::estimate [screen_job] $screen 0 cell_rise 1.0 0.1] {format %.3g $value}
+} -result {1.4e-10 2.8e-10}
+
+test flow-estimate-negative {a negative screened delay counts as zero} -body {
+    set screen [screen {-10e-12 -10e-12 -10e-12 -10e-12 -10e-12} {-20e-12 -20e-12 -20e-12 -20e-12 -20e-12} \
+        {5e-12 5e-12 5e-12 5e-12 5e-12}]
+    balvane::flow::estimate [screen_job] $screen 0 cell_fall 0.1 0.01
+} -result {0.0 5e-12}
+
+test flow-estimate-one-slew {a grid with one slew interpolates along its loads only} -body {
+    set job [screen_job]
+    set one [dict create]
+    foreach table {cell_rise rise_transition cell_fall fall_transition} {
+        dict set one $table [dict create template del_1_1_3 slews {0.1} loads {0.001 0.01 0.1}]
+    }
+    dict set job layout [list [dict replace [lindex [dict get $job layout] 0] grid $one]]
+    set screen [dict create]
+    foreach pair {{0 0} {0 2} {0 1}} value {10e-12 30e-12 11e-12} {
+        dict set screen x0.cell_rise.s0.[join $pair .] [dict create delay $value transition $value]
+        dict set screen x0.cell_rise.s1.[join $pair .] [dict create delay $value transition $value]
+    }
+    lmap value [balvane::flow::estimate $job $screen 0 cell_rise 0.1 0.0505] {format %.3g $value}
+} -result {2e-11 2e-11}
+
+test flow-grid-fill {every grid point in the chosen state, each with its expected edge} -body {
+    set job [screen_job]
+    dict set job units [dict create time 1e-9 capacitance 1e-12]
+    set fill [balvane::flow::grid_fill $job fake [screen {20e-12 40e-12 60e-12 80e-12 50e-12} \
+        {10e-12 30e-12 50e-12 70e-12 40e-12}]]
+    set points [dict get $fill points]
+    list [dict get $fill plan] [llength $points] [dict get [lindex $points 0] name] \
+        [lmap value [dict get [lindex $points 0] expected] {format %.3g $value}] [dict get [lindex $points end] name]
+} -result {{0.cell_rise 0 0.cell_fall 0} 18 g0.cell_rise.s0.0.0 {3.93e-11 7.86e-11} g0.cell_fall.s0.2.2}
+
+test flow-plan-missing {a table with no planned states fails, and a planned state must be complete} -body {
+    set results [results {1e-11 1e-11 1e-11 1e-11} {1e-11 1e-11 1e-11 1e-11}]
+    list [failure {balvane::flow::cell_data [job] $results 2.5 {0.cell_rise 1}}] \
+        [failure {balvane::flow::cell_data [job] [dict remove $results g0.cell_fall.s1.0.0] 2.5 \
+            {0.cell_rise 1 0.cell_fall 1}}] \
+        [rounded [table_values [balvane::flow::cell_data [job] [results {1e-11 1e-11 1e-11 1e-11} \
+            {2e-11 2e-11 2e-11 2e-11}] 2.5 {0.cell_rise 0 0.cell_fall 0}] cell_rise]]
+} -result {{fake at tt: no states were planned for group 0, cell_fall} {fake at tt: point g0.cell_fall.s1.0.0 is missing from the results}\
+    {{0.01 0.01} {0.01 0.01}}}
+
+# DECK SPLIT
+
+test flow-split-points {decks as even as the count allows, and never over the limit} -body {
+    list [lmap chunk [balvane::flow::split_points {1 2 3 4 5 6 7 8 9 10} 4] {llength $chunk}] \
+        [balvane::flow::split_points {1 2 3} 3] [balvane::flow::split_points {1 2 3} 2] \
+        [balvane::flow::split_points {} 5] [concat {*}[balvane::flow::split_points {1 2 3 4 5 6 7} 2]]
+} -result {{4 3 3} {{1 2 3}} {{1 2} 3} {} {1 2 3 4 5 6 7}}
+
+# HELD-OUT CELLS
+
+test flow-held-out {liberty present rows of any configuration leave a cell and corner out} -body {
+    set path [makeFile "# rows\ntt:liberty:cell_a/tt_025C_1v80/present  over the kit median\nfull:liberty:tt_025C_1v80/present  whole corner\nbalvane:missed:cell/cell_b  no\ntt:liberty:cell_c/ss_100C_1v60/absent  other\n" pending.txt]
+    list [balvane::flow::held_out $path] [failure {balvane::flow::held_out $path.none}]
+} -match glob -result {cell_a/tt_025C_1v80 {pending: * does not exist}}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {

@@ -117,6 +117,10 @@ set corner [dict create liberty [file join $cases fake.lib] header tt_025C_1v80 
 set job [balvane::flow::cell_job tt_025C_1v80 $corner fake_updown {inputs A outputs {X A}} \
     [file join $cases fake_updown.spice]]
 
+set screen [simulate [dict get $job context] [balvane::flow::screen_points $job]]
+set fill [balvane::flow::grid_fill $job fake_updown $screen]
+set points [concat [dict get $fill points] [dict get $job capacitance_points]]
+
 proc point_order {deck} {
     lmap {line name} [regexp -all -inline {echo "balvane point ([^"]+)"} $deck] {
         set name
@@ -127,9 +131,14 @@ proc point_order {deck} {
 proc order_run {points} {
     set deck [balvane::deck::cell_deck [dict get $::job context] $points]
     set output [dict get [balvane::pool::run [list [dict create name updown deck $deck]] $::scratch 1] updown]
+    set expected [dict create]
+    foreach point $points {
+        dict set expected [dict get $point name] [balvane::deck::measures [dict get $point kind]]
+    }
     set results [balvane::measure::parse [dict get $output stdout] [dict get $output stderr] \
-        [dict get $output exit_code] [dict get $::job expected]]
-    set tables [dict get [lindex [dict get [balvane::flow::cell_data $::job $results 1.0] outputs X timing] 0] tables]
+        [dict get $output exit_code] $expected]
+    set tables [dict get [lindex [dict get [balvane::flow::cell_data $::job $results 1.0 \
+        [dict get $::fill plan]] outputs X timing] 0] tables]
     set checks [list [lindex [point_order $deck] 0]]
     foreach {table factor resistance} {cell_rise 2 1e3 rise_transition 4 1e3 cell_fall 2 3e3 fall_transition 4 3e3} {
         foreach value [lindex [dict get $tables $table values] 0] load [dict get $tables $table loads] {
@@ -142,14 +151,14 @@ proc order_run {points} {
 test hand-rise-fall-orders {cell_rise and cell_fall land in their own tables, rise first and fall first} -body {
     set falls {}
     set others {}
-    foreach point [dict get $job points] {
+    foreach point $points {
         if {[string match *.cell_fall.* [dict get $point name]]} {
             lappend falls $point
         } else {
             lappend others $point
         }
     }
-    list [order_run [dict get $job points]] [order_run [concat $falls $others]]
+    list [order_run $points] [order_run [concat $falls $others]]
 } -result {{g0.cell_rise.s0.0.0 ok ok ok ok ok ok ok ok} {g0.cell_fall.s0.0.0 ok ok ok ok ok ok ok ok}}
 
 file delete -force $scratch

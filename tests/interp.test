@@ -204,6 +204,51 @@ test interp-bilinear-not-list {values that are not a list fail} -body {
     failure {balvane::interp::bilinear $slews $loads "\{1.0 2.0 4.0" 0.15 0.02}
 } -match glob -result "bilinear: values is not a list: *"
 
+# TABLES SEEN BEFORE
+
+test interp-bilinear-seen-twice {a table looked up again gives the same values} -body {
+    list [lookup 0.125 0.025] [lookup 0.125 0.025] [lookup 0.35 0.04] [lookup 0.35 0.04]
+} -match near -result {2.0625 2.0625 6.1875 6.1875}
+
+test interp-bilinear-garbled-twice {a garbled table fails on every call, not only the first} -body {
+    set garbled {{1.0 2.0 4.0} {1.5 x 7.5} {2.5 5.0 12.0}}
+    set huge {{1.0 2.0 4.0} {1.5 3.5 7.5} {2.5 5.0 1e400}}
+    list [failure {balvane::interp::bilinear $slews $loads $garbled 0.15 0.02}] \
+        [failure {balvane::interp::bilinear $slews $loads $garbled 0.15 0.02}] \
+        [failure {balvane::interp::bilinear $slews $loads $huge 0.15 0.02}] \
+        [failure {balvane::interp::bilinear $slews $loads $huge 0.15 0.02}] \
+        [failure {balvane::interp::bilinear {0.1 0.2 0.2} $loads $values 0.15 0.02}] \
+        [failure {balvane::interp::bilinear {0.1 0.2 0.2} $loads $values 0.15 0.02}]
+} -result {{bilinear: values entry (1, 1) is not a plain decimal number: "x"}\
+    {bilinear: values entry (1, 1) is not a plain decimal number: "x"}\
+    {bilinear: values entry (2, 2) is not finite: "1e400"} {bilinear: values entry (2, 2) is not finite: "1e400"}\
+    {bilinear: slews must rise strictly, but entry 2 (0.2) follows 0.2}\
+    {bilinear: slews must rise strictly, but entry 2 (0.2) follows 0.2}}
+
+test interp-bilinear-one-entry-changed {a table seen before with one entry garbled still fails} -body {
+    lookup 0.15 0.02
+    list [failure {balvane::interp::bilinear $slews $loads [lreplace $values 2 2 {2.5 5.0 NaN}] 0.15 0.02}] \
+        [failure {balvane::interp::bilinear {0.1 0.2 0x4} $loads $values 0.15 0.02}] \
+        [failure {balvane::interp::bilinear $slews {0.01 0.03 070} $values 0.15 0.02}]
+} -result {{bilinear: values entry (2, 2) is not a plain decimal number: "NaN"}\
+    {bilinear: slews entry 2 is not a plain decimal number: "0x4"}\
+    {bilinear: loads entry 2 is not a plain decimal number: "070"}}
+
+# Same values under a slew index of 0.1 0.3 0.4: slew 0.2 is halfway into
+# 0.1..0.3 at load 0.01, so 1/2*1.0 + 1/2*1.5 = 1.25, where the first index
+# gives the row value 1.5.
+test interp-bilinear-other-index {the same values under another index use that index} -body {
+    list [lookup 0.2 0.01] [balvane::interp::bilinear {0.1 0.3 0.4} $loads $values 0.2 0.01] [lookup 0.2 0.01]
+} -match near -result {1.5 1.25 1.5}
+
+test interp-bilinear-many-tables {past the store's size, a table seen before still gives its values} -body {
+    for {set count 0} {$count < 1005} {incr count} {
+        balvane::interp::bilinear {1 2} {1 2} [list [list $count 1] {2 2}] 1 1
+    }
+    list [near {2.0625 7.0} [list [lookup 0.125 0.025] [balvane::interp::bilinear {1 2} {1 2} {{7 1} {2 2}} 1 1]]] \
+        [failure {balvane::interp::bilinear {1 2} {1 2} {{7 1} {2 x}} 1 1}]
+} -result {1 {bilinear: values entry (1, 1) is not a plain decimal number: "x"}}
+
 # PIECEWISE
 
 # Macromodel fit points: 1.0 at 10 C, 1.6 at 40 C, 2.8 at 80 C. The slopes

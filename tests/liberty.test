@@ -363,6 +363,56 @@ test liberty-opensta {OpenSTA reads the written and the merged library without a
 } -result {{{} {{cell balvane_tiny_buf_tt_025C_1v80/tiny_buf}} 1}\
     {{} {{cell balvane_tt_025C_1v80/tiny_buf} {cell balvane_tt_025C_1v80/tiny_inv}} 1}}
 
+# REFINED TEMPLATES
+
+test liberty-lsequence {index values count from 1 to the count} -body {
+    list [balvane::liberty::lsequence 1] [balvane::liberty::lsequence 3] [balvane::liberty::lsequence 0]
+} -result {1 {1 2 3} {}}
+
+test liberty-lsequence-garbled {a missing, negative, fractional or octal-looking count fails} -body {
+    lmap count {{} -1 x 2.5 03} {failure {balvane::liberty::lsequence $count}}
+} -result {{liberty: index count '' is not a whole number} {liberty: index count '-1' is not a whole number}\
+    {liberty: index count 'x' is not a whole number} {liberty: index count '2.5' is not a whole number}\
+    {liberty: index count '03' is not a whole number}}
+
+# A refined grid has a shape the kit has no template for, so the writer makes
+# one whose index values are only placeholders for the count.
+test liberty-write-refined-template {a written template has one index value per table row and column} -body {
+    set refined [tiny_cell tiny_refined]
+    dict set refined outputs X timing [list [dict replace [lindex [dict get $refined outputs X timing] 0] \
+        tables [dict create \
+            cell_rise [table balvane_del_3_4 {0.01 0.1 1.5} {0.0005 0.01 0.05 0.2} \
+                {{0.1 0.2 0.3 0.5} {0.2 0.3 0.4 0.6} {0.3 0.4 0.5 0.7}}] \
+            rise_transition [table balvane_del_3_4 {0.01 0.1 1.5} {0.0005 0.01 0.05 0.2} \
+                {{0.02 0.1 0.4 0.9} {0.05 0.12 0.42 0.95} {0.4 0.5 0.8 1.2}}] \
+            cell_fall [table balvane_del_5_2 {0.01 0.1 0.5 1.0 1.5} {0.0005 0.2} \
+                {{0.12 0.4} {0.2 0.45} {0.25 0.5} {0.28 0.55} {0.3 0.6}}] \
+            fall_transition [table balvane_del_5_2 {0.01 0.1 0.5 1.0 1.5} {0.0005 0.2} \
+                {{0.02 0.7} {0.05 0.72} {0.15 0.78} {0.25 0.84} {0.3 0.9}}]]]]
+    set path [balvane::liberty::write_cell_library [file join $scratch lib refined tiny_refined.lib] \
+        $header $corner $refined]
+    set back [balvane::liberty::read_header $path]
+    set timing [child [lindex [balvane::liberty::children [balvane::liberty::read_cell $path tiny_refined] pin] 1] timing]
+    set shapes {}
+    foreach table {cell_rise cell_fall} {
+        set node [child $timing $table]
+        set template [lindex [dict get $node args] 0]
+        set rows [dict get [child $node values] args]
+        lappend shapes $template [balvane::liberty::template_size $back $template] \
+            [list [llength $rows] [llength [balvane::liberty::numbers [lindex $rows 0] $table]]]
+    }
+    set templates {}
+    foreach node [balvane::liberty::children $back lu_table_template] {
+        if {[string match balvane_* [dict get $node args]]} {
+            lappend templates [dict get $node args] [dict get [child $node index_1] args] \
+                [dict get [child $node index_2] args]
+        }
+    }
+    list $shapes $templates [sta_read [list $path]]
+} -result {{balvane_del_3_4 {3 4} {3 4} balvane_del_5_2 {5 2} {5 2}}\
+    {balvane_del_3_4 {{1, 2, 3}} {{1, 2, 3, 4}} balvane_del_5_2 {{1, 2, 3, 4, 5}} {{1, 2}}}\
+    {{} {{cell balvane_tiny_refined_tt_025C_1v80/tiny_refined}} 1}}
+
 file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -162,7 +162,7 @@ proc runaway_deck {points} {
             slew_derate_from_library 1.0]]
     set expected [dict create]
     foreach point $points {
-        dict set expected [dict get $point name] {delay transition}
+        dict set expected [dict get $point name] [balvane::deck::measures timing]
     }
     set ran [balvane::pool::run [list [dict create name runaway deck [balvane::deck::cell_deck $context $points]]] \
         [file join $::scratch run] 1]

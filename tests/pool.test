@@ -53,6 +53,59 @@ test pool-jobs-setting {BALVANE_JOBS wins, and a garbled value fails} -setup {
 } -result {3 {pool: BALVANE_JOBS must be a positive integer, not '0'}}
 
 file delete -force $scratch
+# Order of start, from the stdout of each deck's echo
+proc started_order {results} {
+    set order {}
+    foreach name [dict keys $results] {
+        lappend order $name
+    }
+    return $order
+}
+
+test pool-costliest-first {one worker starts the costliest deck first, equal costs in their order} -body {
+    set jobs [list [dict create name low deck $deck cost 1] [dict create name high deck $deck cost 9] \
+        [dict create name middle deck $deck cost 5] [dict create name middle2 deck $deck cost 5]]
+    started_order [balvane::pool::run $jobs $scratch 1]
+} -result {high middle middle2 low}
+
+test pool-callback-queues {a finished deck may queue more, and every deck reports its wall time} -body {
+    set ::queued 0
+    proc more {name result} {
+        if {$name eq "first"} {
+            incr ::queued
+            return [list [dict create name second deck $::deck]]
+        }
+        return {}
+    }
+    set results [balvane::pool::run [list [dict create name first deck $deck]] $scratch 2 more]
+    list [dict keys $results] $::queued [expr {[dict get $results second seconds] > 0}]
+} -result {{first second} 1 1}
+
+test pool-callback-error {an error in the callback ends the run with its message} -body {
+    proc broken {name result} {
+        error "callback failed on $name"
+    }
+    failure {balvane::pool::run [list [dict create name first deck $deck] [dict create name other deck $deck]] $scratch 1 broken}
+} -result {callback failed on first}
+
+# Two workers and one first deck: the second worker finds the queue empty at
+# the start and must take up one of the two decks that the first one queues.
+test pool-idle-worker-restarts {a worker idle at the start takes decks queued later} -body {
+    proc two {name result} {
+        if {$name eq "first"} {
+            return [list [dict create name second deck $::deck] [dict create name third deck $::deck]]
+        }
+        return {}
+    }
+    set results [balvane::pool::run [list [dict create name first deck $deck]] $scratch 2 two]
+    lmap name {first second third} {dict get $results $name worker}
+} -result {0 0 1}
+
+test pool-workers-bad {a worker count that is no positive integer fails} -body {
+    list [failure {balvane::pool::run [list [dict create name one deck $deck]] $scratch 0}] \
+        [failure {balvane::pool::run [list [dict create name one deck $deck]] $scratch x}]
+} -result {{pool: the worker count must be a positive integer, not '0'} {pool: the worker count must be a positive integer, not 'x'}}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {

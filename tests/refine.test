@@ -75,6 +75,84 @@ test refine-errors-garbled {a table value that is no number fails} -body {
     failure {balvane::refine::errors {1 2} {1 2} {apply {{table slew load} {return x}}} 1e-9}
 } -match glob -result "*not a plain decimal number*"
 
+# ROUNDS
+
+# A fake simulator: delay and transition from a function of slew and load in
+# ns and pF, one state per table. It counts the points it was asked for.
+proc fake_simulate {function jobs grids wanted values} {
+    set states [dict create]
+    dict for {name items} $wanted {
+        foreach item $items {
+            lassign $item group table slew load
+            dict set states $name $group $table {0}
+            set key [list $name $group $table 0 $slew $load]
+            if {[dict exists $values $key]} {
+                continue
+            }
+            incr ::asked
+            set value [{*}$function $table $slew $load]
+            dict set values $key [dict create delay $value transition $value]
+        }
+    }
+    list $values $states
+}
+
+proc fake_jobs {} {
+    dict create fake [dict create units [dict create time 1e-9] \
+        layout [list [dict create index 0 group [dict create states {{}}]]]]
+}
+
+# Curved in slew everywhere, so that every round finds new misses
+proc steep {table slew load} {
+    expr {exp(8.0 * $slew) + $load}
+}
+
+test refine-grow-rounds {the grid grows in exactly as many rounds as allowed, then one round judges} -body {
+    set result {}
+    foreach rounds {1 2 3} {
+        set ::asked 0
+        lassign [balvane::refine::grow [fake_jobs] [dict create fake [dict create 0 {{0 1} {0 1}}]] \
+            {fake_simulate steep} $rounds] grids history
+        set slews [lindex [dict get $grids fake 0] 0]
+        lappend result [list [llength $slews] [dict size [dict get $history fake 0]]]
+    }
+    return $result
+} -result {{3 2} {5 3} {9 4}}
+
+test refine-grow-simulates {every grid and check point is simulated once, and a plane adds nothing} -body {
+    set ::asked 0
+    lassign [balvane::refine::grow [fake_jobs] [dict create fake [dict create 0 {{0 1} {0 1}}]] \
+        {fake_simulate plane} 3] grids history
+    list [dict get $grids fake 0] [dict size [dict get $history fake 0]] $::asked \
+        [format %.4f [dict get $history fake 0 1 worst ratio]]
+} -result {{{0 1} {0 1}} 1 18 0.0000}
+
+test refine-round-fill-skips-known {a round simulates only points that have no value yet} -body {
+    set group [dict create input A output X sense positive_unate states {{}}]
+    set grid [dict create]
+    foreach table {cell_rise rise_transition cell_fall fall_transition} {
+        dict set grid $table [dict create slews {0.01 1.0} loads {0.001 0.1}]
+    }
+    set job [dict create label fake units [dict create time 1e-9 capacitance 1e-12] \
+        layout [list [dict create index 0 group $group grid $grid max_load 0.1]]]
+    set screen [dict create]
+    foreach table {cell_rise cell_fall} {
+        foreach pair {{0 0} {0 1} {1 0} {1 1}} {
+            dict set screen x0.$table.s0.[join $pair .] [dict create delay 10e-12 transition 20e-12]
+        }
+    }
+    set values [dict create [list fake 0 cell_rise 0 0.01 0.001] {delay 0.01 transition 0.02}]
+    set fill [balvane::refine::round_fill {{0 cell_rise 0.01 0.001} {0 cell_rise 1.0 0.1} {0 cell_fall 0.01 0.001}} \
+        $values $job fake $screen]
+    list [dict get $fill plan] [lmap point [dict get $fill points] {
+        list [dict get $point name] [format %.3g [dict get $point slew]] [format %.3g [dict get $point load]]
+    }] [dict get $balvane::refine::names fake]
+} -result {{0.cell_rise 0 0.cell_fall 0} {{q0 1e-09 1e-13} {q1 1e-11 1e-15}} {q0 {fake 0 cell_rise 0 1.0 0.1} q1 {fake 0 cell_fall 0 0.01 0.001}}}
+
+test refine-table-value-missing {a point with no simulated value fails} -body {
+    failure {balvane::refine::table_value {} fake 0 {cell_rise {0}} cell_rise 0.01 0.001}
+} -result {refinement: no simulated value for fake 0 cell_rise 0 0.01 0.001}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {

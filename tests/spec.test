@@ -4,6 +4,7 @@ configure {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set top [file dirname $here]
+source [file join $top lib decimal.tcl]
 source [file join $top lib spec.tcl]
 
 proc case {name} {
@@ -15,6 +16,26 @@ proc failure {script} {
         return $message
     }
     return "no error"
+}
+
+set scratch [file normalize [exec mktemp -d -t balvane-spec.XXXXXX]]
+
+# Spec text in a scratch file; an error of reading it shows the path as LINE
+proc spec_file {text} {
+    set path [file join $::scratch line.tcl]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+proc line_failure {reader text args} {
+    set path [spec_file $text]
+    string map [list $path LINE] [failure [list $reader $path {*}$args]]
+}
+
+proc function_failure {function} {
+    line_failure balvane::spec::read_cells [list cell sky130_fd_sc_hd__a21oi_1 [list Y $function]]
 }
 
 proc run {name args} {
@@ -63,7 +84,7 @@ test spec-default-scopes {the default scopes load against the default run spec a
         -run [balvane::spec::read_run [file join $top spec run.tcl]] \
         -cells [balvane::spec::read_cells [file join $top spec cells.tcl]]]
     list [dict keys $scopes] [dict get $scopes ci] [dict keys [dict get $scopes full]]
-} -result {{ci full} {tt_025C_1v80 {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkinv_8}}\
+} -result {{ci full} {tt_025C_1v80 {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__a21oi_1}}\
     {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}}
 
 # CORNERS THAT LOAD
@@ -174,6 +195,15 @@ test spec-run-section {a section that the model file lacks is refused} -body {
     run_failure run_section.tcl
 } -match glob -result "[case run_section.tcl]:2: corner tt_025C_1v80: section typical is not in */sky130.lib.spice"
 
+test spec-corner-not-plain {corner and drift values that are not plain decimal numbers} -body {
+    set model {model $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+    list [line_failure balvane::spec::read_run "$model\ncorner tt_025C_1v80 -section tt -vdd 1.80 -temp 025"] \
+        [line_failure balvane::spec::read_run "$model\ncorner tt_025C_1v80 -section tt -vdd 1e999 -temp 25"] \
+        [line_failure balvane::spec::read_run "$model\ncorner tt_025C_1v80 -section tt -vdd 1.80 -temp 25\ndrift -table_pct Inf -table_ps 0.5 -crossing_ps 0.5 -mse_pct 10"]
+} -result {{LINE:2: corner tt_025C_1v80: -temp "025" is not a number}\
+    {LINE:2: corner tt_025C_1v80: -vdd "1e999" is not a number}\
+    {LINE:3: drift: -table_pct "Inf" is not a number}}
+
 # CELL LIST ERRORS
 
 test spec-cells-unknown-command {an unknown command in the cell list} -body {
@@ -191,6 +221,21 @@ test spec-cells-bad-character {a function with an operator that is not allowed} 
 test spec-cells-unbalanced {a function with an open parenthesis} -body {
     cells_failure cells_unbalanced.tcl
 } -match glob -result "[case cells_unbalanced.tcl]:2: cell sky130_fd_sc_hd__a21oi_1 output Y: unbalanced parenthesis*"
+
+test spec-cells-closed-early {a parenthesis closed before it opens, or closed twice} -body {
+    lmap function {(A))(B )A( A) (A)) (A1&A2)|B1)} {function_failure $function}
+} -result {{LINE:1: cell sky130_fd_sc_hd__a21oi_1 output Y: unbalanced parenthesis in "(A))(B"}\
+    {LINE:1: cell sky130_fd_sc_hd__a21oi_1 output Y: unbalanced parenthesis in ")A("}\
+    {LINE:1: cell sky130_fd_sc_hd__a21oi_1 output Y: unbalanced parenthesis in "A)"}\
+    {LINE:1: cell sky130_fd_sc_hd__a21oi_1 output Y: unbalanced parenthesis in "(A))"}\
+    {LINE:1: cell sky130_fd_sc_hd__a21oi_1 output Y: unbalanced parenthesis in "(A1&A2)|B1)"}}
+
+test spec-cells-balanced {nested and repeated parentheses that close in order pass} -body {
+    lmap function {(A) ((A1&A2)|B1) !((A1&A2)|B1) (A)|(B)} {
+        set path [spec_file [list cell sky130_fd_sc_hd__a21oi_1 [list Y $function]]]
+        dict get [balvane::spec::read_cells $path] sky130_fd_sc_hd__a21oi_1 inputs
+    }
+} -result {A {A1 A2 B1} {A1 A2 B1} {A B}}
 
 test spec-cells-missing-operator {two pins without an operator between them} -body {
     cells_failure cells_missing_operator.tcl
@@ -247,6 +292,14 @@ test spec-grid-garbled {a load that is no number} -body {
     grid_failure grid_garbled.tcl
 } -result "[case grid_garbled.tcl]:1: grid A X positive_unate -loads: \"abc\" is not a positive number"
 
+test spec-grid-not-plain {an octal-looking, hex or out-of-range index value} -body {
+    lmap loads {{0.0005 08} {0.0005 0x10} {0.0005 1e309}} {
+        line_failure balvane::spec::read_grid [list grid A X positive_unate -slews {0.01 0.5} -loads $loads]
+    }
+} -result {{LINE:1: grid A X positive_unate -loads: "08" is not a positive number}\
+    {LINE:1: grid A X positive_unate -loads: "0x10" is not a positive number}\
+    {LINE:1: grid A X positive_unate -loads: "1e309" is not a positive number}}
+
 test spec-grid-sense {a sense that a grid cannot have} -body {
     grid_failure grid_sense.tcl
 } -result "[case grid_sense.tcl]:1: grid A X: sense \"non_unate\" is neither positive_unate nor negative_unate"
@@ -271,6 +324,7 @@ test spec-grid-exec {a grid file cannot run commands} -body {
     grid_failure grid_exec.tcl
 } -match glob -result "[case grid_exec.tcl]:2: unknown command \"exec\"*"
 
+file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {

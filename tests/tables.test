@@ -1,5 +1,6 @@
 package require tcltest 2
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib decimal.tcl]
 source [file join [file dirname [file normalize [info script]]] .. lib tables.tcl]
 
 # Five screen points of a 7 by 7 grid
@@ -66,6 +67,15 @@ test tables-2.7 {a state with an empty table} -body {
 test tables-2.8 {input not a dict} -body {
     balvane::tables::worst {a {{1}} b}
 } -returnCodes error -result {table set is not a dict: a {{1}} b}
+
+test tables-2.9 {an entry past the double range, and one just inside it} -body {
+    list [catch {balvane::tables::worst {a {{1 2}} b {{1 1e309}}}} message] $message \
+        [dict get [balvane::tables::worst {a {{1 2}} b {{1 1.7976931348623157e308}}}] from]
+} -result {1 {entry (0, 1) of state "b" is not a number: "1e309"} {{a b}}}
+
+test tables-2.10 {an integer with a leading zero, which expr would read as octal} -body {
+    balvane::tables::worst {a {{1 2}} b {{1 010}}}
+} -returnCodes error -result {entry (0, 1) of state "b" is not a number: "010"}
 
 # SCREEN POINTS
 

@@ -1,0 +1,225 @@
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require balvane
+
+set cases [file join $here cases staged]
+set scratch [exec mktemp -d -t balvane-staged.XXXXXX]
+set workers 4
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc near {value expected percent} {
+    set error [expr {abs($value / $expected - 1.0) * 100.0}]
+    if {$error <= $percent} {
+        return ok
+    }
+    return [format "%.6g is %.2f%% from %.6g" $value $error $expected]
+}
+
+set corner [dict create liberty [file join $cases fake.lib] header tt_025C_1v80 \
+    model [file join $cases models.lib] section tt temp 25 vdd 1.8 options reltol=1e-4]
+set mux [dict get [balvane::spec::read_cells \
+    [makeFile "cell fake_mux2 {X {(A0&!S)|(A1&S)}}\n" cells.tcl $scratch]] fake_mux2]
+
+# The flow's chain for fake_mux2: NETLISTS maps an item name to a netlist.
+# Returns the cell data of each item and the totals of the run.
+proc characterise {netlists build limit} {
+    set items [dict create]
+    dict for {name netlist} $netlists {
+        set job [balvane::flow::cell_job tt_025C_1v80 $::corner fake_mux2 $::mux $netlist]
+        dict set items $name [dict create job $job screen [balvane::flow::screen_points $job] \
+            fill [list ::balvane::flow::grid_fill $job]]
+    }
+    lassign [balvane::flow::run_staged $items $build $::workers $limit] outcome totals
+    set data [dict create]
+    dict for {name item} $items {
+        dict set data $name [balvane::flow::cell_data [dict get $item job] \
+            [dict get $outcome $name results] 1.0 [dict get $outcome $name plan]]
+    }
+    list $data $totals
+}
+
+# TWO-STAGE RC MODEL
+
+# Output of two RC stages behind an ideal buffer, with time constants FIRST
+# and SECOND, for an input ramp from 0 to 1 over RAMP seconds from time zero
+proc two_stage {first second ramp time} {
+    set integral {{a b t} {
+        if {$t <= 0} {
+            return 0.0
+        }
+        expr {$t - ($a * $a * (1 - exp(-$t / $a)) - $b * $b * (1 - exp(-$t / $b))) / ($a - $b)}
+    }}
+    expr {([apply $integral $first $second $time] - [apply $integral $first $second [expr {$time - $ramp}]]) / $ramp}
+}
+
+proc crossing {first second ramp level} {
+    set low 0.0
+    set high [expr {$ramp + 20.0 * ($first + $second)}]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[two_stage $first $second $ramp $middle] < $level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Delay and transition tables in ns of the select path through RESISTANCE
+# into 100 fF, then 1 kOhm into the load; slews in ns, loads in pF, 20% to
+# 80% slew thresholds. The path is linear, so rise and fall are the same.
+proc select_tables {resistance slews loads} {
+    set delays {}
+    set transitions {}
+    foreach slew $slews {
+        set ramp [expr {$slew * 1e-9 / 0.6}]
+        set delay_row {}
+        set transition_row {}
+        foreach load $loads {
+            set first [expr {$resistance * 100e-15}]
+            set second [expr {1e3 * $load * 1e-12}]
+            lappend delay_row [expr {([crossing $first $second $ramp 0.5] - $ramp / 2.0) / 1e-9}]
+            lappend transition_row [expr {([crossing $first $second $ramp 0.8] \
+                - [crossing $first $second $ramp 0.2]) / 1e-9}]
+        }
+        lappend delays $delay_row
+        lappend transitions $transition_row
+    }
+    dict create cell_rise $delays cell_fall $delays rise_transition $transitions fall_transition $transitions
+}
+
+# MUX2 SELECT SENSES
+
+# X follows S through Rtrue and follows !S through Rinverse: 3 kOhm and
+# 1 kOhm in fake_mux2_positive_slow, swapped in fake_mux2_negative_slow.
+set variants {
+    positive_slow {positive_unate 3e3 negative_unate 1e3}
+    negative_slow {positive_unate 1e3 negative_unate 3e3}
+}
+
+proc select_groups {data} {
+    set groups [dict create]
+    foreach timing [dict get $data outputs X timing] {
+        if {[dict get $timing related_pin] eq "S"} {
+            dict set groups [dict get $timing timing_sense] [dict get $timing tables]
+        }
+    }
+    return $groups
+}
+
+test staged-mux-senses {each select sense has its own group, and the slower one is slower, both orders} -body {
+    set netlists [dict create]
+    foreach variant [dict keys $variants] {
+        dict set netlists $variant [file join $cases fake_mux2_$variant.spice]
+    }
+    set data [lindex [characterise $netlists [file join $scratch senses] 1000] 0]
+
+    set checks {}
+    dict for {variant resistances} $variants {
+        set groups [select_groups [dict get $data $variant]]
+        set slow [expr {[dict get $resistances positive_unate] > [dict get $resistances negative_unate] \
+            ? "positive_unate" : "negative_unate"}]
+        set fast [expr {$slow eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+
+        set larger 1
+        foreach table {cell_rise cell_fall} {
+            foreach slow_row [dict get $groups $slow $table values] fast_row [dict get $groups $fast $table values] {
+                foreach slow_value $slow_row fast_value $fast_row {
+                    if {$slow_value <= $fast_value} {
+                        set larger 0
+                    }
+                }
+            }
+        }
+
+        set values {}
+        dict for {sense resistance} $resistances {
+            set tables [dict get $groups $sense]
+            set expected [select_tables $resistance [dict get $tables cell_rise slews] [dict get $tables cell_rise loads]]
+            dict for {table rows} $expected {
+                foreach row [dict get $tables $table values] expected_row $rows {
+                    foreach value $row expected_value $expected_row {
+                        lappend values [near $value $expected_value 1.0]
+                    }
+                }
+            }
+        }
+        lappend checks $variant [lsort [dict keys $groups]] $slow $larger [lsort -unique $values]
+    }
+    set checks
+} -result {positive_slow {negative_unate positive_unate} positive_unate 1 ok\
+    negative_slow {negative_unate positive_unate} negative_unate 1 ok}
+
+# DECK SPLIT
+
+proc first_difference {first second} {
+    set number 0
+    foreach one [split $first \n] other [split $second \n] {
+        incr number
+        if {$one ne $other} {
+            return "line $number: '$one' against '$other'"
+        }
+    }
+    return same
+}
+
+test staged-deck-split {one deck per stage and three points per deck give the same Liberty} -body {
+    set netlists [dict create mux [file join $cases fake_mux2_negative_slow.spice]]
+    lassign [characterise $netlists [file join $scratch whole] 1000] whole whole_totals
+    lassign [characterise $netlists [file join $scratch split] 3] split split_totals
+    list [first_difference [balvane::liberty::cell_text [dict get $whole mux]] \
+        [balvane::liberty::cell_text [dict get $split mux]]] \
+        [dict get $whole_totals decks] [expr {[dict get $split_totals decks] > [dict get $whole_totals decks]}]
+} -result {same 2 1}
+
+# SETTLING CHECK
+
+# fake_rc is 1 kOhm into 100 fF, so tau is 100 ps, and the load is left at
+# zero. The stop comes 3 x (delay + transition) after the 0.17 ps ramp ends:
+# 470 ps leaves the output 0.91% of vdd from its rail, 450 ps leaves 1.11%.
+set rc_job [balvane::flow::cell_job tt_025C_1v80 $corner fake_rc \
+    [dict create outputs {X A} three_state {} driver 0 inputs A] [file join $cases fake_rc.spice]]
+
+proc settle_point {name stop} {
+    set delay [expr {log(2.0) * 100e-12}]
+    dict create name $name kind timing input A output X input_edge rise output_edge rise \
+        slew 0.1e-12 load 0.0 max_load 100e-15 state {} expected [list $delay [expr {$stop / 3.0 - $delay}]]
+}
+
+proc no_fill {name screen} {
+    dict create points {} plan {}
+}
+
+proc settle_run {point build} {
+    set items [dict create rc [dict create job $::rc_job screen [list $point] fill ::no_fill]]
+    lindex [balvane::flow::run_staged $items $build 1 1000] 0
+}
+
+test staged-settled {a point that stops after 4.7 tau passes the settling check} -body {
+    set results [dict get [settle_run [settle_point stop.470ps 470e-12] [file join $scratch settled]] rc results]
+    list [lsort [dict keys $results]] [near [dict get $results stop.470ps delay] [expr {log(2.0) * 100e-12}] 1.0] \
+        [expr {1.8 - [dict get $results stop.470ps settle] <= 0.018}]
+} -result {stop.470ps ok 1}
+
+test staged-unsettled {a point that stops after 4.5 tau fails its deck by name} -body {
+    failure {settle_run [settle_point stop.450ps 450e-12] [file join $scratch unsettled]}
+} -match glob -result "1 of 1 decks failed:\nfake_rc at tt_025C_1v80, screen deck 1 of 1:\
+    point stop.450ps has not settled at its stop time: output * V, 1.1?% of vdd from its rail"
+
+file delete -force $scratch
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+if {$failed && [info script] eq $::argv0} {
+    exit 1
+}

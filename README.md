@@ -38,15 +38,17 @@ The spec files are Tcl scripts read in a safe interpreter. An unknown command, a
 | file | content |
 |---|---|
 | build/lib/CORNER/CELL.lib | one library per cell and corner |
+| build/held/CORNER/CELL.lib | a cell and corner that the pending list holds out of the library, written but neither merged nor signed off |
 | build/lib/balvane_CORNER.lib | the cell libraries of a corner, joined by `balvane merge` |
 | samples/CELL.lib | the tt libraries, committed by `make samples` (generated) |
+| reports/time_steps.md | time-step errors and point costs of the step rules, written by `make steps` (generated) |
 
-Thresholds, units, derate, operating conditions, supply voltages, table templates and the driver waveform are copied from the header of the shipped hd Liberty of the corner. Every table starts from the index values of the shipped table. `make refine` adds index values where bilinear interpolation between them would miss the arcs bound, and writes them to spec/grids/CORNER/CELL.tcl (generated, committed), which every run then uses. doc/characterisation.rst describes the method. Decks and their ngspice output are cached under build/cache, keyed by the SHA-256 of the deck, of every file it includes, of the ngspice version and of the options. `BALVANE_JOBS` sets the number of ngspice runs at once (default: all cores).
+Thresholds, units, derate, operating conditions, supply voltages, table templates and the driver waveform are copied from the header of the shipped hd Liberty of the corner. Every table starts from the index values of the shipped table. `make refine` adds index values where bilinear interpolation between them would miss the arcs bound, and writes them to spec/grids/CORNER/CELL.tcl (generated, committed), which every run then uses. doc/characterisation.rst describes the method. Decks and their ngspice output are cached under build/cache, keyed by the SHA-256 of the deck, of every file it includes, of the ngspice version and binary and of the options. `BALVANE_JOBS` or `-workers N` sets the number of ngspice runs at once (default: all cores), and `-deck_points N` the largest deck (default 200 points). Side states are screened at the corners and the centre of each grid, and each point stops after its own edge. `characterise` and `refine` print a progress line on standard error after every deck.
 
 ## Checks
 
 `make test` runs every tcltest file under tests/. `.ci/run` installs what is missing, runs `make test`, characterises the `ci` scope, extracts the netlists afresh, runs `signoff run signoff/tt.toml` whole, and prints signoff/pending. It fails when the sign-off fails or when the pending list holds an accuracy check as missed.
 
-`make signoff-full` characterises the full scope and runs `signoff run signoff/full.toml`, which is not part of CI. Each fault that the requirements plant is a `[[fault]]` entry of signoff/tt.toml whose patch under tests/faults/ says in its first lines that it is a deliberate test bug.
+`make signoff-full` characterises the full scope and runs `signoff run signoff/full.toml`, which is not part of CI. A cell whose model misses at a corner is held out of that corner's library by a pending row `NAME:liberty:CELL/CORNER/present`. `make held`, which CI also runs, prints the kit medians of the cells held out at tt from `signoff run signoff/held.toml --only reference`. Each fault that the requirements plant is a `[[fault]]` entry of signoff/tt.toml whose patch under tests/faults/ says in its first lines that it is a deliberate test bug.
 
 signoff/pending holds a row for every cell, corner, arc type, part, fault and next-release item that is not built yet, and for every missed figure with its measured value. Rows under `balvane:unbuilt:` are parts not built yet, rows under `balvane:missed:` are parts left out of the library with their error, and rows under `balvane:test:` are test cases that fail and stay in as known misses. A missed kit median, arc, stand-in median, timed path or playback figure may never stand there.
