@@ -15,9 +15,12 @@ proc balvane::report::median {values} {
 
 # Median error against the kit per cell and table, from the reference table
 # that signoff writes (columns cell, arc, timing_type, table, index, own_ps,
-# kit_ps). KEEP, when given, maps a cell to the grid indices ("i j") to count,
-# so that a refined table is compared on the kit's own grid points only.
-# Returns a dict CELL -> TABLE -> {median_pct count}.
+# kit_ps). KEEP, when given, says which rows count, so that a refined table is
+# compared on the kit's own grid points only: CELL -> "all", or CELL -> ARC ->
+# a list of {ROWS INDICES} pairs, one per timing group of that arc in the
+# library's order, where ROWS is the group's entry count per table and INDICES
+# the grid indices ("i j") to count. Returns a dict CELL -> TABLE -> {median_pct
+# count}, with the tables of a cell pooled under "all tables".
 proc balvane::report::kit_medians {path {keep ""}} {
     if {![file isfile $path]} {
         error "report: $path does not exist"
@@ -27,13 +30,14 @@ proc balvane::report::kit_medians {path {keep ""}} {
     close $channel
 
     set columns [split [lindex $lines 0] ,]
-    foreach name {cell table index own_ps kit_ps} {
+    foreach name {cell arc table index own_ps kit_ps} {
         set at($name) [lsearch -exact $columns $name]
         if {$at($name) < 0} {
             error "report: $path has no column $name"
         }
     }
     set errors [dict create]
+    set seen [dict create]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -42,21 +46,21 @@ proc balvane::report::kit_medians {path {keep ""}} {
             error "report: $path:$number has [llength $fields] fields for [llength $columns] columns"
         }
         set cell [lindex $fields $at(cell)]
-        if {$keep ne ""} {
-            if {![dict exists $keep $cell]} {
-                error "report: $path:$number: no grid points are given for $cell"
-            }
-            if {[lindex $fields $at(index)] ni [dict get $keep $cell]} {
-                continue
-            }
+        set arc [lindex $fields $at(arc)]
+        set table [lindex $fields $at(table)]
+        dict incr seen [list $cell $arc $table]
+        if {$keep ne "" && ![Kept $keep $cell $arc [dict get $seen [list $cell $arc $table]] \
+                [lindex $fields $at(index)] "$path:$number"]} {
+            continue
         }
         set own [lindex $fields $at(own_ps)]
         set kit [lindex $fields $at(kit_ps)]
         if {![string is double -strict $own] || ![string is double -strict $kit] || $kit == 0} {
             error "report: $path:$number: values '$own' and '$kit' cannot be compared"
         }
-        dict lappend errors [list $cell [lindex $fields $at(table)]] \
-            [expr {abs(double($own) - $kit) / abs(double($kit)) * 100.0}]
+        set error [expr {abs(double($own) - $kit) / abs(double($kit)) * 100.0}]
+        dict lappend errors [list $cell $table] $error
+        dict lappend errors [list $cell "all tables"] $error
     }
     if {[dict size $errors] == 0} {
         error "report: $path holds no entries"
@@ -68,6 +72,28 @@ proc balvane::report::kit_medians {path {keep ""}} {
         dict set result $cell $table [list [median $values] [llength $values]]
     }
     return $result
+}
+
+# Whether the ROW-th row (from 1) of an arc and table counts
+proc balvane::report::Kept {keep cell arc row index where} {
+    if {![dict exists $keep $cell]} {
+        error "report: $where: no grid points are given for $cell"
+    }
+    if {[dict get $keep $cell] eq "all"} {
+        return 1
+    }
+    if {![dict exists $keep $cell $arc]} {
+        error "report: $where: no grid points are given for $cell $arc"
+    }
+    set first 1
+    foreach group [dict get $keep $cell $arc] {
+        lassign $group rows indices
+        if {$row < $first + $rows} {
+            return [expr {$index in $indices}]
+        }
+        incr first $rows
+    }
+    error "report: $where: $cell $arc has more rows than its [llength [dict get $keep $cell $arc]] groups hold"
 }
 
 # Grid indices ("i j") of a refined grid whose slew and load are both index
@@ -93,9 +119,10 @@ proc balvane::report::kit_indices {slews loads kit_slews kit_loads} {
     return $kept
 }
 
-# The grid indices to count for every cell of a reference table at CORNER: the
-# kit's own points of a refined grid, or every point of a cell that kept the
-# kit grid (no grid file).
+# The rows to count for every cell of a reference table at CORNER (see
+# kit_medians): the kit's own points of each refined group, or every row of a
+# cell that kept the kit grids (no grid file). A group takes the kit grid of
+# the kit's group of the same pin and sense, or else of the same pin.
 proc balvane::report::kit_keep {csv run_spec grids corner} {
     set run [balvane::spec::read_run $run_spec]
     if {![dict exists $run corners $corner]} {
@@ -105,27 +132,33 @@ proc balvane::report::kit_keep {csv run_spec grids corner} {
     set header [balvane::liberty::read_header $liberty]
     set keep [dict create]
     foreach cell [dict keys [kit_medians $csv]] {
-        set kit [balvane::liberty::grids $header [balvane::liberty::read_cell $liberty $cell] $cell]
         set path [file join $grids $corner $cell.tcl]
         if {![file exists $path]} {
-            set refined [dict create]
+            dict set keep $cell all
+            continue
+        }
+        set kit [balvane::liberty::grids $header [balvane::liberty::read_cell $liberty $cell] $cell]
+        set arcs [dict create]
+        dict for {key grid} [balvane::spec::read_grid $path] {
+            lassign $key input output sense
+            set found ""
             foreach group $kit {
-                dict set refined [list [dict get $group related_pin] [dict get $group output]] \
-                    [dict create slews [dict get $group tables cell_rise slews] loads [dict get $group tables cell_rise loads]]
+                if {[dict get $group related_pin] ne $input || [dict get $group output] ne $output} {
+                    continue
+                }
+                if {$found eq "" || [dict get $group timing_sense] eq $sense} {
+                    set found $group
+                }
             }
-        } else {
-            set refined [dict create]
-            dict for {key grid} [balvane::spec::read_grid $path] {
-                dict set refined [lrange $key 0 1] $grid
+            if {$found eq ""} {
+                error "report: the kit has no timing group $input to $output of $cell"
             }
+            dict lappend arcs $input-$output [list \
+                [expr {[llength [dict get $grid slews]] * [llength [dict get $grid loads]]}] \
+                [kit_indices [dict get $grid slews] [dict get $grid loads] \
+                    [dict get $found tables cell_rise slews] [dict get $found tables cell_rise loads]]]
         }
-        if {[dict size $refined] != 1 || [llength $kit] != 1} {
-            error "report: $cell has more than one timing group, which the kit comparison by grid point does not handle yet"
-        }
-        set grid [lindex [dict values $refined] 0]
-        set group [lindex $kit 0]
-        dict set keep $cell [kit_indices [dict get $grid slews] [dict get $grid loads] \
-            [dict get $group tables cell_rise slews] [dict get $group tables cell_rise loads]]
+        dict set keep $cell $arcs
     }
     return $keep
 }

@@ -28,10 +28,11 @@ proc rounded {dict} {
     return $result
 }
 
-# Errors by hand: cell_rise 10%, 5%, 100% (median 10%); cell_fall 2%, 20% (median 11%).
+# Errors by hand: cell_rise 10%, 5%, 100% (median 10%); cell_fall 2%, 20%
+# (median 11%); all five pooled, median 10%.
 test report-hand {per-table medians against a hand calculation} -body {
     rounded [balvane::report::kit_medians [case small.csv]]
-} -result {c1 cell_fall 11.000 2 c1 cell_rise 10.000 3}
+} -result {c1 cell_fall 11.000 2 c1 cell_rise 10.000 3 c1 {all tables} 10.000 5}
 
 test report-median-orders {the middle value wins in any order} -body {
     list [balvane::report::median {3 1 2}] [balvane::report::median {1 2 3}] \
@@ -64,12 +65,24 @@ test report-missing {a missing file fails} -body {
 
 # Kept points: cell_rise 10% and 100% (median 55%), cell_fall 2%.
 test report-keep {only the kept grid points count} -body {
-    rounded [balvane::report::kit_medians [case small.csv] {c1 {{0 0} {0 2}}}]
-} -result {c1 cell_fall 2.000 1 c1 cell_rise 55.000 2}
+    rounded [balvane::report::kit_medians [case small.csv] {c1 {A-X {{3 {{0 0} {0 2}}}}}}]
+} -result {c1 cell_fall 2.000 1 c1 cell_rise 55.000 2 c1 {all tables} 10.000 3}
 
-test report-keep-cell {a cell without kept points fails} -body {
-    failure {balvane::report::kit_medians [case small.csv] {c2 {{0 0}}}}
-} -match glob -result "*small.csv:2: no grid points are given for c1"
+test report-keep-cell {a cell or arc without kept points fails, and "all" keeps every row} -body {
+    list [failure {balvane::report::kit_medians [case small.csv] {c2 all}}] \
+        [failure {balvane::report::kit_medians [case small.csv] {c1 {B-Y {{3 {{0 0}}}}}}}] \
+        [rounded [balvane::report::kit_medians [case small.csv] {c1 all}]]
+} -match glob -result {{*small.csv:2: no grid points are given for c1} {*small.csv:2: no grid points are given for c1 A-X}\
+    {c1 cell_fall 11.000 2 c1 cell_rise 10.000 3 c1 {all tables} 10.000 5}}
+
+# Two groups on one arc (mux2_2 S): rows 1 to 3 are the first group's, rows 4
+# and 5 the second's. Errors 10%, 5%, 100%, 20%, 40%.
+test report-keep-two-groups {each group of an arc keeps its own indices, in library order} -body {
+    list [rounded [balvane::report::kit_medians [case two_groups.csv] {m {S-X {{3 {{0 0}}} {2 {{0 1}}}}}}]] \
+        [rounded [balvane::report::kit_medians [case two_groups.csv] {m {S-X {{3 {{0 1} {0 2}}} {2 {{0 0}}}}}}]] \
+        [failure {balvane::report::kit_medians [case two_groups.csv] {m {S-X {{3 {{0 0}}} {1 {{0 0}}}}}}}]
+} -match glob -result {{m cell_rise 25.000 2 m {all tables} 25.000 2} {m cell_rise 20.000 3 m {all tables} 20.000 3}\
+    {*two_groups.csv:6: m S-X has more rows than its 2 groups hold}}
 
 test report-kit-indices {refined indices that sit on kit values} -body {
     balvane::report::kit_indices {0.01 0.02 0.05} {0.001 0.0015 0.002} {0.0100000 0.05} {0.001 0.002}
@@ -81,10 +94,9 @@ test report-kit-indices-missing {a refined grid that lost a kit value fails} -bo
 
 set run_spec [file join [file dirname $here] spec run.tcl]
 
-test report-kit-keep-kit-grid {a cell with no grid file keeps every kit point} -body {
-    set keep [balvane::report::kit_keep [case buf_8.csv] $run_spec [file join $here cases report nogrids] tt_025C_1v80]
-    list [dict keys $keep] [llength [dict get $keep sky130_fd_sc_hd__buf_8]] [lindex [dict get $keep sky130_fd_sc_hd__buf_8] end]
-} -result {sky130_fd_sc_hd__buf_8 49 {6 6}}
+test report-kit-keep-kit-grid {a cell with no grid file keeps every row} -body {
+    balvane::report::kit_keep [case buf_8.csv] $run_spec [file join $here cases report nogrids] tt_025C_1v80
+} -result {sky130_fd_sc_hd__buf_8 all}
 
 test report-kit-keep-lost-points {a grid file that lost kit points fails} -body {
     failure {balvane::report::kit_keep [case buf_8.csv] $run_spec [file join $here cases report grids] tt_025C_1v80}
