@@ -695,9 +695,23 @@ proc balvane::flow::characterise {args} {
 
     set written {}
     set held_paths {}
+    set screening {}
     dict for {name item} $items {
         lassign [split $name /] corner_name cell
         set job [dict get $item job]
+        foreach layout [dict get $job layout] {
+            set group [dict get $layout group]
+            set count [llength [dict get $group states]]
+            if {$count < 2} {
+                continue
+            }
+            set filled [lmap table {cell_rise cell_fall} {
+                set states [dict get $outcome $name plan [dict get $layout index].$table]
+                format "%s %d of %d" $table [llength $states] $count
+            }]
+            lappend screening "$cell at $corner_name, [dict get $group input] to [dict get $group output]\
+                [dict get $group sense]: [join $filled {, }] states"
+        }
         set data [cell_data $job [dict get $outcome $name results] \
             [balvane::liberty::lef_area [dict get $setup lef] $cell] [dict get $outcome $name plan]]
         set corner [dict get $setup run corners $corner_name]
@@ -712,7 +726,7 @@ proc balvane::flow::characterise {args} {
         balvane::liberty::write_cell_library $path [dict get $job header] \
             [dict create name $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp]] $data
     }
-    return [dict create written $written held $held_paths decks [dict get $totals decks] \
+    return [dict create written $written held $held_paths screening $screening decks [dict get $totals decks] \
         simulated [dict get $totals ran] points [dict get $totals points] \
         seconds [dict get $totals seconds] core_seconds [dict get $totals core_seconds]]
 }
