@@ -226,10 +226,13 @@ The step rule was chosen by ``make steps`` (``lib/steps.tcl``), which runs a
 fixed sample on the kit grid of every built cell at tt_025C_1v80 (slew and load
 indices 0, 2, 4 and 6 of every table, in the states that screening chose)
 under several rules, and compares each with the same points at a step of the
-stop time over 5,000. ``reports/time_steps.md`` holds the figures. The rule of
+stop time over 5,000. The time-step report holds the figures. The rule of
 500 and 16 steps left at most 0.06 of the arcs bound over the four cells, where
-the long stop at 1,000 steps left 0.12, and it costs about half as much a
-point (runs of 2026-12-20 on this change).
+the long stop at 1,000 steps left 0.12, and a point cost 0.40 to 0.74 times
+as much (``make steps`` of 2026-12-20 on eight cores, after commit c5b3e96).
+The own stop at 1,000 steps over the stop alone left 0.15, on mux2_2's sharp
+output edge after a 1.5 ns ramp, which is why the step also follows the
+transition.
 
 A point prints its name (stage, group, table, state and grid index) before its
 measures. A deck fails as a whole on a non-zero exit code, on any error line
@@ -246,8 +249,9 @@ The points of a stage are split into decks of at most 200 points
 balances over the cores. A point's result does not depend on its deck, because
 every point starts from its own operating point, and a test holds the Liberty
 of a fake cell byte for byte equal from one deck and from 29. The pool starts
-the costliest deck first, by points times the netlist's element count, and a
-cell's fill decks join the queue as soon as its screening is in. Both
+every screening deck first and then the costliest deck, by points times the
+netlist's element count, and a cell's fill decks join the queue as soon as its
+screening is in. Both
 ``characterise`` and ``refine`` print a progress line on standard error after
 every deck: decks and points done of those known so far, cells still in
 screening, failed decks and the time since the start.
@@ -314,6 +318,58 @@ thresholds, slew derate, operating conditions, supply voltages, the templates
 that its tables use and the normalized driver waveform. Area comes from the
 kit's LEF. ``balvane merge`` joins the libraries of one corner into
 ``build/lib/balvane_CORNER.lib``, and refuses headers that differ.
+
+Budget
+------
+
+The plan's budget for the ci scope counts about 6,000 points and about 30
+core-minutes for the tt arcs of buf_8, clkinv_8, ebufn_4, mux2_2 and
+a21oi_1, and asks that the slowest measured two-core CI run stay within 40
+minutes. The point costs below were measured in ``make`` on eight cores with
+eight decks running at once (runs of 2026-12-20 on commit fb2a895,
+characterisation report), which is about 1.8 times the cost on an idle core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell at tt_025C_1v80
+     - Screening points
+     - Fill points
+     - Seconds a fill point
+     - Core-seconds
+   * - buf_8
+     - 12
+     - 494
+     - 0.56
+     - 292
+   * - clkinv_8
+     - 12
+     - 480
+     - 0.30
+     - 161
+   * - mux2_2
+     - 66
+     - 998
+     - 0.21
+     - 245
+   * - a21oi_1
+     - 56
+     - 904
+     - 0.10
+     - 106
+   * - ebufn_4
+     - not built
+     -
+     -
+     -
+
+The four cells take 3,022 points and about 13 core-minutes, against the
+plan's 30 core-minutes for five. Before this change the same tables would
+have taken about 22 core-minutes, because every side state filled the whole
+grid and every point ran a long stop at 1,000 steps. The full scope of the
+four cells at three corners took 11,124 points and 55 core-minutes, and 8
+minutes on eight cores. The CI times on two cores are in the
+characterisation report.
 
 Limits of this version
 ----------------------

@@ -17,6 +17,10 @@ Row 19 comes from the review of what the first issue built, which
 characterised the four other cells on the committed netlists and measured
 their distance from the kit's tables.
 
+Rows 20 to 24 come from the second round of review, of the revised budget,
+scopes and decks, by one reviewer who saw only the requirements and the revised
+plan and recomputed its arithmetic.
+
 Rows 13 to 15 come from a second reading of the plan. They were found by
 reading alone. The parts they touch are not built, so none of them could be
 simulated yet. Their fixes are written into the playback and corners method
@@ -37,14 +41,18 @@ notes, and each case stays open on the pending list until its part is built.
        deck 169 points long. Arcs alone came to about 125 core-minutes, against
        the 120 core-minutes that 2 cores give in 60 minutes.
      - high
-     - One deck per cell and corner. All side states are simulated only at the
-       four grid corners and the centre, and the slowest state fills the rest.
-       Grid refinement is a step of its own on the full scope, with committed
-       index lists. The CI scope is the six cells at tt plus buf_8 at ss and
-       ff, and the budget is recounted from the deck list.
-     - ``.ci/run`` records the CI wall time, and the tt characterisation report
-       gives it on 2 cores. Only buf_8 and clkinv_8 at tt_025C_1v80 are built,
-       so the time measured so far is for that part of the scope.
+     - All side states are simulated only at the four grid corners and the
+       centre, and one state fills the rest where it is the slowest at all
+       five. Grid refinement is a step of its own on the full scope, with
+       committed index lists. The second round of review replaced one deck per
+       cell and corner by decks of a few hundred points, and set the ci scope
+       to five cells at tt with fa_1 in the full scope only.
+     - Screening, the stop time after each point's own edge and decks of up to
+       200 points are built. ``make`` of four cells at three corners on eight
+       cores took 480 s against an ideal of 417 s, and 876 s with one deck per
+       stage, cell and corner (runs A and B of 2026-12-20, characterisation
+       report). The two-core CI times of the four cells at tt are in the same
+       report. ebufn_4 is not built yet, so the ci scope is not complete.
    * - 2
      - Model-size sweep over m = 1 to 20 with tcllib's ``leastSquaresSVD`` on
        6,800 rows by 23 columns. One fit took 66 s to 80 s, which is about
@@ -270,3 +278,58 @@ notes, and each case stays open on the pending list until its part is built.
        ``startup-1``, ``startup-2`` and ``real-3`` (the same bytes from another
        folder) in tests/extract.test, and the variant runs of the extraction
        report.
+   * - 20
+     - CI runs signoff on a tt configuration that names all six cells, while
+       the ci scope no longer characterises fa_1. The fa_1 library is missing,
+       so every CI run fails.
+     - high
+     - signoff/tt.toml names exactly the cells of the ci scope, and
+       signoff/full.toml names those of the full scope. fa_1 and its adder
+       mapping stay in the full scope.
+     - signoff/tt.toml names buf_8, clkinv_8, mux2_2 and a21oi_1, the built
+       cells of the ci scope, in every CI run. The fa_1 issue adds fa_1 to
+       the full scope.
+   * - 21
+     - The CI budget undercounted. The tt arcs were about 30 core-minutes at
+       0.29 s to 0.40 s a point, a stop time at unchanged steps saves nothing,
+       and the macromodel records and playback runs were about 30 more. The
+       total of about 75 core-minutes came to 56 minutes on two cores with the
+       measured 1.5 times spread of run times.
+     - high
+     - No saving is counted until it is measured. CI carries buf_8's
+       temperature model and the other drivers at 40 C only. The slowest
+       measured two-core CI run must stay within 40 minutes.
+     - The budget section of the characterisation note, from the point costs
+       of runs of 2026-12-20, and the two-core CI times of the
+       characterisation report.
+   * - 22
+     - ebufn_4 disable points hold Z with a source away from the rail, so the
+       output never comes within 1% of a rail and every disable deck would fail
+       its settling check.
+     - medium
+     - Each kind of point has its own settling check: the output voltage for
+       combinational and enable points, the driver current below 1% of its on
+       value for disable points, whose stop time comes from the screening
+       delays with a floor. Disable points go in decks of their own.
+     - The output check is built (``deck-unsettled-band``,
+       ``staged-settled``, ``staged-unsettled``). The disable check comes with
+       ebufn_4 and stands on the pending list.
+   * - 23
+     - The full-scope report counted as current after a change of model,
+       option or code that touches no netlist, grid or template, so fa_1's
+       Liberty would stand for a model it was not made with.
+     - high
+     - The full-scope report records the SHA-256 of every input its decks
+       depend on, lib/ included. CI recomputes it and fails unless the pending
+       list names the stale inputs.
+     - Not built yet; it stands on the pending list and comes with fa_1.
+   * - 24
+     - The drift baseline named its scope but not the scope's content, so a
+       changed CI sample would read as drift, and the faults caught by drift
+       would pass on an empty patch.
+     - medium
+     - The baseline's first line holds the scope's cells, corners and grid
+       hash, and drift stops on a mismatch. Keys on one side only exit with 3.
+       Each fault caught by drift must move its expected keys, and its narrow
+       build without the patch must exit 0.
+     - Not built yet; the drift comparator stands on the pending list.

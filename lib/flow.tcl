@@ -560,7 +560,9 @@ proc balvane::flow::Stage {name stage points} {
         if {$stored ne ""} {
             lappend cached $deck_name $stored
         } else {
-            lappend jobs [dict create name $deck_name deck $text cost [expr {[llength $chunk] * $weight}]]
+            # Screening decks go first, since each one unlocks the fill of its cell
+            set cost [expr {[llength $chunk] * $weight + ($stage eq "screen" ? 1e12 : 0)}]
+            lappend jobs [dict create name $deck_name deck $text cost $cost]
         }
     }
     foreach {deck_name stored} $cached {

@@ -1,57 +1,90 @@
-# Characterisation of buf_8 and clkinv_8 at tt_025C_1v80
+# Characterisation at tt_025C_1v80
 
-The figures below come from `make signoff-full` on commit 5623e1b on 2026-12-20, whose tt libraries are the ones that CI writes, on the netlists with the diffusion sheets at zero (reports, extraction). It ended in `SIGNOFF PASS full`. The tables use the refined grids of spec/grids/tt_025C_1v80 (reports, grid refinement). `make refine` was run again on the netlists of commit fd16155, which hold the same network with other node numbers, and gave the same grids. It was not run on those of 5623e1b. The CI wall times are at the end.
+The four cells of the ci scope are buf_8, clkinv_8, mux2_2 and a21oi_1. The tables use the refined grids of spec/grids/tt_025C_1v80 from `make refine` on commit fb2a895 (reports, grid refinement), which left the grids of buf_8 and clkinv_8 unchanged. Side states are screened at the corners and the centre of each grid, and each point stops after its own edge (doc, characterisation). The runs named below are these:
+
+| run | commit | machine |
+|---|---|---|
+| A: `make` in a fresh clone | fb2a895 | eight cores, nothing else running |
+| B: `make FLAGS="-deck_points 1000000"` in a fresh clone, one screening deck and one fill deck per cell and corner | fb2a895 | eight cores, nothing else running |
+| C: `make` in a fresh clone, one deck per cell and corner, buf_8 and clkinv_8 only | 19d1293 (before this change) | eight cores, two more decks of another run for part of the time |
+| held: `make held` on the libraries of run A | fb2a895 | |
+| signoff: `make signoff-full` in a fresh clone with the cache of run A | c5b3e96 | six cores |
+| CI: `.ci/run` in a fresh clone, empty HOME, `taskset -c 0,1` | see the end | two cores |
 
 ## Kit comparison
 
-The medians are errors of our tables against the shipped tt_025C_1v80 tables at the kit's own 49 grid points of each table. They were printed by `tclsh bin/balvane kit-medians build/signoff/full/models/reference.tt_025C_1v80.csv tt_025C_1v80` from the reference table of that run, which leaves out the refined points.
+The medians are errors of our tables against the shipped tt_025C_1v80 tables at the kit's own grid points of each table, printed by `tclsh bin/balvane kit-medians CSV tt_025C_1v80` from signoff's reference table. mux2_2 and a21oi_1 miss the bound of 10%, so they are held out of the tt library and stand on the pending list (`tt:liberty:CELL/tt_025C_1v80/present`). Their figures come from the held run.
 
 | cell | table | entries | median error |
 |---|---|---|---|
 | sky130_fd_sc_hd__buf_8 | cell_fall | 49 | 3.1% |
 | sky130_fd_sc_hd__buf_8 | cell_rise | 49 | 3.9% |
-| sky130_fd_sc_hd__buf_8 | fall_transition | 49 | 7.6% |
+| sky130_fd_sc_hd__buf_8 | fall_transition | 49 | 7.5% |
 | sky130_fd_sc_hd__buf_8 | rise_transition | 49 | 4.1% |
+| sky130_fd_sc_hd__buf_8 | all tables | 196 | 4.1% |
 | sky130_fd_sc_hd__clkinv_8 | cell_fall | 49 | 3.5% |
 | sky130_fd_sc_hd__clkinv_8 | cell_rise | 49 | 2.0% |
-| sky130_fd_sc_hd__clkinv_8 | fall_transition | 49 | 2.1% |
+| sky130_fd_sc_hd__clkinv_8 | fall_transition | 49 | 2.0% |
 | sky130_fd_sc_hd__clkinv_8 | rise_transition | 49 | 0.9% |
+| sky130_fd_sc_hd__clkinv_8 | all tables | 196 | 2.0% |
 
-signoff compares every point of our refined tables with the kit's tables interpolated there, and gave 4.1% as the median over all 1,948 entries (`kit_median_error_tt_025C_1v80_extracted_pct`), against its bound of 10%. On the refined points the kit's own interpolation error adds to ours. The buf_8 fall_transition table then reads 11.8% on its own, against 7.6% on the kit's points. That table is the furthest from the kit either way. Before the diffusion sheets were set to zero the same figures were 4.5%, 12.3% and 8.2% (commit 3c126c1).
+These two come from the signoff run, which ended in `SIGNOFF OPEN full` with only the held-out rows open. Its arcs check passed all 178 items, mux2_2 and a21oi_1 at ss_100C_1v60 and ff_n40C_1v95 included, and its median over every entry of the tt library was 4.1% (`kit_median_error_tt_025C_1v80_extracted_pct`).
 
-Pin capacitances against the kit's:
+| cell | table | entries | median error |
+|---|---|---|---|
+| sky130_fd_sc_hd__mux2_2 | cell_fall | 196 | 4.8% |
+| sky130_fd_sc_hd__mux2_2 | cell_rise | 196 | 14.1% |
+| sky130_fd_sc_hd__mux2_2 | fall_transition | 196 | 13.1% |
+| sky130_fd_sc_hd__mux2_2 | rise_transition | 196 | 18.6% |
+| sky130_fd_sc_hd__mux2_2 | all tables | 784 | 13.3% |
+| sky130_fd_sc_hd__a21oi_1 | cell_fall | 147 | 7.5% |
+| sky130_fd_sc_hd__a21oi_1 | cell_rise | 147 | 16.6% |
+| sky130_fd_sc_hd__a21oi_1 | fall_transition | 147 | 9.2% |
+| sky130_fd_sc_hd__a21oi_1 | rise_transition | 147 | 20.9% |
+| sky130_fd_sc_hd__a21oi_1 | all tables | 588 | 13.1% |
 
-| pin | rise_capacitance | kit | fall_capacitance | kit |
+signoff's own median over every entry of the two held cells, refined points included, is 12.6% (3,084 entries, mux2_2 furthest at 13.1%). Our rising tables are 14% to 21% slower than the kit's, and the falling delays are within 8%. The same netlists with the libs.tech/ngspice models came within 5.6% (reports, extraction), so the distance lies mostly in the combined model library.
+
+## Side states
+
+Screening chose, at every corner, the same states:
+
+| cell | group | states | filled |
+|---|---|---|---|
+| mux2_2 | A0 to X, A1 to X | 2 (the other data input low or high) | both, in cell_rise and cell_fall, because the slowest state changed across the grid |
+| mux2_2 | S to X, positive and negative | 1 each | |
+| a21oi_1 | A1 to Y, A2 to Y | 1 each | |
+| a21oi_1 | B1 to Y | 3 | 1 in cell_rise and cell_fall |
+
+## Point cost
+
+The cost of a point is the deck time over its points, model load included, with eight decks running at once. The review measured 0.40 s a point for buf_8 with one deck alone, against 0.71 s here, so these costs are about 1.8 times those of an idle machine. Before this change every point ran to 2 ns after its ramp plus up to 50 ns at the largest load, at 1,000 steps, and every side state filled the whole grid.
+
+| cell at tt | points before | s a point before | points after (screening and fill) | s a point after, fill |
 |---|---|---|---|---|
-| buf_8 A | 7.28 fF | 7.34 fF | 6.45 fF | 6.68 fF |
-| clkinv_8 A | 21.97 fF | 21.58 fF | 21.78 fF | 18.84 fF |
+| buf_8 | 496 | 0.71 (run C) | 12 and 494 | 0.56 |
+| clkinv_8 | 482 | 0.61 (run C) | 12 and 480 | 0.30 |
+| mux2_2 | 998 | 0.42 (time-step study, long stop) | 66 and 998 | 0.21 |
+| a21oi_1 | 1,672 | 0.15 (time-step study, long stop) | 56 and 904 | 0.10 |
 
-The clkinv_8 fall capacitance is 15.6% above the kit's. signoff compares capacitance only roughly (within a factor of 1.35), and the cause is not found yet.
+The four cells at tt took 804 core-seconds in run A (3,022 points), against about 1,320 core-seconds by the figures before. A screening point runs the long stop and costs 1.2 s to 1.5 s on buf_8 and clkinv_8. Over the sample of the time-step study the new rule left at most 0.06 of the arcs bound, where the long stop at 1,000 steps left 0.12 (reports, time steps).
 
-## Simulation count
+## `make` on eight cores
 
-| item | count |
-|---|---|
-| decks (one per cell and corner) | 2 |
-| buf_8 timing points (13 slews by 19 loads, two edges) | 494 |
-| clkinv_8 timing points (16 slews by 15 loads, two edges) | 480 |
-| capacitance points (one input, rise and fall, two cells) | 4 |
-| ngspice points in all | 978 |
+The ideal time is the total ngspice core time over eight cores plus one model load (4.4 s).
 
-On the kit's 7 by 7 grids the same two cells took 200 points. Before refinement, one buf_8 deck of 100 points took 32.8 s on one thread, of which about 6.5 s is the model load and the first point, so a point costs about 0.27 s.
+| run | decks | largest deck | ngspice core time | ideal | `make` wall time | over the ideal |
+|---|---|---|---|---|---|---|
+| A, up to 200 points a deck | 71 | 168 s | 3,298 s | 417 s | 480 s | 1.15 |
+| B, one screening and one fill deck per cell and corner | 24 | 757 s (ff buf_8, 1,254 points) | 3,075 s | 389 s | 876 s | 2.25 |
+| C, 19d1293, one deck per cell and corner, two cells | 6 | 905 s (ff buf_8, 1,256 points) | 2,573 s | 326 s | 1,152 s | 3.5 |
+
+Runs A and B wrote byte-identical libraries, held ones included, for all twelve cells and corners. Run C spent about 40 s in Tcl before its first deck and about 4 minutes after its last. A profile of a cached run of mux2_2 and a21oi_1 put 31 s of its 34 s in tcllib's sha256 and the model-file closure. Hashing now goes through sha256sum and the closure is kept per process, so that profile took 6 s, and a fully cached run of the whole full scope took 57 s while run B was using every core.
 
 ## CI wall time
 
-| machine | `.ci/run` wall time | commit and conditions |
-|---|---|---|
-| two cores (`taskset -c 0,1`) | 404 s | 8aa518d, the other six cores idle |
-| two cores (`taskset -c 0,1`) | 456 s | 8aa518d, the other six cores running `make refine` |
-| two cores (`taskset -c 0,1`) | 311 s | 3c126c1, refined grids |
-| two cores (`taskset -c 0,1`) | 87 s | 79238c3, kit grids |
-| eight cores | 95 s | 79238c3, kit grids |
+| commit | `.ci/run` wall time | conditions | verdict |
+|---|---|---|---|
+| c5b3e96 | 531 s | the other six cores running `make signoff-full` | `SIGNOFF OPEN tt`, 403 tests passed, 0 failed |
 
-Every run was made in a fresh clone with an empty HOME, and each ended in `SIGNOFF PASS tt`. Before commit cd6f676 the pool counted its cores with `nproc`, which reports OMP_NUM_THREADS, so the two decks of the ci scope ran one after the other. From that commit they run side by side on two cores. In the 404 s run the two decks started together and took 4.1 min and 5.4 min. That run was still slower than the 311 s of commit 3c126c1, whose decks ran one after the other, and the cause was not found. The same commit took 456 s while the other cores were busy.
-
-## Against the budget
-
-The plan budgets 23 core-minutes for the tt arcs of all six cells (2,188 points on kit grids, about 3,000 with refined grids, about 0.63 s a point) and 1 core-minute for six model loads. The two cells built so far need about 4.5 core-minutes for 978 points. The refined grids hold 4.9 times the kit's points for these two cells, far more than the plan's estimate of about 1.4 times. If the other cells grow alike, the tt arcs of six cells come to about 10,700 points, or about 48 core-minutes at 0.27 s a point, instead of 23. With the rest of the plan's budget that would exceed the 60-minute limit on two cores, so the refinement target (half the arcs bound) and the CI sample must be weighed again when the other cells are built. What is built now takes about 5 minutes on two cores.
+Every run was made in a fresh clone with an empty HOME. The verdict is OPEN because mux2_2 and a21oi_1 are held out of the tt library; every other check passed. Earlier runs of buf_8 and clkinv_8 alone took 404 s to 476 s (commits 8aa518d to 19d1293).
