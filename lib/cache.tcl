@@ -1,5 +1,3 @@
-package require sha256
-
 namespace eval balvane::cache {
     variable file_hashes [dict create]
     variable ngspice_versions [dict create]

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require balvane
+package require sha256
 
 set cases [file join [file dirname [file normalize [info script]]] cases cache]
 set scratch [file normalize [exec mktemp -d -t balvane-cache.XXXXXX]]

@@ -13,7 +13,8 @@ make test    # run the tests; the last line reads "N passed, N failed"
 
 | tool | used for |
 |---|---|
-| tclsh 8.6 with tcllib (sha256, tcltest) | the bench itself |
+| tclsh 8.6 with tcllib (tcltest, and sha256 for the tests) | the bench itself |
+| sha256sum (coreutils) | cache keys |
 | ngspice | every electrical number |
 | Magic with the sky130A kit in `$PDK_ROOT` | extraction (`make netlists`) |
 | OpenSTA (`sta`) and Yosys | reading the Liberty files |
