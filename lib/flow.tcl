@@ -200,29 +200,42 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids "
 
 # SIDE-STATE SCREENING
 
-# Every state of every table at the four corners and the centre of its grid,
-# with the long stop time, and the pin capacitance points.
-proc balvane::flow::screen_points {job} {
-    set points {}
+# Every timing table of a job, as {item group index edge table}, where EDGE is
+# {table input-edge output-edge} from arcs::edges.
+proc balvane::flow::tables_of {job} {
+    set result {}
     foreach item [dict get $job layout] {
         set group [dict get $item group]
-        set index [dict get $item index]
         foreach edge [balvane::arcs::edges [dict get $group sense]] {
-            set table [lindex $edge 0]
-            set slews [dict get $item grid $table slews]
-            set loads [dict get $item grid $table loads]
-            set state_index 0
-            foreach state [dict get $group states] {
-                foreach pair [balvane::tables::screen_points $slews $loads] {
-                    lassign $pair i j
-                    lappend points [timing_point x$index.$table.s$state_index.$i.$j $group $edge $state \
-                        [lindex $slews $i] [lindex $loads $j] [dict get $item max_load] [dict get $job units]]
-                }
-                incr state_index
-            }
+            lappend result [list $item $group [dict get $item index] $edge [lindex $edge 0]]
         }
     }
-    concat $points [dict get $job capacitance_points]
+    return $result
+}
+
+# Every state of every table at the four corners and the centre of its grid,
+# with the long stop time, and the pin capacitance points unless CAPACITANCE
+# is 0.
+proc balvane::flow::screen_points {job {capacitance 1}} {
+    set points {}
+    foreach entry [tables_of $job] {
+        lassign $entry item group index edge table
+        set slews [dict get $item grid $table slews]
+        set loads [dict get $item grid $table loads]
+        set state_index 0
+        foreach state [dict get $group states] {
+            foreach pair [balvane::tables::screen_points $slews $loads] {
+                lassign $pair i j
+                lappend points [timing_point x$index.$table.s$state_index.$i.$j $group $edge $state \
+                    [lindex $slews $i] [lindex $loads $j] [dict get $item max_load] [dict get $job units]]
+            }
+            incr state_index
+        }
+    }
+    if {$capacitance} {
+        lappend points {*}[dict get $job capacitance_points]
+    }
+    return $points
 }
 
 # Screened values of one table: STATE -> {i j} -> value of MEASURE.
@@ -304,30 +317,35 @@ proc balvane::flow::Corners {slews loads corners slew load} {
     expr {(1.0 - $u) * ((1.0 - $w) * $low_low + $w * $low_high) + $u * ((1.0 - $w) * $high_low + $w * $high_high)}
 }
 
+# The states that fill each table, INDEX.TABLE -> state indices, from the
+# screening results
+proc balvane::flow::plan {job screen} {
+    set plan [dict create]
+    foreach entry [tables_of $job] {
+        lassign $entry item group index edge table
+        dict set plan $index.$table [fill_states $job $screen $index $table]
+    }
+    return $plan
+}
+
 # Every grid point of every table in its fill states, each with its expected
-# edge. Returns the points and the plan, INDEX.TABLE -> state indices.
+# edge. Returns the points and the plan.
 proc balvane::flow::grid_fill {job name screen} {
     set points {}
-    set plan [dict create]
-    foreach item [dict get $job layout] {
-        set group [dict get $item group]
-        set index [dict get $item index]
-        foreach edge [balvane::arcs::edges [dict get $group sense]] {
-            set table [lindex $edge 0]
-            set slews [dict get $item grid $table slews]
-            set loads [dict get $item grid $table loads]
-            set states [fill_states $job $screen $index $table]
-            dict set plan $index.$table $states
-            foreach state_index $states {
-                set state [lindex [dict get $group states] $state_index]
-                for {set i 0} {$i < [llength $slews]} {incr i} {
-                    for {set j 0} {$j < [llength $loads]} {incr j} {
-                        set slew [lindex $slews $i]
-                        set load [lindex $loads $j]
-                        lappend points [timing_point g$index.$table.s$state_index.$i.$j $group $edge $state \
-                            $slew $load [dict get $item max_load] [dict get $job units] \
-                            [estimate $job $screen $index $table $slew $load]]
-                    }
+    set plan [plan $job $screen]
+    foreach entry [tables_of $job] {
+        lassign $entry item group index edge table
+        set slews [dict get $item grid $table slews]
+        set loads [dict get $item grid $table loads]
+        foreach state_index [dict get $plan $index.$table] {
+            set state [lindex [dict get $group states] $state_index]
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    set slew [lindex $slews $i]
+                    set load [lindex $loads $j]
+                    lappend points [timing_point g$index.$table.s$state_index.$i.$j $group $edge $state \
+                        $slew $load [dict get $item max_load] [dict get $job units] \
+                        [estimate $job $screen $index $table $slew $load]]
                 }
             }
         }

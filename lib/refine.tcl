@@ -126,16 +126,11 @@ proc balvane::refine::round_fill {wanted values job name screen} {
     variable names
     variable states
     set points {}
-    set plan [dict create]
+    set plan [balvane::flow::plan $job $screen]
     set count 0
-    foreach item [dict get $job layout] {
-        set group_index [dict get $item index]
-        set group [dict get $item group]
-        foreach table {cell_rise cell_fall} {
-            set chosen [balvane::flow::fill_states $job $screen $group_index $table]
-            dict set plan $group_index.$table $chosen
-            dict set states $name $group_index $table $chosen
-        }
+    dict for {key chosen} $plan {
+        lassign [split $key .] group_index table
+        dict set states $name $group_index $table $chosen
     }
     foreach want $wanted {
         lassign $want group_index table slew load
@@ -169,10 +164,7 @@ proc balvane::refine::simulate_round {build workers limit jobs grids wanted valu
     set items [dict create]
     dict for {name job} $jobs {
         set job [with_grids $job [dict get $grids $name]]
-        set screen [lmap point [balvane::flow::screen_points $job] {
-            expr {[dict get $point kind] eq "timing" ? $point : [continue]}
-        }]
-        dict set items $name [dict create job $job screen $screen \
+        dict set items $name [dict create job $job screen [balvane::flow::screen_points $job 0] \
             fill [list ::balvane::refine::round_fill [dict get $wanted $name] $values $job]]
     }
     lassign [balvane::flow::run_staged $items $build $workers $limit refine] outcome

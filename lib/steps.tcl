@@ -38,14 +38,7 @@ proc balvane::steps::compare {run reference} {
 
 # Screening plan only, no fill points
 proc balvane::steps::plan_only {job name screen} {
-    set plan [dict create]
-    foreach item [dict get $job layout] {
-        foreach table {cell_rise cell_fall} {
-            dict set plan [dict get $item index].$table \
-                [balvane::flow::fill_states $job $screen [dict get $item index] $table]
-        }
-    }
-    dict create points {} plan $plan
+    dict create points {} plan [balvane::flow::plan $job $screen]
 }
 
 # The sample of one job: kit grid points at the sample indices of every table
@@ -55,34 +48,30 @@ proc balvane::steps::plan_only {job name screen} {
 proc balvane::steps::sample_points {job screen plan scheme steps edge_steps} {
     variable sample
     set points {}
-    foreach item [dict get $job layout] {
-        set group [dict get $item group]
-        set index [dict get $item index]
-        foreach edge [balvane::arcs::edges [dict get $group sense]] {
-            set table [lindex $edge 0]
-            set slews [dict get $item kit $table slews]
-            set loads [dict get $item kit $table loads]
-            foreach state_index [dict get $plan $index.$table] {
-                foreach i $sample {
-                    foreach j $sample {
-                        if {$i >= [llength $slews] || $j >= [llength $loads]} {
-                            continue
-                        }
-                        set slew [lindex $slews $i]
-                        set load [lindex $loads $j]
-                        set expected ""
-                        if {$scheme eq "edge"} {
-                            set expected [balvane::flow::estimate $job $screen $index $table $slew $load]
-                        }
-                        set point [balvane::flow::timing_point g$index.$table.s$state_index.$i.$j $group $edge \
-                            [lindex [dict get $group states] $state_index] $slew $load \
-                            [dict get $item max_load] [dict get $job units] $expected]
-                        if {$scheme eq "edge"} {
-                            dict set point steps $steps
-                            dict set point edge_steps $edge_steps
-                        }
-                        lappend points $point
+    foreach entry [balvane::flow::tables_of $job] {
+        lassign $entry item group index edge table
+        set slews [dict get $item kit $table slews]
+        set loads [dict get $item kit $table loads]
+        foreach state_index [dict get $plan $index.$table] {
+            foreach i $sample {
+                foreach j $sample {
+                    if {$i >= [llength $slews] || $j >= [llength $loads]} {
+                        continue
                     }
+                    set slew [lindex $slews $i]
+                    set load [lindex $loads $j]
+                    set expected ""
+                    if {$scheme eq "edge"} {
+                        set expected [balvane::flow::estimate $job $screen $index $table $slew $load]
+                    }
+                    set point [balvane::flow::timing_point g$index.$table.s$state_index.$i.$j $group $edge \
+                        [lindex [dict get $group states] $state_index] $slew $load \
+                        [dict get $item max_load] [dict get $job units] $expected]
+                    if {$scheme eq "edge"} {
+                        dict set point steps $steps
+                        dict set point edge_steps $edge_steps
+                    }
+                    lappend points $point
                 }
             }
         }
@@ -112,10 +101,8 @@ proc balvane::steps::run {args} {
     dict for {name item} [dict get $setup items] {
         dict with item {}
         set job [balvane::flow::cell_job $corner_name $corner $cell $cell_spec $netlist]
-        set screen [lmap point [balvane::flow::screen_points $job] {
-            expr {[dict get $point kind] eq "timing" ? $point : [continue]}
-        }]
-        dict set items $name [dict create job $job screen $screen fill [list ::balvane::steps::plan_only $job]]
+        dict set items $name [dict create job $job screen [balvane::flow::screen_points $job 0] \
+            fill [list ::balvane::steps::plan_only $job]]
     }
     lassign [balvane::flow::run_staged $items $build $workers [dict get $options -deck_points] steps] outcome
 
