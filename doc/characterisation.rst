@@ -266,7 +266,9 @@ the form in which signoff takes a missing cell, with its measured error.
 ``build/held/CORNER/CELL.lib``, which ``balvane merge`` and the tt samples do
 not read. ``make held`` runs ``signoff run signoff/held.toml --only reference``
 on the held-out tt libraries and prints their kit medians, so the error on the
-list can be checked on every CI run.
+list can be checked on every CI run. ``make held-full`` does the same with
+signoff/held_full.toml for the held tt libraries of the full scope, which
+include fa_1.
 
 Grid refinement
 ---------------
@@ -308,6 +310,49 @@ gives for ``ngspice``, with symbolic links followed to their target; a wrapper
 script on ``PATH`` is hashed itself, since it is what runs. Without an ngspice
 on ``PATH`` no key is made. An entry ends with the hash of its own body, and an
 entry that is cut short or altered is deleted and run again.
+
+Full-scope inputs
+~~~~~~~~~~~~~~~~~
+
+The full scope runs outside CI, so its figures can fall behind the inputs of
+its decks. ``make signoff-full`` writes ``reports/signoff_full_inputs.md``
+with one SHA-256 for each kind of input, and ``make stale`` (run by CI)
+recomputes them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Hashed content
+   * - netlists
+     - the netlist of every cell of the scope, with its includes
+   * - models
+     - every file in the closure of each corner's model file
+   * - options
+     - the simulator options of the run spec
+   * - corners
+     - section, vdd, temperature, header and model of every corner
+   * - cells
+     - the cell list entries and the cells of each corner in the scope
+   * - liberty
+     - the shipped Liberty of each corner, whose header and grids the decks use
+   * - ngspice
+     - the ngspice binary
+   * - templates
+     - every file under templates/
+   * - grids
+     - the grid file of every cell and corner, or its absence
+   * - lib
+     - every Tcl source under lib/
+
+Files of the project are named by their path from its root and the kit's
+files by their place in the closure, so a clone elsewhere or another
+``PDK_ROOT`` with the same files gives the same hashes. When a hash differs,
+the check fails unless signoff/pending holds
+``balvane:unbuilt:full_scope_current`` with a reason that names each changed
+kind as a word, and the row must go when the hashes match again. The kit LEF
+(area only), bin/balvane, the Makefile, ``FLAGS``, the Tcl version and
+ngspice's own start-up files and code models are not hashed.
 
 Liberty
 -------

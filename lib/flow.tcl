@@ -450,13 +450,22 @@ proc balvane::flow::load {options} {
     if {![dict exists $scopes ${-scope}]} {
         error "scope ${-scope} is not in ${-scopes}"
     }
+    set scope [dict get $scopes ${-scope}]
+    if {${-cell} ne ""} {
+        set scope [dict map {corner_name cell_list} $scope {
+            expr {${-cell} in $cell_list ? [list ${-cell}] : [continue]}
+        }]
+        if {![dict size $scope]} {
+            error "cell ${-cell} is not in scope ${-scope}"
+        }
+    }
     set lef ${-lef}
     if {$lef eq ""} {
         set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
     }
 
     set items [dict create]
-    dict for {corner_name cell_list} [dict get $scopes ${-scope}] {
+    dict for {corner_name cell_list} $scope {
         set corner [dict get $run corners $corner_name]
         dict set corner options [dict get $run options]
         if {![dict exists $corner model] || [dict get $corner model] eq ""} {
@@ -685,7 +694,7 @@ proc balvane::flow::Progress {} {
 proc balvane::flow::default_options {} {
     variable root
     dict create -root $root -scope ci -run spec/run.tcl -cells spec/cells.tcl \
-        -scopes spec/scopes.tcl -netlists netlists -grids spec/grids -build build -workers "" -lef "" \
+        -scopes spec/scopes.tcl -cell "" -netlists netlists -grids spec/grids -build build -workers "" -lef "" \
         -deck_points 200 -pending signoff/pending
 }
 

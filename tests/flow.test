@@ -136,6 +136,15 @@ test flow-options-workers {a worker or deck size that is no positive integer fai
     {option -workers must be a positive integer, not '-2'} {option -deck_points must be a positive integer, not '0'}\
     {option -workers has no value} 1}
 
+test flow-one-cell {-cell keeps one cell at every corner of its scope, and a cell outside the scope fails} -body {
+    set defaults [balvane::flow::default_options]
+    set setup [balvane::flow::load [balvane::flow::options $defaults {-scope full -cell sky130_fd_sc_hd__fa_1}]]
+    list [dict keys [dict get $setup items]] \
+        [failure {balvane::flow::load [balvane::flow::options $defaults {-scope ci -cell sky130_fd_sc_hd__fa_1}]}] \
+        [failure {balvane::flow::load [balvane::flow::options $defaults {-scope full -cell nocell}]}]
+} -result {{tt_025C_1v80/sky130_fd_sc_hd__fa_1 ss_100C_1v60/sky130_fd_sc_hd__fa_1 ff_n40C_1v95/sky130_fd_sc_hd__fa_1}\
+    {cell sky130_fd_sc_hd__fa_1 is not in scope ci} {cell nocell is not in scope full}}
+
 # SCREENING
 
 # A three-by-three grid: screening points are the corners and the centre

@@ -27,15 +27,15 @@ proc near {value expected percent} {
 
 set corner [dict create liberty [file join $cases fake.lib] header tt_025C_1v80 \
     model [file join $cases models.lib] section tt temp 25 vdd 1.8 options reltol=1e-4]
-set mux [dict get [balvane::spec::read_cells \
-    [makeFile "cell fake_mux2 {X {(A0&!S)|(A1&S)}}\n" cells.tcl $scratch]] fake_mux2]
+set cells [balvane::spec::read_cells [makeFile "cell fake_mux2 {X {(A0&!S)|(A1&S)}}
+cell fake_fa1 {COUT {(A&B)|(A&CIN)|(B&CIN)} SUM {A^B^CIN}}\n" cells.tcl $scratch]]
 
-# The flow's chain for fake_mux2: NETLISTS maps an item name to a netlist.
+# The flow's chain for CELL: NETLISTS maps an item name to a netlist.
 # Returns the cell data of each item and the totals of the run.
-proc characterise {netlists build limit} {
+proc characterise {netlists build limit {cell fake_mux2}} {
     set items [dict create]
     dict for {name netlist} $netlists {
-        set job [balvane::flow::cell_job tt_025C_1v80 $::corner fake_mux2 $::mux $netlist]
+        set job [balvane::flow::cell_job tt_025C_1v80 $::corner $cell [dict get $::cells $cell] $netlist]
         dict set items $name [dict create job $job screen [balvane::flow::screen_points $job] \
             fill [list ::balvane::flow::grid_fill $job]]
     }
@@ -160,6 +160,80 @@ test staged-mux-senses {each select sense has its own group, and the slower one 
     set checks
 } -result {positive_slow {negative_unate positive_unate} positive_unate 1 ok\
     negative_slow {negative_unate positive_unate} negative_unate 1 ok}
+
+# FULL ADDER SUM SENSES AND OUTPUT PINS
+
+# SUM follows A through Rtrue and !A through Rinverse: 3 kOhm and 1 kOhm in
+# fake_fa1_positive_slow, swapped in fake_fa1_negative_slow. COUT follows
+# the majority through 2 kOhm in both.
+set adder_variants {
+    positive_slow {positive_unate 3e3 negative_unate 1e3}
+    negative_slow {positive_unate 1e3 negative_unate 3e3}
+}
+
+proc expected_near {tables resistance} {
+    set expected [select_tables $resistance [dict get $tables cell_rise slews] [dict get $tables cell_rise loads]]
+    set values {}
+    dict for {table rows} $expected {
+        foreach row [dict get $tables $table values] expected_row $rows {
+            foreach value $row expected_value $expected_row {
+                lappend values [near $value $expected_value 1.0]
+            }
+        }
+    }
+    lsort -unique $values
+}
+
+test staged-adder-senses {SUM from A has a group per sense, the slower one slower, and COUT has its own tables, both orders} -body {
+    set netlists [dict create]
+    foreach variant [dict keys $adder_variants] {
+        dict set netlists $variant [file join $cases fake_fa1_$variant.spice]
+    }
+    set data [lindex [characterise $netlists [file join $scratch adder] 1000 fake_fa1] 0]
+
+    set checks {}
+    dict for {variant resistances} $adder_variants {
+        set pins [dict get $data $variant outputs]
+        set sum [dict create]
+        set layout {}
+        foreach output {COUT SUM} {
+            foreach timing [dict get $pins $output timing] {
+                lappend layout [list $output [dict get $timing related_pin] [dict get $timing timing_sense]]
+                if {$output eq "SUM" && [dict get $timing related_pin] eq "A"} {
+                    dict set sum [dict get $timing timing_sense] [dict get $timing tables]
+                }
+                if {$output eq "COUT"} {
+                    lappend carry [dict get $timing related_pin] [expected_near [dict get $timing tables] 2e3]
+                }
+            }
+        }
+
+        set slow [expr {[dict get $resistances positive_unate] > [dict get $resistances negative_unate] \
+            ? "positive_unate" : "negative_unate"}]
+        set fast [expr {$slow eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+        set larger 1
+        foreach table {cell_rise cell_fall} {
+            foreach slow_row [dict get $sum $slow $table values] fast_row [dict get $sum $fast $table values] {
+                foreach slow_value $slow_row fast_value $fast_row {
+                    if {$slow_value <= $fast_value} {
+                        set larger 0
+                    }
+                }
+            }
+        }
+        set values [lmap sense {positive_unate negative_unate} {
+            expected_near [dict get $sum $sense] [dict get $resistances $sense]
+        }]
+        lappend checks $variant [lsort $layout] $slow $larger $values $carry
+        unset carry
+    }
+    set checks
+} -result {positive_slow {{COUT A positive_unate} {COUT B positive_unate} {COUT CIN positive_unate}\
+    {SUM A negative_unate} {SUM A positive_unate} {SUM B negative_unate} {SUM B positive_unate}\
+    {SUM CIN negative_unate} {SUM CIN positive_unate}} positive_unate 1 {ok ok} {A ok B ok CIN ok}\
+    negative_slow {{COUT A positive_unate} {COUT B positive_unate} {COUT CIN positive_unate}\
+    {SUM A negative_unate} {SUM A positive_unate} {SUM B negative_unate} {SUM B positive_unate}\
+    {SUM CIN negative_unate} {SUM CIN positive_unate}} negative_unate 1 {ok ok} {A ok B ok CIN ok}}
 
 # DECK SPLIT
 

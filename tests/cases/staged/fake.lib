@@ -152,4 +152,173 @@ library ("fake_tt_025C_1v80") {
             }
         }
     }
+    cell ("fake_fa1") {
+        pin ("A") {
+            direction : "input" ;
+        }
+        pin ("B") {
+            direction : "input" ;
+        }
+        pin ("CIN") {
+            direction : "input" ;
+        }
+        pin ("COUT") {
+            direction : "output" ;
+            function : "(A&B)|(A&CIN)|(B&CIN)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : "positive_unate" ;
+                timing_type : "combinational" ;
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+            }
+            timing () {
+                related_pin : "B" ;
+                timing_sense : "positive_unate" ;
+                timing_type : "combinational" ;
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+            }
+            timing () {
+                related_pin : "CIN" ;
+                timing_sense : "positive_unate" ;
+                timing_type : "combinational" ;
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+            }
+        }
+        pin ("SUM") {
+            direction : "output" ;
+            function : "(A^B^CIN)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : "non_unate" ;
+                timing_type : "combinational" ;
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+            }
+            timing () {
+                related_pin : "B" ;
+                timing_sense : "non_unate" ;
+                timing_type : "combinational" ;
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+            }
+            timing () {
+                related_pin : "CIN" ;
+                timing_sense : "non_unate" ;
+                timing_type : "combinational" ;
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1 ("0.001, 0.1") ;
+                    index_2 ("0.005, 0.05") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+            }
+        }
+    }
 }

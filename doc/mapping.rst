@@ -1,0 +1,105 @@
+Mapping and longest paths
+=========================
+
+Every merged library that the bench writes must be usable by synthesis and
+timing. ``balvane map CORNER`` maps small behavioural designs onto
+``build/lib/balvane_CORNER.lib`` with Yosys, and every per-cell library of
+that corner onto a one-cell design of its own function. OpenSTA then reads
+each library with its mapped netlist and reports the longest path.
+
+Designs
+-------
+
+The designs are our own inputs under ``tests/cases/map``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Cells it needs
+     - Run by
+   * - sampled
+     - mux2_2 select into an a21oi_1 gate, buf_8 on an output that copies
+       the gate, clkinv_8 on its own input
+     - CI at tt, ``make signoff-full`` at every corner
+   * - drivers
+     - clkinv_8 into buf_8
+     - CI at tt, ``make signoff-full`` at every corner
+   * - adder
+     - the sampled cells beside a two-bit ripple adder of two fa_1
+     - ``make signoff-full`` at every corner
+
+The one-cell design of a per-cell library is written from the function of
+its output pins, so a cell held out of the merged library by the pending list
+is still mapped on its own.
+
+Route
+-----
+
+ABC cannot map these libraries. With Yosys 0.69, ``abc -liberty`` on the
+merged tt library of buf_8 and clkinv_8 stops with "Library with only 2 cell
+classes cannot be used", and on a library of our tt buf_8, clkinv_8, mux2_2
+and a21oi_1 it aborts on an assertion in ``Nf_ManCutMatch`` (runs of
+2026-12-20). The mapping therefore uses Yosys's own passes and reads every
+function from the written Liberty:
+
+#. The front end (``synth/map.ys``) runs ``proc``, ``flatten``, ``opt``,
+   ``techmap`` and ``extract_fa``, which leaves fine gates and ``$fa`` full
+   adders, and ``insbuf``, which places a ``$_BUF_`` on an output that copies
+   another port.
+#. Cells of two or more gates are found by ``extract`` against the modules
+   that ``read_liberty`` (without ``-lib``) builds from the library's
+   functions. One-gate cells are left out of that pass, because a buffer's
+   function has no gate and matches anywhere.
+#. ``$_NOT_``, ``$_BUF_``, ``$_MUX_``, ``$fa`` and the other one-gate types
+   go through a techmap file that ``lib/map.tcl`` writes by comparing truth
+   tables under every order of the cell's pins. Of several cells with one
+   function, the one of least area is taken.
+
+The mapper never restructures logic. A cell of two gates or more is found
+only when the design has the same gate structure as the function in the
+Liberty, so ``~(a & b) & ~c`` is not taken as an a21oi. A gate that is left
+over fails the mapping, and the design is then mapped onto the functions of
+spec/cells.tcl to name the cell that the library lacks, for example
+``balvane_tt_025C_1v80 lacks sky130_fd_sc_hd__mux2_2, which the design needs
+for $_MUX_``.
+
+Checks
+------
+
+A mapping passes only when all of these hold:
+
+- The mapped netlist, read back by Yosys, holds only cells of the library,
+  and no output is wired straight to another port or to a constant. Yosys
+  writes a left-over ``$_BUF_`` as a plain ``assign``, which OpenSTA accepts
+  silently, so a library without a buffer would otherwise pass.
+- A SAT proof (``synth/equivalence.ys``) finds the mapped netlist equal to
+  the design.
+- OpenSTA (``sta/longest_path.tcl``) reads the library and the netlist with
+  no line that holds "warning" or "error", and reports a path. Every input
+  is driven at the largest of the smallest slew indices of the library's
+  tables, and every output carries the largest input pin capacitance of the
+  library. A virtual clock with input and output delays of zero makes every
+  path a timed one.
+
+A missing tool, a non-zero exit, a time-out of 300 s, a report with no path
+or one that cannot be parsed fails the mapping. A failure fails
+``balvane map`` unless signoff/pending holds ``balvane:missed:map/DESIGN/CORNER``
+with a reason that names every missing cell, and a row whose mapping passes
+is an error.
+
+The longest path that OpenSTA reports is compared once with a hand sum in
+``tests/map.test``. On the committed tt samples, the drivers design starts on
+a rising input, so clkinv_8 and buf_8 both fall. The sum of their cell_fall
+values, interpolated at the same slews and loads (buf_8's input
+fall_capacitance plus the set load on the inverter), is 0.1695677 ns against
+OpenSTA's 0.169568 ns. The same sum on the rising edges gives 0.143588 ns,
+15% short, and the test fails on a swapped edge and on a factor of 2.
+
+Results
+-------
+
+At tt the merged library holds buf_8 and clkinv_8 only, because mux2_2,
+a21oi_1 and fa_1 are held out by their kit medians. The sampled and adder
+designs therefore fail there with the missing cells named, and stand on the
+pending list. The drivers design and every per-cell library map at tt.

@@ -1,0 +1,811 @@
+namespace eval balvane::map {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable seconds 300                ;# time-out of one Yosys or OpenSTA run
+    variable period 100                 ;# virtual clock, in library time units
+
+    # Yosys gate types: input ports, then output ports and their functions
+    variable gates {
+        $_BUF_    {{A} {Y A}}
+        $_NOT_    {{A} {Y !A}}
+        $_AND_    {{A B} {Y A&B}}
+        $_NAND_   {{A B} {Y !(A&B)}}
+        $_OR_     {{A B} {Y A|B}}
+        $_NOR_    {{A B} {Y !(A|B)}}
+        $_XOR_    {{A B} {Y A^B}}
+        $_XNOR_   {{A B} {Y !(A^B)}}
+        $_ANDNOT_ {{A B} {Y A&!B}}
+        $_ORNOT_  {{A B} {Y A|!B}}
+        $_MUX_    {{A B S} {Y (A&!S)|(B&S)}}
+        $fa       {{A B C} {X (A&B)|(A&C)|(B&C) Y A^B^C}}
+    }
+}
+
+proc balvane::map::Fail {message {code FAIL}} {
+    return -code error -errorcode [list BALVANE MAP {*}$code] $message
+}
+
+proc balvane::map::Name {what name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        Fail "$what \"$name\" is not a plain Verilog name"
+    }
+}
+
+# LIBERTY
+
+# A dict: name, path, node (the parsed library group), cells, slew and load.
+# Each cell is a dict: area, inputs (pin -> capacitance), outputs (pin ->
+# function) and three_state (pin -> expression). The slew is the greatest
+# first slew index of any delay or transition table, and the load the
+# greatest input capacitance, both in the library's units.
+proc balvane::map::read_library {path} {
+    if {![file isfile $path]} {
+        Fail "library $path does not exist"
+    }
+    if {[catch {balvane::liberty::parse_tokens \
+            [balvane::liberty::tokens [balvane::liberty::read_text $path]] $path} nodes]} {
+        Fail "library $path is garbled: $nodes"
+    }
+    set node [lindex $nodes 0]
+    if {[llength $nodes] != 1 || [dict get $node kind] ne "group" || [dict get $node name] ne "library"} {
+        Fail "$path does not hold exactly one library group"
+    }
+    set name [lindex [dict get $node args] 0]
+
+    set templates [dict create]
+    foreach template [balvane::liberty::children $node lu_table_template group] {
+        dict set templates [lindex [dict get $template args] 0] $template
+    }
+
+    set cells [dict create]
+    set slews {}
+    set loads {}
+    foreach group [balvane::liberty::children $node cell group] {
+        set cell [lindex [dict get $group args] 0]
+        Name "cell of $name" $cell
+        if {[dict exists $cells $cell]} {
+            Fail "library $name holds cell $cell twice"
+        }
+        dict set cells $cell [ReadCell $group "library $name, cell $cell"]
+        lappend loads {*}[dict values [dict get $cells $cell inputs]]
+        lappend slews {*}[FirstSlews $group $templates "library $name, cell $cell"]
+    }
+    if {[dict size $cells] == 0} {
+        Fail "library $name holds no cell"
+    }
+    dict create name $name path $path node $node cells $cells \
+        slew [expr {[llength $slews] ? [tcl::mathfunc::max {*}$slews] : ""}] \
+        load [expr {[llength $loads] ? [tcl::mathfunc::max {*}$loads] : ""}]
+}
+
+proc balvane::map::ReadCell {group label} {
+    set area [balvane::liberty::attribute $group area]
+    if {![string is double -strict $area]} {
+        Fail "$label has no area"
+    }
+    set inputs [dict create]
+    set outputs [dict create]
+    set threeState [dict create]
+    foreach pin [balvane::liberty::children $group pin group] {
+        foreach name [dict get $pin args] {
+            Name "pin of $label" $name
+            set direction [balvane::liberty::attribute $pin direction]
+            switch -- $direction {
+                input {
+                    set capacitance [balvane::liberty::attribute $pin capacitance]
+                    if {![string is double -strict $capacitance]} {
+                        Fail "$label, pin $name has no capacitance"
+                    }
+                    dict set inputs $name $capacitance
+                }
+                output {
+                    set function [balvane::liberty::attribute $pin function]
+                    if {$function eq ""} {
+                        Fail "$label, pin $name has no function"
+                    }
+                    dict set outputs $name $function
+                    set enable [balvane::liberty::attribute $pin three_state]
+                    if {$enable ne ""} {
+                        dict set threeState $name $enable
+                    }
+                }
+                default {
+                    Fail "$label, pin $name has direction \"$direction\", not input or output"
+                }
+            }
+        }
+    }
+    if {[dict size $outputs] == 0} {
+        Fail "$label has no output pin"
+    }
+    foreach expressions [list $outputs $threeState] {
+        dict for {pin expression} $expressions {
+            if {[catch {balvane::arcs::pins $expression} used]} {
+                Fail "$label, pin $pin: $used"
+            }
+            foreach input $used {
+                if {![dict exists $inputs $input]} {
+                    Fail "$label, pin $pin: \"$expression\" uses $input, which is not an input"
+                }
+            }
+        }
+    }
+    dict create area $area inputs $inputs outputs $outputs three_state $threeState
+}
+
+proc balvane::map::FirstSlews {group templates label} {
+    set slews {}
+    foreach pin [balvane::liberty::children $group pin group] {
+        foreach timing [balvane::liberty::children $pin timing group] {
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                foreach table [balvane::liberty::children $timing $kind group] {
+                    set index [lindex [balvane::liberty::children $table index_1 complex] 0]
+                    set template [lindex [dict get $table args] 0]
+                    if {$index eq "" && [dict exists $templates $template]} {
+                        set index [lindex [balvane::liberty::children [dict get $templates $template] index_1 complex] 0]
+                    }
+                    if {$index eq ""} {
+                        continue
+                    }
+                    if {[catch {balvane::liberty::numbers [lindex [dict get $index args] 0] "$label, $kind index_1"} values]} {
+                        Fail $values
+                    }
+                    if {[llength $values]} {
+                        lappend slews [lindex $values 0]
+                    }
+                }
+            }
+        }
+    }
+    return $slews
+}
+
+# GATES
+
+proc balvane::map::Permutations {items} {
+    if {[llength $items] <= 1} {
+        return [list $items]
+    }
+    set result {}
+    foreach item $items {
+        foreach rest [Permutations [lsearch -all -inline -exact -not $items $item]] {
+            lappend result [linsert $rest 0 $item]
+        }
+    }
+    return $result
+}
+
+# The pins of CELL that take the ports of GATE, as a dict port -> pin, or an
+# empty string when no order of the pins gives the gate's truth table.
+proc balvane::map::Match {gate cell} {
+    lassign $gate ports functions
+    set pins [dict keys [dict get $cell inputs]]
+    set outputs [dict keys [dict get $cell outputs]]
+    if {[llength $pins] != [llength $ports] || [llength $outputs] != [dict size $functions]} {
+        return ""
+    }
+    set count [llength $ports]
+    foreach order [Permutations $pins] {
+        foreach outputOrder [Permutations $outputs] {
+            set same 1
+            for {set code 0} {$same && $code < (1 << $count)} {incr code} {
+                set portValues [dict create]
+                set pinValues [dict create]
+                set bit [expr {$count - 1}]
+                foreach port $ports pin $order {
+                    dict set portValues $port [expr {($code >> $bit) & 1}]
+                    dict set pinValues $pin [expr {($code >> $bit) & 1}]
+                    incr bit -1
+                }
+                foreach {port function} $functions output $outputOrder {
+                    if {[balvane::arcs::evaluate $function $portValues]
+                        != [balvane::arcs::evaluate [dict get $cell outputs $output] $pinValues]} {
+                        set same 0
+                        break
+                    }
+                }
+            }
+            if {$same} {
+                set map [dict create]
+                foreach port $ports pin $order {
+                    dict set map $port $pin
+                }
+                foreach port [dict keys $functions] output $outputOrder {
+                    dict set map $port $output
+                }
+                return $map
+            }
+        }
+    }
+    return ""
+}
+
+# The cell that each Yosys gate type maps to, as a dict gate -> {cell pins}.
+# Of several cells with the gate's function the one of least area is taken,
+# and of equal areas the first by name.
+proc balvane::map::choices {library} {
+    variable gates
+    set cells [dict get $library cells]
+    set result [dict create]
+    dict for {gate definition} $gates {
+        set best ""
+        foreach cell [lsort [dict keys $cells]] {
+            if {[dict size [dict get $cells $cell three_state]]} {
+                continue
+            }
+            set pins [Match $definition [dict get $cells $cell]]
+            if {$pins eq ""} {
+                continue
+            }
+            if {$best eq "" || [dict get $cells $cell area] < [dict get $cells [lindex $best 0] area]} {
+                set best [list $cell $pins]
+            }
+        }
+        if {$best ne ""} {
+            dict set result $gate $best
+        }
+    }
+    return $result
+}
+
+# Cells that Yosys builds from two gates or more. Only these go to extract:
+# a needle with no gate, as a buffer's function gives, matches anywhere and
+# leaves a cell with open pins.
+proc balvane::map::needles {library} {
+    set result {}
+    dict for {cell data} [dict get $library cells] {
+        if {[dict size [dict get $data three_state]]} {
+            continue
+        }
+        set operators 0
+        foreach function [dict values [dict get $data outputs]] {
+            incr operators [regexp -all {[!&|^]} $function]
+        }
+        if {$operators >= 2} {
+            lappend result $cell
+        }
+    }
+    return $result
+}
+
+proc balvane::map::gates_verilog {choices} {
+    variable gates
+    set text ""
+    dict for {gate choice} $choices {
+        lassign $choice cell pins
+        lassign [dict get $gates $gate] ports functions
+        set outputs [dict keys $functions]
+        if {$gate eq {$fa}} {
+            set connections [lmap port [concat $ports $outputs] {
+                string cat .[dict get $pins $port] ($port\[index\])
+            }]
+            append text "module \\\$fa ([join [concat $ports $outputs] {, }]);\n"
+            append text "    parameter WIDTH = 1;\n"
+            append text "    input \[WIDTH-1:0\] [join $ports {, }];\n"
+            append text "    output \[WIDTH-1:0\] [join $outputs {, }];\n"
+            append text "    genvar index;\n"
+            append text "    generate\n"
+            append text "        for (index = 0; index < WIDTH; index = index + 1) begin : slice\n"
+            append text "            $cell cell ([join $connections {, }]);\n"
+            append text "        end\n"
+            append text "    endgenerate\n"
+            append text "endmodule\n\n"
+            continue
+        }
+        set connections [lmap port [concat $ports $outputs] {
+            string cat .[dict get $pins $port] ($port)
+        }]
+        append text "module \\$gate (input [join $ports {, }], output [join $outputs {, }]);\n"
+        append text "    $cell _TECHMAP_REPLACE_ ([join $connections {, }]);\n"
+        append text "endmodule\n\n"
+    }
+    return $text
+}
+
+# A design of the cell's own function, named CELL_function.
+proc balvane::map::cell_verilog {cell data} {
+    if {[dict size [dict get $data three_state]]} {
+        Fail "$cell has a three-state output ([join [dict keys [dict get $data three_state]] {, }]),\
+            which the mapping does not cover"
+    }
+    set text "module ${cell}_function (input [join [dict keys [dict get $data inputs]] {, }],\
+        output [join [dict keys [dict get $data outputs]] {, }]);\n"
+    dict for {pin function} [dict get $data outputs] {
+        # The parser's expression is fully parenthesised, so Liberty's
+        # precedence of ^ over & survives in Verilog.
+        set expression [lindex [balvane::arcs::Compile $function] 1]
+        regsub -all {\$bit\(([A-Za-z_][A-Za-z0-9_]*)\)} $expression {\1} expression
+        append text "    assign $pin = [string map {! ~} $expression];\n"
+    }
+    append text "endmodule\n"
+    return $text
+}
+
+# TOOLS
+
+proc balvane::map::Write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc balvane::map::Template {name values} {
+    variable root
+    set path [file join $root {*}$name]
+    if {![file isfile $path]} {
+        Fail "template $path does not exist"
+    }
+    string map $values [balvane::liberty::read_text $path]
+}
+
+proc balvane::map::Tail {path {count 5}} {
+    if {![file readable $path]} {
+        return ""
+    }
+    set lines [split [string trimright [balvane::liberty::read_text $path]] \n]
+    join [lrange $lines end-[expr {$count - 1}] end] \n
+}
+
+# Runs TOOL with its output in LOG and returns its exit status. A missing
+# tool and a time-out fail.
+proc balvane::map::Run {tool arguments log} {
+    variable seconds
+    foreach program [list env timeout $tool] {
+        if {[auto_execok $program] eq ""} {
+            Fail "$program is not installed"
+        }
+    }
+    set status [catch {exec env OMP_NUM_THREADS=1 timeout $seconds $tool {*}$arguments </dev/null >& $log} message options]
+    if {!$status} {
+        return 0
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        Fail "$tool could not run: $message"
+    }
+    if {[lindex $code 2] == 124} {
+        Fail "$tool timed out after $seconds s (log $log)"
+    }
+    return [lindex $code 2]
+}
+
+proc balvane::map::Warning {log} {
+    set lines [regexp -all -inline -line -nocase {^.*\m(?:warning|error)s?\M.*$} [balvane::liberty::read_text $log]]
+    return [string trim [lindex $lines 0]]
+}
+
+proc balvane::map::Yosys {script text folder} {
+    set path [Write [file join $folder $script.ys] $text]
+    set log [file join $folder $script.log]
+    set status [Run yosys [list -s $path] $log]
+    if {$status} {
+        set error [lindex [regexp -all -inline -line {^.*ERROR:.*$} [balvane::liberty::read_text $log]] 0]
+        if {$error eq ""} {
+            set error [Tail $log]
+        }
+        Fail "yosys $script exited with $status: $error (log $log)" [list YOSYS $script]
+    }
+    set warning [Warning $log]
+    if {$warning ne ""} {
+        Fail "yosys $script: $warning (log $log)"
+    }
+    return $log
+}
+
+proc balvane::map::Quoted {files} {
+    join [lmap file $files {string cat \" [file normalize $file] \"}] " "
+}
+
+proc balvane::map::Module {path top} {
+    package require json
+    if {[catch {json::json2dict [balvane::liberty::read_text $path]} design]} {
+        Fail "$path is not a Yosys JSON file: $design"
+    }
+    if {![dict exists $design modules $top]} {
+        Fail "$path holds no module $top"
+    }
+    dict get $design modules $top
+}
+
+# Instances of module TOP in a Yosys JSON file, as a list of {name type}.
+proc balvane::map::Instances {path top} {
+    set module [Module $path $top]
+    set instances {}
+    if {[dict exists $module cells]} {
+        dict for {name cell} [dict get $module cells] {
+            lappend instances [list $name [dict get $cell type]]
+        }
+    }
+    return $instances
+}
+
+proc balvane::map::Counts {instances} {
+    set counts [dict create]
+    foreach instance $instances {
+        dict incr counts [lindex $instance 1]
+    }
+    return $counts
+}
+
+# MAPPING
+
+# Yosys run of TOP from FILES onto LIBRARY in FOLDER. Returns a dict: front
+# (instances after the front end), mapped (instances after mapping) and
+# netlist.
+proc balvane::map::Synthesise {library files top folder} {
+    set choices [choices $library]
+    set needles [needles $library]
+    set others [lmap cell [dict keys [dict get $library cells]] {
+        if {$cell in $needles} continue
+        set cell
+    }]
+    set gates [Write [file join $folder gates.v] [gates_verilog $choices]]
+    set values [list @LIBERTY@ [file normalize [dict get $library path]] \
+        @DELETE@ [expr {[llength $others] ? "delete [join $others]" : ""}] \
+        @VERILOG@ [Quoted $files] @TOP@ $top \
+        @FRONT@ [file join $folder front.json] \
+        @EXTRACT@ [expr {[llength $needles] ? "extract -map %cells" : ""}] \
+        @GATES@ $gates \
+        @RESULT@ [file join $folder result.json] \
+        @NETLIST@ [file join $folder mapped.v]]
+    Yosys map [Template {synth map.ys} $values] $folder
+    dict create front [Instances [file join $folder front.json] $top] \
+        mapped [Instances [file join $folder result.json] $top] \
+        netlist [file join $folder mapped.v]
+}
+
+# Reads NETLIST back and fails on an instance of a cell from outside
+# LIBRARY. Yosys gates (types starting with $, or \$ as write_verilog
+# escapes them) are returned for the caller to explain.
+proc balvane::map::check_netlist {netlist top library folder} {
+    if {![file isfile $netlist]} {
+        Fail "mapped netlist $netlist does not exist"
+    }
+    set json [file join $folder readback.json]
+    Yosys readback [Template {synth readback.ys} [list @NETLIST@ [file normalize $netlist] @JSON@ $json]] $folder
+
+    # An assign between ports or to a constant leaves a port with no cell
+    # to drive it, which OpenSTA accepts without a word. Yosys numbers nets
+    # from 2 and writes the constants as "0", "1", "x" and "z", which the
+    # JSON reader turns into plain words.
+    set owners [dict create]
+    set ports [dict create]
+    if {[dict exists [Module $json $top] ports]} {
+        set ports [dict get [Module $json $top] ports]
+    }
+    dict for {port data} $ports {
+        foreach bit [dict get $data bits] {
+            if {$bit in {0 1 x z}} {
+                Fail "mapped netlist $netlist ties port $port to the constant $bit"
+            }
+            if {[dict exists $owners $bit]} {
+                Fail "mapped netlist $netlist joins ports [dict get $owners $bit] and $port with no cell between"
+            }
+            dict set owners $bit $port
+        }
+    }
+
+    set instances [Instances $json $top]
+    if {[llength $instances] == 0} {
+        Fail "mapped netlist $netlist holds no instance"
+    }
+    set foreign {}
+    foreach instance $instances {
+        lassign $instance name type
+        if {[string match {$*} $type] || [string match {\\$*} $type]} {
+            continue
+        }
+        if {![dict exists $library cells $type]} {
+            lappend foreign "$type ($name)"
+        }
+    }
+    if {[llength $foreign]} {
+        Fail "mapped netlist $netlist holds [join $foreign {, }], not in library [dict get $library name]"
+    }
+    return $instances
+}
+
+proc balvane::map::KitLibrary {kit folder} {
+    set text "library (kit_functions) \{\n"
+    dict for {cell data} $kit {
+        if {[dict size [dict get $data three_state]]} {
+            continue
+        }
+        append text "    cell ($cell) \{\n        area : 1 ;\n"
+        foreach pin [dict get $data inputs] {
+            append text "        pin ($pin) \{\n            direction : input ;\n            capacitance : 0 ;\n        \}\n"
+        }
+        dict for {pin function} [dict get $data outputs] {
+            append text "        pin ($pin) \{\n            direction : output ;\n            function : \"$function\" ;\n        \}\n"
+        }
+        append text "    \}\n"
+    }
+    append text "\}\n"
+    read_library [Write [file join $folder kit_functions.lib] $text]
+}
+
+# Why LIBRARY left Yosys gates: the design is mapped onto the functions of
+# the kit's cell list, and each kit cell that it takes there and LIBRARY
+# lacks is named. Returns {lacking reason}.
+proc balvane::map::Lacking {library front leftovers files top folder kit} {
+    set kitLibrary [KitLibrary $kit $folder]
+    set kitChoices [choices $kitLibrary]
+    set kitMapping [Synthesise $kitLibrary $files $top $folder]
+    set used [dict keys [Counts [dict get $kitMapping mapped]]]
+    set gates [dict keys [Counts $front]]
+    set name [dict get $library name]
+
+    set lacking {}
+    set reasons {}
+    foreach cell [dict keys $kit] {
+        if {$cell ni $used || [dict exists $library cells $cell]} {
+            continue
+        }
+        set needs {}
+        dict for {gate choice} $kitChoices {
+            if {$gate in $gates && [lindex $choice 0] eq $cell} {
+                lappend needs $gate
+            }
+        }
+        if {[llength $needs] == 0} {
+            set outputs [dict get $kit $cell outputs]
+            if {[dict size $outputs] == 1} {
+                set needs [dict values $outputs]
+            } else {
+                dict for {pin function} $outputs {
+                    lappend needs "$pin = $function"
+                }
+            }
+        }
+        lappend lacking $cell
+        lappend reasons "$name lacks $cell, which the design needs for [join $needs { and }]"
+    }
+    foreach gate $used {
+        if {[string index $gate 0] eq "\$"} {
+            lappend reasons "no listed cell has $gate"
+        }
+    }
+    if {[llength $reasons] == 0} {
+        lappend reasons "$name leaves [join $leftovers {, }] unmapped, though it holds every listed cell the design needs"
+    }
+    list $lacking [join $reasons "; "]
+}
+
+proc balvane::map::equivalent {library files top netlist folder} {
+    set values [list @VERILOG@ [Quoted $files] @TOP@ $top \
+        @LIBERTY@ [file normalize [dict get $library path]] @NETLIST@ [file normalize $netlist]]
+    try {
+        Yosys equivalence [Template {synth equivalence.ys} $values] $folder
+    } trap {BALVANE MAP YOSYS equivalence} {message} {
+        if {[regexp {proof did fail} [balvane::liberty::read_text [file join $folder equivalence.log]]]} {
+            Fail "the mapped netlist of $top differs from the design\
+                (counterexample in [file join $folder equivalence.log])"
+        }
+        Fail $message
+    }
+}
+
+# OPENSTA
+
+# Longest path of the mapped netlist, with every input driven at the
+# library's slew and every output loaded with its load. Returns a dict:
+# start, end, delay, points (a list of {pin type edge}) and report.
+proc balvane::map::longest_path {library netlist top folder} {
+    variable period
+    foreach value {slew load} what {"no delay table" "no input capacitance"} {
+        if {[dict get $library $value] eq ""} {
+            Fail "library [dict get $library name] has $what"
+        }
+    }
+    set values [list @LIBERTY@ [file normalize [dict get $library path]] @NETLIST@ [file normalize $netlist] \
+        @TOP@ $top @PERIOD@ $period @SLEW@ [dict get $library slew] @LOAD@ [dict get $library load]]
+    set script [Write [file join $folder sta.tcl] [Template {sta longest_path.tcl} $values]]
+    set log [file join $folder sta.log]
+    set status [Run sta [list -no_init -no_splash -exit $script] $log]
+    if {$status} {
+        Fail "OpenSTA exited with $status: [Tail $log] (log $log)"
+    }
+    set warning [Warning $log]
+    if {$warning ne ""} {
+        Fail "OpenSTA: $warning (log $log)"
+    }
+    parse_report [balvane::liberty::read_text $log] $log
+}
+
+proc balvane::map::parse_report {report label} {
+    if {[regexp -line {^No paths found\.} $report]} {
+        Fail "OpenSTA found no path ($label)"
+    }
+    if {![regexp -line {^Startpoint: (\S+) \(.*\)$} $report -> start]
+        || ![regexp -line {^Endpoint: (\S+) \(.*\)$} $report -> end]
+        || ![regexp -line {^\s*(-?[0-9]+\.[0-9]+)\s+data arrival time$} $report -> delay]} {
+        Fail "OpenSTA report not understood: no start, end or arrival time ($label)"
+    }
+    set body [string range $report 0 [string first "data arrival time" $report]]
+    set points {}
+    foreach {- edge pin type} [regexp -all -inline -line {^[-0-9. ]*\s([\^v]) (\S+) \(([^)]+)\)$} $body] {
+        lappend points [list $pin $type [expr {$edge eq "^" ? "rise" : "fall"}]]
+    }
+    if {[llength $points] < 2 || [lindex $points 0 0] ne $start || [lindex $points end 0] ne $end} {
+        Fail "OpenSTA report not understood: the path from $start to $end is not listed ($label)"
+    }
+    dict create start $start end $end delay $delay points $points report $report
+}
+
+# ONE MAPPING
+
+# Maps TOP from the Verilog FILES onto the library at LIBERTY in FOLDER and
+# times it. KIT is the cell list that names a missing cell. A failure is an
+# error, with the error code {BALVANE MAP LACKS CELL...} when the library
+# lacks kit cells.
+proc balvane::map::design {liberty files top folder kit} {
+    file delete -force $folder
+    file mkdir $folder
+    foreach file $files {
+        if {![file isfile $file]} {
+            Fail "design file $file does not exist"
+        }
+    }
+    set library [read_library $liberty]
+    set mapping [Synthesise $library $files $top $folder]
+    set leftovers [lsort -unique [lmap instance [dict get $mapping mapped] {
+        set type [lindex $instance 1]
+        if {[string index $type 0] ne "\$"} continue
+        set type
+    }]]
+    if {[llength $leftovers]} {
+        lassign [Lacking $library [dict get $mapping front] $leftovers $files $top \
+            [file join $folder kit] $kit] lacking reason
+        Fail $reason [list LACKS {*}$lacking]
+    }
+    set instances [check_netlist [dict get $mapping netlist] $top $library $folder]
+    equivalent $library $files $top [dict get $mapping netlist] $folder
+    if {[catch {balvane::liberty::units [dict get $library node] "library [dict get $library name]"} units]} {
+        Fail $units
+    }
+    set timing [longest_path $library [dict get $mapping netlist] $top $folder]
+    dict merge $timing [dict create library [dict get $library name] cells [Counts $instances] \
+        slew [dict get $library slew] load [dict get $library load] \
+        netlist [dict get $mapping netlist] units $units]
+}
+
+# ONE CORNER
+
+proc balvane::map::Options {arguments names} {
+    if {[llength $arguments] % 2} {
+        Fail "options must come in pairs: $arguments"
+    }
+    set options [dict create]
+    foreach {option value} $arguments {
+        set name [string range $option 1 end]
+        if {[string index $option 0] ne "-" || $name ni $names} {
+            Fail "unknown option \"$option\", expected one of: -[join $names {, -}]"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+proc balvane::map::Jobs {corner designs build cases out} {
+    set merged [file join $build lib balvane_$corner.lib]
+    if {![file isfile $merged]} {
+        Fail "no merged library $merged (balvane merge $corner writes it)"
+    }
+    set jobs {}
+    foreach design $designs {
+        Name design $design
+        set file [file join $cases $design.v]
+        if {![file isfile $file]} {
+            Fail "design $design has no file $file"
+        }
+        lappend jobs [dict create design $design liberty $merged label [file rootname [file tail $merged]] \
+            files [list $file] top $design folder [file join $out $design] cell ""]
+    }
+    set seen {}
+    foreach {kind folder} [list written [file join $build lib $corner] held [file join $build held $corner]] {
+        foreach path [lsort [glob -nocomplain -directory $folder *.lib]] {
+            set cell [file rootname [file tail $path]]
+            if {$cell in $seen} {
+                Fail "$cell is both written and held at $corner"
+            }
+            lappend seen $cell
+            set label [file tail $path]
+            if {$kind eq "held"} {
+                append label " (held)"
+            }
+            lappend jobs [dict create design $cell liberty $path label $label \
+                files [list [file join $out designs $cell.v]] top ${cell}_function \
+                folder [file join $out $kind.$cell] cell $cell]
+        }
+    }
+    if {[llength $seen] == 0} {
+        Fail "no cell library under [file join $build lib $corner] or [file join $build held $corner]"
+    }
+    return $jobs
+}
+
+proc balvane::map::Row {cells} {
+    return "| [join [lmap cell $cells {string map {| \\|} $cell}] { | }] |"
+}
+
+# Maps each design onto the merged library of CORNER and every cell library
+# onto its own function. Returns a dict: table (markdown), rows and problems
+# (failures that no pending row holds, and pending rows that hold nothing).
+proc balvane::map::corner {corner args} {
+    variable root
+    set options [Options $args {root build designs pending kit}]
+    set options [dict merge [dict create root $root designs {sampled adder}] $options]
+    set base [dict get $options root]
+    set options [dict merge [dict create build [file join $base build] \
+        pending [file join $base signoff pending] kit [file join $base spec cells.tcl]] $options]
+    set build [dict get $options build]
+    set kit [balvane::spec::read_cells [dict get $options kit]]
+    set pending [dict create]
+    foreach row [balvane::pending::read [dict get $options pending]] {
+        lassign $row key reason
+        if {[regexp {^balvane:missed:(map/[^/]+/(.+))$} $key -> item rowCorner] && $rowCorner eq $corner} {
+            dict set pending $item $reason
+        }
+    }
+
+    set out [file join $build map $corner]
+    set jobs [Jobs $corner [dict get $options designs] $build [file join $base tests cases map] $out]
+    file delete -force $out
+    file mkdir $out
+
+    set rows {}
+    set problems {}
+    set table [list [Row {design library result "cells used" "input slew (ns)" "output load (pF)" "longest path or reason"}] \
+        [Row {--- --- --- --- --- --- ---}]]
+    foreach job $jobs {
+        dict with job {}
+        set item map/$design/$corner
+        set shown [expr {$cell eq "" ? $design : "$cell function"}]
+        try {
+            if {$cell ne ""} {
+                set data [dict get [read_library $liberty] cells $cell]
+                Write [lindex $files 0] [cell_verilog $cell $data]
+            }
+            set result [design $liberty $files $top $folder $kit]
+        } trap {BALVANE MAP} {message failure} {
+            set lacking [lrange [dict get $failure -errorcode] 3 end]
+            if {[lindex [dict get $failure -errorcode] 2] ne "LACKS"} {
+                set lacking {}
+            }
+            set outcome fail
+            if {[dict exists $pending $item]} {
+                set unnamed [lmap name $lacking {
+                    if {[string first $name [dict get $pending $item]] >= 0} continue
+                    set name
+                }]
+                if {[llength $unnamed]} {
+                    lappend problems "$shown on $label: $message (balvane:missed:$item does not name [join $unnamed {, }])"
+                } else {
+                    set outcome "fail, held by pending"
+                }
+            } else {
+                lappend problems "$shown on $label: $message"
+            }
+            lappend rows [dict create design $design library $label result $outcome reason $message]
+            lappend table [Row [list $shown $label $outcome "" "" "" $message]]
+            continue
+        }
+
+        set scale [dict get $result units]
+        set slew [format %.6g [expr {[dict get $result slew] * [dict get $scale time] / 1e-9}]]
+        set load [format %.6g [expr {[dict get $result load] * [dict get $scale capacitance] / 1e-12}]]
+        set delay [format %.6g [expr {[dict get $result delay] * [dict get $scale time] / 1e-9}]]
+        set used [join [lmap {type count} [dict get $result cells] {string cat "$count $type"}] {, }]
+        set path "[dict get $result start] to [dict get $result end], $delay ns"
+        if {[dict exists $pending $item]} {
+            lappend problems "balvane:missed:$item stands on the pending list, but $shown maps on $label; remove the row"
+        }
+        lappend rows [dict merge $result [dict create design $design library $label result pass]]
+        lappend table [Row [list $shown $label pass $used $slew $load $path]]
+    }
+
+    set text [join $table \n]
+    Write [file join $out summary.md] "$text\n"
+    dict create table $text rows $rows problems $problems
+}

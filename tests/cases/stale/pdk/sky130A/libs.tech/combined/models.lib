@@ -1,0 +1,5 @@
+* stand-in model library
+
+.lib tt
+.include "fets.spice"
+.endl tt

@@ -1,0 +1,3 @@
+namespace eval balvane::fake {
+    variable level 1
+}

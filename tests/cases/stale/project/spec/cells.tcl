@@ -1,0 +1,2 @@
+cell fake_inv {Y {!A}}
+cell fake_buf -driver {X {A}}

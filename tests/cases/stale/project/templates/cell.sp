@@ -1,0 +1,3 @@
+* balvane characterisation of @CELL@ at @CORNER@
+.options @OPTIONS@
+.end
