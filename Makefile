@@ -6,6 +6,7 @@ CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CI_CORNER := tt_025C_1v80
 FLAGS    ?=
 CELL     ?=
+BUILD    ?= build
 ONE_CELL := $(if $(CELL),-cell $(CELL))
 
 .PHONY: all full ci merge map refine steps held held-full netlists rebuilt-netlists samples samples-held test signoff signoff-full stale pending clean
@@ -14,8 +15,8 @@ ONE_CELL := $(if $(CELL),-cell $(CELL))
 all: full
 
 full:
-	$(BALVANE) characterise -scope full $(ONE_CELL) $(FLAGS)
-	for corner in $(CORNERS); do $(BALVANE) merge $$corner || exit 1; done
+	$(BALVANE) characterise -scope full -build $(BUILD) $(ONE_CELL) $(FLAGS)
+	for corner in $(CORNERS); do $(BALVANE) merge $$corner $(BUILD) || exit 1; done
 
 ci:
 	$(BALVANE) characterise -scope ci $(FLAGS)

@@ -84,7 +84,7 @@ proc balvane::map::ReadCell {group label} {
     }
     set inputs [dict create]
     set outputs [dict create]
-    set threeState [dict create]
+    set three_states [dict create]
     foreach pin [balvane::liberty::children $group pin group] {
         foreach name [dict get $pin args] {
             Name "pin of $label" $name
@@ -105,7 +105,7 @@ proc balvane::map::ReadCell {group label} {
                     dict set outputs $name $function
                     set enable [balvane::liberty::attribute $pin three_state]
                     if {$enable ne ""} {
-                        dict set threeState $name $enable
+                        dict set three_states $name $enable
                     }
                 }
                 default {
@@ -117,7 +117,7 @@ proc balvane::map::ReadCell {group label} {
     if {[dict size $outputs] == 0} {
         Fail "$label has no output pin"
     }
-    foreach expressions [list $outputs $threeState] {
+    foreach expressions [list $outputs $three_states] {
         dict for {pin expression} $expressions {
             if {[catch {balvane::arcs::pins $expression} used]} {
                 Fail "$label, pin $pin: $used"
@@ -129,7 +129,7 @@ proc balvane::map::ReadCell {group label} {
             }
         }
     }
-    dict create area $area inputs $inputs outputs $outputs three_state $threeState
+    dict create area $area inputs $inputs outputs $outputs three_state $three_states
 }
 
 proc balvane::map::FirstSlews {group templates label} {
@@ -185,20 +185,20 @@ proc balvane::map::Match {gate cell} {
     }
     set count [llength $ports]
     foreach order [Permutations $pins] {
-        foreach outputOrder [Permutations $outputs] {
+        foreach output_order [Permutations $outputs] {
             set same 1
             for {set code 0} {$same && $code < (1 << $count)} {incr code} {
-                set portValues [dict create]
-                set pinValues [dict create]
+                set port_values [dict create]
+                set pin_values [dict create]
                 set bit [expr {$count - 1}]
                 foreach port $ports pin $order {
-                    dict set portValues $port [expr {($code >> $bit) & 1}]
-                    dict set pinValues $pin [expr {($code >> $bit) & 1}]
+                    dict set port_values $port [expr {($code >> $bit) & 1}]
+                    dict set pin_values $pin [expr {($code >> $bit) & 1}]
                     incr bit -1
                 }
-                foreach {port function} $functions output $outputOrder {
-                    if {[balvane::arcs::evaluate $function $portValues]
-                        != [balvane::arcs::evaluate [dict get $cell outputs $output] $pinValues]} {
+                foreach {port function} $functions output $output_order {
+                    if {[balvane::arcs::evaluate $function $port_values]
+                        != [balvane::arcs::evaluate [dict get $cell outputs $output] $pin_values]} {
                         set same 0
                         break
                     }
@@ -209,7 +209,7 @@ proc balvane::map::Match {gate cell} {
                 foreach port $ports pin $order {
                     dict set map $port $pin
                 }
-                foreach port [dict keys $functions] output $outputOrder {
+                foreach port [dict keys $functions] output $output_order {
                     dict set map $port $output
                 }
                 return $map
@@ -529,10 +529,10 @@ proc balvane::map::KitLibrary {kit folder} {
 # the kit's cell list, and each kit cell that it takes there and LIBRARY
 # lacks is named. Returns {lacking reason}.
 proc balvane::map::Lacking {library front leftovers files top folder kit} {
-    set kitLibrary [KitLibrary $kit $folder]
-    set kitChoices [choices $kitLibrary]
-    set kitMapping [Synthesise $kitLibrary $files $top $folder]
-    set used [dict keys [Counts [dict get $kitMapping mapped]]]
+    set kit_library [KitLibrary $kit $folder]
+    set kit_choices [choices $kit_library]
+    set kit_mapping [Synthesise $kit_library $files $top $folder]
+    set used [dict keys [Counts [dict get $kit_mapping mapped]]]
     set gates [dict keys [Counts $front]]
     set name [dict get $library name]
 
@@ -543,7 +543,7 @@ proc balvane::map::Lacking {library front leftovers files top folder kit} {
             continue
         }
         set needs {}
-        dict for {gate choice} $kitChoices {
+        dict for {gate choice} $kit_choices {
             if {$gate in $gates && [lindex $choice 0] eq $cell} {
                 lappend needs $gate
             }
@@ -744,7 +744,7 @@ proc balvane::map::corner {corner args} {
     set pending [dict create]
     foreach row [balvane::pending::read [dict get $options pending]] {
         lassign $row key reason
-        if {[regexp {^balvane:missed:(map/[^/]+/(.+))$} $key -> item rowCorner] && $rowCorner eq $corner} {
+        if {[regexp {^balvane:missed:(map/[^/]+/(.+))$} $key -> item row_corner] && $row_corner eq $corner} {
             dict set pending $item $reason
         }
     }

@@ -85,14 +85,14 @@ proc reorder {text cell pins} {
     set first ""
     set last 0
     foreach found [regexp -all -indices -inline {        pin \("[^"]+"\) \{} $group] {
-        set pinStart [lindex $found 0]
-        set pinText [balvane::liberty::group_text $group $pinStart pin]
-        regexp {pin \("([^"]+)"\)} $pinText -> pin
-        dict set groups $pin "$pinText\n"
+        set pin_start [lindex $found 0]
+        set pin_text [balvane::liberty::group_text $group $pin_start pin]
+        regexp {pin \("([^"]+)"\)} $pin_text -> pin
+        dict set groups $pin "$pin_text\n"
         if {$first eq ""} {
-            set first $pinStart
+            set first $pin_start
         }
-        set last [expr {$pinStart + [string length $pinText]}]
+        set last [expr {$pin_start + [string length $pin_text]}]
     }
     set body [join [lmap pin $pins {dict get $groups $pin}] ""]
     set group "[string range $group 0 $first-1]$body[string range $group $last+1 end]"

@@ -46,7 +46,7 @@ The spec files are Tcl scripts read in a safe interpreter. An unknown command, a
 | build/map/CORNER/ | mapped netlists, Yosys and OpenSTA logs and the summary of `balvane map CORNER` |
 | reports/signoff_full_inputs.md | SHA-256 of every input of the full-scope decks, written by `make signoff-full` (generated) |
 
-Thresholds, units, derate, operating conditions, supply voltages, table templates and the driver waveform are copied from the header of the shipped hd Liberty of the corner. Every table starts from the index values of the shipped table. `make refine` adds index values where bilinear interpolation between them would miss the arcs bound, and writes them to spec/grids/CORNER/CELL.tcl (generated, committed), which every run then uses. doc/characterisation.rst describes the method. Decks and their ngspice output are cached under build/cache, keyed by the SHA-256 of the deck, of every file it includes, of the ngspice version and binary and of the options. `BALVANE_JOBS` or `-workers N` sets the number of ngspice runs at once (default: all cores), and `-deck_points N` the largest deck (default 200 points). Side states are screened at the corners and the centre of each grid, and each point stops after its own edge. `characterise` and `refine` print a progress line on standard error after every deck. `make full CELL=sky130_fd_sc_hd__fa_1` characterises one cell at every corner of the full scope, and `make refine CELL=...` refines the grids of one cell.
+Thresholds, units, derate, operating conditions, supply voltages, table templates and the driver waveform are copied from the header of the shipped hd Liberty of the corner. Every table starts from the index values of the shipped table. `make refine` adds index values where bilinear interpolation between them would miss the arcs bound, and writes them to spec/grids/CORNER/CELL.tcl (generated, committed), which every run then uses. doc/characterisation.rst describes the method. Decks and their ngspice output are cached under build/cache, keyed by the SHA-256 of the deck, of every file it includes, of the ngspice version and binary and of the options. `BALVANE_JOBS` or `-workers N` sets the number of ngspice runs at once (default: all cores), and `-deck_points N` the largest deck (default 200 points). Side states are screened at the corners and the centre of each grid, and each point stops after its own edge. `characterise` and `refine` print a progress line on standard error after every deck. `make full CELL=sky130_fd_sc_hd__fa_1` characterises one cell at every corner of the full scope, `BUILD=DIR` puts the run and its cache in another folder, and `make refine CELL=...` refines the grids of one cell.
 
 ## Mapping
 
