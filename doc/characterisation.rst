@@ -407,6 +407,11 @@ characterisation report), which is about 1.8 times the cost on an idle core.
      -
      -
      -
+   * - fa_1 (full scope only, six decks at once, 20a7afe)
+     - 186
+     - 1,983
+     - 0.70
+     - 1,648
 
 The four cells take 3,022 points and about 13 core-minutes, against the
 plan's 30 core-minutes for five. Before this change the same tables would
@@ -415,6 +420,13 @@ grid and every point ran a long stop at 1,000 steps. The full scope of the
 four cells at three corners took 11,124 points and 55 core-minutes, and 8
 minutes on eight cores. The CI times on two cores are in the
 characterisation report.
+
+fa_1 stays outside CI. On its refined grids it takes 7,228 points and 111
+core-minutes at the three corners, at 0.70 s to 1.05 s a fill point with six
+decks at once (run of 2026-12-20 on 20a7afe, characterisation report). That
+alone is about twice the plan's whole CI budget. With fa_1 the full scope
+holds 18,352 points, and ``make full`` ran it in 27 minutes on six cores with
+the tt tables of the four ci cells cached.
 
 Limits of this version
 ----------------------

@@ -102,4 +102,48 @@ Results
 At tt the merged library holds buf_8 and clkinv_8 only, because mux2_2,
 a21oi_1 and fa_1 are held out by their kit medians. The sampled and adder
 designs therefore fail there with the missing cells named, and stand on the
-pending list. The drivers design and every per-cell library map at tt.
+pending list. The drivers design and every per-cell library, held ones
+included, map at tt. At ss_100C_1v60 and ff_n40C_1v95 every design and every
+per-cell library maps (``balvane map`` on the libraries of the full-scope run
+on 20a7afe):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Longest path
+     - Delay (ns)
+   * - sampled
+     - ss_100C_1v60
+     - s to y
+     - 1.848
+   * - adder
+     - ss_100C_1v60
+     - p[0] to sum[1]
+     - 1.996
+   * - drivers
+     - ss_100C_1v60
+     - a to z
+     - 0.253
+   * - sampled
+     - ff_n40C_1v95
+     - s to y
+     - 0.903
+   * - adder
+     - ff_n40C_1v95
+     - s to y
+     - 0.903
+   * - drivers
+     - ff_n40C_1v95
+     - a to z
+     - 0.133
+   * - drivers
+     - tt_025C_1v80
+     - a to z
+     - 0.170
+
+These delays are OpenSTA's, on the stated input slew and output load. Only
+the drivers path at tt was compared with a hand sum (in the test above). No
+path is yet compared with an ngspice run of the extracted netlists, which is
+the timed-paths check of the plan and stands on the pending list.

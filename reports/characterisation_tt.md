@@ -9,6 +9,9 @@ The four cells of the ci scope are buf_8, clkinv_8, mux2_2 and a21oi_1. The tabl
 | C: `make` in a fresh clone, one deck per cell and corner, buf_8 and clkinv_8 only | 19d1293 (before this change) | eight cores, two more decks of another run for part of the time |
 | held: `make held` on the libraries of run A | fb2a895 | |
 | signoff: `make signoff-full` in a fresh clone with the cache of run A | c5b3e96 | six cores |
+| full: `make full FLAGS="-workers 6"` in the working folder, five cells with the tt tables of the four ci cells cached | 20a7afe | `taskset -c 2-7` |
+| held-full: `make held-full` on the held libraries of run full | 20a7afe | |
+| two-core: `make full CELL=sky130_fd_sc_hd__fa_1 BUILD=build_two FLAGS="-workers 2"`, empty cache | 20a7afe | `taskset -c 0,1`, while runs full, held-full and `make refine` used the other six cores |
 | CI: `.ci/run` in a fresh clone, empty HOME, `taskset -c 0,1` | see the end | two cores |
 
 ## Kit comparison
@@ -44,6 +47,44 @@ These two come from the signoff run, which ended in `SIGNOFF OPEN full` with onl
 | sky130_fd_sc_hd__a21oi_1 | all tables | 588 | 13.1% |
 
 signoff's own median over every entry of the two held cells, refined points included, is 12.6% (3,084 entries, mux2_2 furthest at 13.1%). Our rising tables are 14% to 21% slower than the kit's, and the falling delays are within 8%. The same netlists with the libs.tech/ngspice models came within 5.6% (reports, extraction), so the distance lies mostly in the combined model library.
+
+## fa_1
+
+fa_1 is characterised in the full scope only. Its grids come from `make refine CELL=sky130_fd_sc_hd__fa_1` on fbac239, which added slews and loads to 21 of its 27 groups and corners and left every group within 0.50 of the arcs bound (reports, grid refinement). Its tt library misses the kit median, so it is held out of the tt library by the pending row `full:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present`. The medians below are from run held-full, on the kit's own points of each table.
+
+| output | table | entries | median error |
+|---|---|---|---|
+| COUT | cell_fall | 147 | 10.2% |
+| COUT | cell_rise | 147 | 17.9% |
+| COUT | fall_transition | 147 | 16.2% |
+| COUT | rise_transition | 147 | 27.3% |
+| SUM | cell_fall | 294 | 8.4% |
+| SUM | cell_rise | 294 | 18.2% |
+| SUM | fall_transition | 294 | 16.6% |
+| SUM | rise_transition | 294 | 27.0% |
+| both | cell_fall | 441 | 8.7% |
+| both | cell_rise | 441 | 18.1% |
+| both | fall_transition | 441 | 16.5% |
+| both | rise_transition | 441 | 27.0% |
+| both | all tables | 1,764 | 17.3% |
+
+Every one of the 2,668 entries of the tt library, refined points included, is slower than the kit's table at the same point, and signoff's median over the three held cells is 14.6% (5,752 entries, fa_1 furthest at 17.4%). The figure is the one that the extraction study found on the kit grids (17.3%), and the same netlist with the libs.tech/ngspice models came within 8.9% (reports, extraction). At ss_100C_1v60 and ff_n40C_1v95 the fa_1 libraries are written and passed signoff's arcs check with the rest of the full scope (reports, full-scope sign-off).
+
+Screening kept one state in the positive SUM groups and in some COUT tables, and both states elsewhere:
+
+| group | cell_rise | cell_fall |
+|---|---|---|
+| A, B to COUT | both states at every corner | both |
+| CIN to COUT | one state at tt and ff, both at ss | both |
+| A, B, CIN to SUM, positive unate | one state at every corner | one |
+| A, B, CIN to SUM, negative unate | both states, except B at ff (one) | both, except CIN at tt and ss (one) |
+
+| corner | screening points | fill points | s a fill point (six decks at once) | core-seconds |
+|---|---|---|---|---|
+| tt_025C_1v80 | 186 | 1,983 | 0.70 | 1,648 |
+| ss_100C_1v60 | 186 | 2,591 | 1.05 | 3,002 |
+| ff_n40C_1v95 | 186 | 2,096 | 0.83 | 2,009 |
+| all three | 558 | 6,670 | | 6,659 |
 
 ## Side states
 
