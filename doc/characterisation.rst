@@ -426,7 +426,10 @@ core-minutes at the three corners, at 0.70 s to 1.05 s a fill point with six
 decks at once (run of 2026-12-20 on 20a7afe, characterisation report). That
 alone is about twice the plan's whole CI budget. With fa_1 the full scope
 holds 18,352 points, and ``make full`` ran it in 27 minutes on six cores with
-the tt tables of the four ci cells cached.
+the tt tables of the four ci cells cached. ``make full
+CELL=sky130_fd_sc_hd__fa_1`` took 49 minutes on two cores with an empty cache,
+and ``make full CELL=sky130_fd_sc_hd__buf_8`` 14 minutes (reports, full-scope
+sign-off).
 
 Limits of this version
 ----------------------
