@@ -42,7 +42,7 @@ The spec files are Tcl scripts read in a safe interpreter. An unknown command, a
 | build/held/CORNER/CELL.lib | a cell and corner that the pending list holds out of the library, written but neither merged nor signed off |
 | build/lib/balvane_CORNER.lib | the cell libraries of a corner, joined by `balvane merge` |
 | samples/CELL.lib | the tt libraries, committed by `make samples` (generated) |
-| samples/held/CELL.lib | the tt libraries that the pending list holds out, committed by `make samples-held` after the full scope (generated), so that `make signoff-full` holds them steady |
+| samples/held/CELL.lib | the tt libraries that the pending list holds out, committed by `make samples-held` after the full scope (generated), which `[[rebuilt]]` holds steady in signoff/tt.toml (mux2_2 and a21oi_1) and signoff/full.toml (all three) |
 | reports/time_steps.md | time-step errors and point costs of the step rules, written by `make steps` (generated) |
 | build/map/CORNER/ | mapped netlists, Yosys and OpenSTA logs and the summary of `balvane map CORNER` |
 | reports/signoff_full_inputs.md | SHA-256 of every input of the full-scope decks, written by `make signoff-full` (generated) |
