@@ -732,6 +732,8 @@ proc balvane::map::Row {cells} {
 # Maps each design onto the merged library of CORNER and every cell library
 # onto its own function. Returns a dict: table (markdown), rows and problems
 # (failures that no pending row holds, and pending rows that hold nothing).
+# A pending row holds only a library that lacks cells, and only when its
+# reason names each of them.
 proc balvane::map::corner {corner args} {
     variable root
     set options [Options $args {root build designs pending kit}]
@@ -769,12 +771,12 @@ proc balvane::map::corner {corner args} {
             }
             set result [design $liberty $files $top $folder $kit]
         } trap {BALVANE MAP} {message failure} {
-            set lacking [lrange [dict get $failure -errorcode] 3 end]
-            if {[lindex [dict get $failure -errorcode] 2] ne "LACKS"} {
-                set lacking {}
-            }
+            set code [dict get $failure -errorcode]
+            set lacking [lrange $code 3 end]
             set outcome fail
-            if {[dict exists $pending $item]} {
+            if {[dict exists $pending $item] && [lindex $code 2] ne "LACKS"} {
+                lappend problems "$shown on $label: $message (balvane:missed:$item holds only a missing cell)"
+            } elseif {[dict exists $pending $item]} {
                 set unnamed [lmap name $lacking {
                     if {[string first $name [dict get $pending $item]] >= 0} continue
                     set name

@@ -452,6 +452,18 @@ test map-corner-other-failure {a pending row that does not name a lacking cell h
     dict get [map_corner "balvane:missed:map/sampled/$corner  sky130_fd_sc_hd__mux2_2 is held out\n"] problems
 } -match glob -result {{sampled on balvane_tt_025C_1v80: * (balvane:missed:map/sampled/tt_025C_1v80 does not name sky130_fd_sc_hd__a21oi_1)}}
 
+test map-corner-other-cause {a pending row does not hold a failure other than a missing cell} -setup {
+    set held [file join $build held $corner sky130_fd_sc_hd__mux2_2.lib]
+    file copy -force $held $held.saved
+    write build/held/$corner/sky130_fd_sc_hd__mux2_2.lib \
+        [in_cell [only $kit_text sky130_fd_sc_hd__mux2_2] sky130_fd_sc_hd__mux2_2 {(A0&!S)|(A1&S)} {(A0&!S)|}]
+} -body {
+    set problems [dict get [map_corner "balvane:missed:map/sky130_fd_sc_hd__mux2_2/$corner  sky130_fd_sc_hd__mux2_2 is held out\n"] problems]
+    lsearch -all -inline -glob $problems {sky130_fd_sc_hd__mux2_2 function*}
+} -cleanup {
+    file rename -force $held.saved $held
+} -match glob -result {{sky130_fd_sc_hd__mux2_2 function on sky130_fd_sc_hd__mux2_2.lib (held): * (balvane:missed:map/sky130_fd_sc_hd__mux2_2/tt_025C_1v80 holds only a missing cell)}}
+
 test map-corner-no-library {a corner without a merged library fails} -body {
     failure {balvane::map::corner ss_100C_1v60 -build $build -designs sampled -pending [write empty_pending ""]}
 } -match glob -result {no merged library */balvane_ss_100C_1v60.lib (balvane merge ss_100C_1v60 writes it)}
