@@ -85,8 +85,9 @@ A mapping passes only when all of these hold:
 A missing tool, a non-zero exit, a time-out of 300 s, a report with no path
 or one that cannot be parsed fails the mapping. A failure fails
 ``balvane map`` unless signoff/pending holds ``balvane:missed:map/DESIGN/CORNER``
-with a reason that names every missing cell, and a row whose mapping passes
-is an error.
+with a reason that names every missing cell. Such a row holds only a library
+that lacks cells, never another cause of failure, and a row whose mapping
+passes is an error.
 
 The longest path that OpenSTA reports is compared once with a hand sum in
 ``tests/map.test``. On the committed tt samples, the drivers design starts on
