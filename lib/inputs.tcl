@@ -5,8 +5,9 @@ namespace eval balvane::inputs {
 
 # ARGUMENTS
 
-# Leading options of NAMES with their values, then the words left over.
-# DEFAULTS gives the starting values, and a later option overrides.
+# Leading options of NAMES with their values, then the words left over, as
+# `stale` takes them. DEFAULTS gives the starting values, and a later option
+# overrides.
 proc balvane::inputs::Arguments {what words names defaults} {
     set values $defaults
     while {[llength $words] && [string index [lindex $words 0] 0] eq "-"} {
@@ -58,11 +59,7 @@ proc balvane::inputs::Count {number word} {
 proc balvane::inputs::hashes {args} {
     variable kinds
     variable kit
-    lassign [Arguments inputs $args {-root -scope -ngspice -pdk_root} \
-        [dict create -root [pwd] -scope full -ngspice "" -pdk_root ""]] options extra
-    if {[llength $extra]} {
-        error "inputs: unexpected argument \"[lindex $extra 0]\""
-    }
+    set options [balvane::flow::options [dict create -root [pwd] -scope full -ngspice "" -pdk_root ""] $args]
     dict with options {}
     set root [file normalize ${-root}]
 
@@ -246,11 +243,8 @@ proc balvane::inputs::report_text {scope hashes} {
 # Writes the report of `balvane inputs`, by default
 # reports/signoff_SCOPE_inputs.md, and returns its path.
 proc balvane::inputs::write {args} {
-    lassign [Arguments inputs $args {-root -scope -ngspice -pdk_root -output} \
-        [dict create -root [pwd] -scope full -output ""]] options extra
-    if {[llength $extra]} {
-        error "inputs: unexpected argument \"[lindex $extra 0]\""
-    }
+    set options [balvane::flow::options [dict create -root [pwd] -scope full -ngspice "" -pdk_root "" \
+        -output ""] $args]
     set output [dict get $options -output]
     set scope [dict get $options -scope]
     if {$output eq ""} {

@@ -672,21 +672,6 @@ proc balvane::map::design {liberty files top folder kit} {
 
 # ONE CORNER
 
-proc balvane::map::Options {arguments names} {
-    if {[llength $arguments] % 2} {
-        Fail "options must come in pairs: $arguments"
-    }
-    set options [dict create]
-    foreach {option value} $arguments {
-        set name [string range $option 1 end]
-        if {[string index $option 0] ne "-" || $name ni $names} {
-            Fail "unknown option \"$option\", expected one of: -[join $names {, -}]"
-        }
-        dict set options $name $value
-    }
-    return $options
-}
-
 proc balvane::map::Jobs {corner designs build cases out} {
     set merged [file join $build lib balvane_$corner.lib]
     if {![file isfile $merged]} {
@@ -736,15 +721,18 @@ proc balvane::map::Row {cells} {
 # reason names each of them.
 proc balvane::map::corner {corner args} {
     variable root
-    set options [Options $args {root build designs pending kit}]
-    set options [dict merge [dict create root $root designs {sampled adder}] $options]
-    set base [dict get $options root]
-    set options [dict merge [dict create build [file join $base build] \
-        pending [file join $base signoff pending] kit [file join $base spec cells.tcl]] $options]
-    set build [dict get $options build]
-    set kit [balvane::spec::read_cells [dict get $options kit]]
+    set options [balvane::flow::options [dict create -root $root -designs {sampled adder} \
+        -build "" -pending "" -kit ""] $args]
+    set base [dict get $options -root]
+    foreach {name default} [list -build build -pending {signoff pending} -kit {spec cells.tcl}] {
+        if {[dict get $options $name] eq ""} {
+            dict set options $name [file join $base {*}$default]
+        }
+    }
+    set build [dict get $options -build]
+    set kit [balvane::spec::read_cells [dict get $options -kit]]
     set pending [dict create]
-    foreach row [balvane::pending::read [dict get $options pending]] {
+    foreach row [balvane::pending::read [dict get $options -pending]] {
         lassign $row key reason
         if {[regexp {^balvane:missed:(map/[^/]+/(.+))$} $key -> item row_corner] && $row_corner eq $corner} {
             dict set pending $item $reason
@@ -752,7 +740,7 @@ proc balvane::map::corner {corner args} {
     }
 
     set out [file join $build map $corner]
-    set jobs [Jobs $corner [dict get $options designs] $build [file join $base tests cases map] $out]
+    set jobs [Jobs $corner [dict get $options -designs] $build [file join $base tests cases map] $out]
     file delete -force $out
     file mkdir $out
 

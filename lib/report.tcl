@@ -121,8 +121,8 @@ proc balvane::report::kit_indices {slews loads kit_slews kit_loads} {
 
 # The rows to count for every cell of a reference table at CORNER (see
 # kit_medians): the kit's own points of each refined group, or every row of a
-# cell that kept the kit grids (no grid file). A group takes the kit grid of
-# the kit's group of the same pin and sense, or else of the same pin.
+# cell that kept the kit grids (no grid file). A group takes its kit grid as
+# the characterisation does (flow::kit_grid).
 proc balvane::report::kit_keep {csv run_spec grids corner} {
     set run [balvane::spec::read_run $run_spec]
     if {![dict exists $run corners $corner]} {
@@ -141,22 +141,12 @@ proc balvane::report::kit_keep {csv run_spec grids corner} {
         set arcs [dict create]
         dict for {key grid} [balvane::spec::read_grid $path] {
             lassign $key input output sense
-            set found ""
-            foreach group $kit {
-                if {[dict get $group related_pin] ne $input || [dict get $group output] ne $output} {
-                    continue
-                }
-                if {$found eq "" || [dict get $group timing_sense] eq $sense} {
-                    set found $group
-                }
-            }
-            if {$found eq ""} {
-                error "report: the kit has no timing group $input to $output of $cell"
-            }
+            set tables [balvane::flow::kit_grid $kit [dict create input $input output $output sense $sense] \
+                "report: $cell"]
             dict lappend arcs $input-$output [list \
                 [expr {[llength [dict get $grid slews]] * [llength [dict get $grid loads]]}] \
                 [kit_indices [dict get $grid slews] [dict get $grid loads] \
-                    [dict get $found tables cell_rise slews] [dict get $found tables cell_rise loads]]]
+                    [dict get $tables cell_rise slews] [dict get $tables cell_rise loads]]]
         }
         dict set keep $cell $arcs
     }

@@ -464,6 +464,11 @@ test map-corner-other-cause {a pending row does not hold a failure other than a 
     file rename -force $held.saved $held
 } -match glob -result {{sky130_fd_sc_hd__mux2_2 function on sky130_fd_sc_hd__mux2_2.lib (held): * (balvane:missed:map/sky130_fd_sc_hd__mux2_2/tt_025C_1v80 holds only a missing cell)}}
 
+test map-corner-options {an unknown option or one without its value fails} -body {
+    list [failure {balvane::map::corner $corner -build $build -design sampled}] \
+        [failure {balvane::map::corner $corner -build}]
+} -result {{unknown option -design (expected one of -root, -designs, -build, -pending, -kit)} {option -build has no value}}
+
 test map-corner-no-library {a corner without a merged library fails} -body {
     failure {balvane::map::corner ss_100C_1v60 -build $build -designs sampled -pending [write empty_pending ""]}
 } -match glob -result {no merged library */balvane_ss_100C_1v60.lib (balvane merge ss_100C_1v60 writes it)}
