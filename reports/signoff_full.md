@@ -1,6 +1,6 @@
 # Sign-off of the full scope
 
-`make signoff-full FLAGS="-workers 6"` was run on commit 6eb113c on 2026-12-20, in the working folder on six cores (`taskset -c 2-7`), with the cache of the full-scope run on 20a7afe (reports, characterisation at tt_025C_1v80). It characterised buf_8, clkinv_8, mux2_2, a21oi_1 and fa_1 at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 on the refined grids of spec/grids (18,352 points in 108 decks, every deck from the cache), ran `signoff run signoff/full.toml` whole, mapped the sampled, adder and driver designs at every corner, and wrote the input hashes of reports/signoff_full_inputs.md. The whole target took 139 s. A run of the same target on 2bc406a, before the pending rule of the mapping was narrowed, gave the same verdict, items and paths. The last line of signoff was `SIGNOFF OPEN full`: the only open items are the tt libraries of mux2_2, a21oi_1 and fa_1, which the pending list holds out because they miss the kit median. The kit median of the written tt library (buf_8 and clkinv_8) was 4.1%.
+`make signoff-full FLAGS="-workers 6"` was run on commit 139cee8 on 2026-12-20, in the working folder on six cores (`taskset -c 2-7`), with the cache of the full-scope run on 20a7afe (reports, characterisation at tt_025C_1v80). It characterised buf_8, clkinv_8, mux2_2, a21oi_1 and fa_1 at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 on the refined grids of spec/grids (18,352 points in 108 decks, every deck from the cache), ran `signoff run signoff/full.toml` whole, mapped the sampled, adder and driver designs at every corner, and wrote the input hashes of reports/signoff_full_inputs.md. The whole target took 148 s. Runs of the same target on 2bc406a and 6eb113c, before the last changes to the mapping and option code, gave the same verdict, items and paths. The last line of signoff was `SIGNOFF OPEN full`: the only open items are the tt libraries of mux2_2, a21oi_1 and fa_1, which the pending list holds out because they miss the kit median. The kit median of the written tt library (buf_8 and clkinv_8) was 4.1%.
 
 | check | result |
 |---|---|
