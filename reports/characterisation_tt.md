@@ -133,5 +133,6 @@ Runs A and B wrote byte-identical libraries, held ones included, for all twelve 
 | a45cea8 (mapping and the full-scope input check added) | 466 s | the other six cores idle | `SIGNOFF OPEN tt`, 487 tests passed, 0 failed |
 | 2dfba1b (held tt samples in `[[rebuilt]]`) | 486 s | `make signoff-full` and the mapping tests on other cores for part of the time | `SIGNOFF OPEN tt`, 487 tests passed, 0 failed |
 | f7c4fcf | 379 s | the other six cores idle | `SIGNOFF OPEN tt`, 488 tests passed, 0 failed |
+| 120f2c3 | 525 s | the other six cores idle | `SIGNOFF OPEN tt`, 489 tests passed, 0 failed |
 
 Every run was made in a fresh clone with an empty HOME. The verdict is OPEN because mux2_2 and a21oi_1 are held out of the tt library; every other check passed. CI then runs `make held`, whose signoff line reads FAIL by design (the held cells miss the reference check) and whose kit medians it prints. From a45cea8 on, CI also maps the sampled and driver designs onto the tt library (the sampled design fails there for lack of the held cells, as the pending list says) and checks that the full-scope figures are current. Rerun alone in the CI clone afterwards, the two steps took 2.2 s and 1.9 s. The slowest of these runs, 531 s, is well within the plan's 40 minutes, with ebufn_4 still to come. Earlier runs of buf_8 and clkinv_8 alone took 404 s to 476 s (commits 8aa518d to 19d1293).
