@@ -270,6 +270,183 @@ list can be checked on every CI run. ``make held-full`` does the same with
 signoff/held_full.toml for the held tt libraries of the full scope, which
 include fa_1.
 
+Three-state outputs
+-------------------
+
+ebufn_4 drives Z from A while TE_B is low. Z gets three timing groups, as in
+the shipped Liberty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - From
+     - Sense
+     - Points
+   * - combinational
+     - A, with TE_B low
+     - positive_unate
+     - a load capacitor on Z
+   * - three_state_enable
+     - TE_B falling
+     - negative_unate
+     - Z starts at the other rail, then a load capacitor
+   * - three_state_disable
+     - TE_B rising
+     - positive_unate
+     - Z held by a source at the delay threshold
+
+The side states of an enable or disable group are the levels of A. Each table
+takes the states that drive its own level: the cell_rise of an enable ends
+at 1, and the cell_rise of a disable starts from 0, because OpenSTA reads the
+rise table of a disable as the 0 to Z transition. The function and its
+``three_state`` expression decide all of this, so another three-state cell
+needs no code of its own.
+
+Load index
+~~~~~~~~~~
+
+OpenSTA adds the capacitance of a three-state output pin to the load of its
+net. On the kit's ebufn_4 with no external load, ``report_dcalc`` looks the
+tables up at 5.20 fF, which is the pin's ``capacitance``. The kit's Z tables
+follow the same rule. Their load index starts at 5.7039 fF, the external
+0.5 fF plus the pin's 5.2039 fF, while its power tables start at 0.5 fF. We
+therefore simulate and refine Z on the kit's external loads (the index less
+5.2039 fF), and the grid files hold those. The written index is the external
+load plus our own Z capacitance, so OpenSTA looks up what was simulated.
+
+signoff's arcs check loads the index as the external capacitance, so it
+simulates ebufn_4 8.2 fF heavier than the table means and fails it at small
+loads. The cell is therefore held out of the written libraries by a pending
+row that starts with ``tool:``. ``characterise`` also writes
+``build/external/CORNER/CELL.lib``, the same tables with the external load as
+the index, and ``make three-state`` runs signoff's arcs check on that file and
+its logic, liberty and reference checks on the held library as written.
+
+Z capacitance
+~~~~~~~~~~~~~
+
+With TE_B high, Z is driven by a ramp source at the middle slew, in both
+states of A, and the charge drawn during the ramp over VDD is its
+capacitance. The pin takes the larger state of each edge and the mean of the
+two edges. At tt_025C_1v80 that is 8.17 fF, against the kit's 5.20 fF. The
+kit's schematic netlist, which has no source and drain areas, gives 4.9 fF and
+5.9 fF in the two states by the same measure. Our netlist has the junction
+areas and 1.3 fF of wiring on Z.
+
+Enable
+~~~~~~
+
+An enable point starts with TE_B high and Z pulled to the rail opposite the
+level that A gives, by a 1 mS conductance that falls to zero between 5 ps and
+10 ps. The input ramp starts at 20 ps, so Z floats into the edge. From there
+the point is measured and checked like any timing point.
+
+Disable
+~~~~~~~
+
+A resistor pull cannot time a disable here. To hold the driven level within
+10%, the pull must be 7 kohm or more at tt, because the driver is weak (with
+20 kohm to VSS the high level still sags to 1.54 V), and its RC with the load
+then sets the delay. A disable point therefore holds Z with a voltage source
+at the output delay threshold (50% of VDD) and times the driver's own current:
+
+- the on value is the source current at the operating point, before the edge;
+- the delay runs from the input threshold crossing of TE_B to the first time
+  the current falls to 10% of the on value;
+- the point has settled when the current at its stop time is below 1% of the
+  on value, and fails its deck by name otherwise.
+
+The stop time is the ramp end plus three times the expected delay from
+screening, and at least 0.5 ns. Disable points and the Z capacitance points
+hold Z with a source, so they go in decks of their own. The load takes no part
+while Z is held, so one load column is simulated and written to every load of
+the table. The transitions of a disable are written as a scalar 0, because a
+disabled output drives no edge and OpenSTA warns when they are missing.
+
+The definition was settled at tt on the kit's seven slews, four of which are
+shown below in ps. The kit's value is the one at its smallest load, and ours
+is given for three shares of the on current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slew (ns)
+     - 0 to Z, kit
+     - 10%
+     - 25%
+     - 50%
+     - 1 to Z, kit
+     - 10%
+     - 25%
+     - 50%
+   * - 0.01
+     - 47.6
+     - 56.6
+     - 42.5
+     - 34.6
+     - 41.4
+     - 37.5
+     - 29.3
+     - 17.8
+   * - 0.0531
+     - 64.1
+     - 72.2
+     - 58.1
+     - 50.1
+     - 41.3
+     - 44.2
+     - 24.8
+     - 6.4
+   * - 0.282
+     - 108.6
+     - 117.4
+     - 98.3
+     - 84.1
+     - 17.2
+     - 22.8
+     - -23.9
+     - -71.8
+   * - 1.5
+     - 152.0
+     - 138.6
+     - 109.9
+     - 72.4
+     - -94.4
+     - -70.9
+     - -259.3
+     - -487.6
+
+Only the share of 10% follows the kit's shape over the slews, where the 1 to
+Z delay turns negative. Holding Z at 10% or 90% of VDD instead of 50% bent the
+curves further from the kit's. The 0 to Z delay stays 9 ps slower than the
+kit's at fast slews. The first crossing is taken, not the last, because at
+ss_100C_1v60 the 1 to Z current falls to 7.5% and then rises again to 10% about
+15 ps later; the last crossing then jumped 30 ps between slews of 0.0111 ns
+and 0.0117 ns. At tt the two gave the same delays.
+
+extresist gives the gate of X13, in the TE_B inverter, 366 ohm where the
+layout gives 174 ohm. The TE_B tables with 174 ohm moved by 0.35% (0.25 ps)
+at most, and the A to Z tables not at all (kit grid, tt, run of 2026-12-20).
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+signoff does not simulate disable arcs and does not compare an output's
+capacitance, so ``tests/second.test`` checks both on ebufn_4 at tt:
+
+- The disable delays at slew 0.0531 ns against a deck of the test's own, in
+  which a 10 pF capacitor set to 50% holds Z and the test reads the driver's
+  current from the slope of its voltage. Both edges agree within the arcs
+  bound and differ from each other by more than it.
+- The Z capacitance against the admittance of Z at 100 MHz with TE_B high, at
+  17 biases over the swing, integrated by Simpson's rule. This gives 9.15 fF
+  against our 8.17 fF, outside the 5% of the test, which stands on the
+  pending list. The admittance is quasi-static. In a ramp of 204 ps the node
+  between Z's PMOS pair and the TE_B header lags Z, because the PMOS conducts
+  below threshold. Of the 17.6 fC that the rising swing draws in all, 3.2 fC
+  flows after the ramp has ended.
+
 Grid refinement
 ---------------
 
@@ -402,11 +579,11 @@ characterisation report), which is about 1.8 times the cost on an idle core.
      - 904
      - 0.10
      - 106
-   * - ebufn_4
-     - not built
-     -
-     -
-     -
+   * - ebufn_4 (six decks at once, run ci-ebufn of the characterisation report)
+     - 38
+     - 376
+     - 0.31
+     - 148
    * - fa_1 (full scope only, six decks at once, 20a7afe)
      - 186
      - 1,983
@@ -414,7 +591,10 @@ characterisation report), which is about 1.8 times the cost on an idle core.
      - 1,648
 
 The four cells take 3,022 points and about 13 core-minutes, against the
-plan's 30 core-minutes for five. Before this change the same tables would
+plan's 30 core-minutes for five. ebufn_4 adds 414 points and about 2.5
+core-minutes, because its enable and disable tables each take one state and a
+disable table one load column. The ci scope of five cells took 3,436 points
+and 932 core-seconds with six decks at once. Before this change the same tables would
 have taken about 22 core-minutes, because every side state filled the whole
 grid and every point ran a long stop at 1,000 steps. The full scope of the
 four cells at three corners took 11,124 points and 55 core-minutes, and 8
@@ -436,11 +616,15 @@ Limits of this version
 
 - Refinement checks the middles and centres of the final grid, not every
   point between them.
-- Three-state arcs and the capacitance of a three-state pin with the driver
-  off are not built, so ebufn_4 is not characterised.
 - extresist reads the poly below the TE_B contact of ebufn_4 as two slivers
   0.025 µm tall, which doubles the resistance to the gate of X13 (366 ohm
-  against 174 ohm from the layout).
+  against 174 ohm from the layout). It moves the TE_B tables by 0.25 ps at
+  most.
+- ebufn_4 is held out of every written library, because signoff's arcs check
+  reads its load index in another way than OpenSTA does.
+- A disable table is simulated at one load and is flat over the loads.
+- The Z capacitance of ebufn_4 is 11% below the quasi-static value of its
+  second simulation.
 - Every label of a net is one port node, so the li between labels is shorted
   (about 85 ohm on Z of ebufn_4, under 20 ohm elsewhere).
 - The well and substrate chains of VPB and VNB (up to 19 kohm across fa_1)

@@ -135,7 +135,15 @@ notes, and each case stays open on the pending list until its part is built.
        ``signoff run --only arcs`` before it is coded. The disable delay and
        the Z capacitance with the driver off each get a one-point second
        simulation.
-     - ebufn_4 part: the two second-simulation tests. Not built yet.
+     - Built with ebufn_4 (characterisation note, Three-state outputs). The
+       definition was settled on the kit's tt slews and by
+       ``signoff run --only arcs`` on ebufn_4, which simulates enable arcs
+       and notes that it does not simulate disable arcs. Covered by
+       ``staged-disable-hand`` (disable delays of a fake cell against the
+       hand calculation), ``second-disable-delay`` (both edges at one grid
+       point against a capacitor-held second simulation) and
+       ``second-z-capacitance``, which misses: 8.17 fF against 9.15 fF from
+       the admittance over the swing, a listed miss on the pending list.
    * - 9
      - Default corners on the combined library. buf_8's median against the kit
        is 15.3% at ss_100C_1v60 and 20.6% at ff_n40C_1v95, and the first plan
@@ -312,8 +320,9 @@ notes, and each case stays open on the pending list until its part is built.
        value for disable points, whose stop time comes from the screening
        delays with a floor. Disable points go in decks of their own.
      - The output check is built (``deck-unsettled-band``,
-       ``staged-settled``, ``staged-unsettled``). The disable check comes with
-       ebufn_4 and stands on the pending list.
+       ``staged-settled``, ``staged-unsettled``), and the disable check with
+       ebufn_4 (``deck-unsettled-disable``, ``deck-disable-stop``,
+       ``staged-disable-stuck``, ``staged-disable-settle``).
    * - 23
      - The full-scope report counted as current after a change of model,
        option or code that touches no netlist, grid or template, so fa_1's

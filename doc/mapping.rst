@@ -20,7 +20,8 @@ The designs are our own inputs under ``tests/cases/map``.
      - Run by
    * - sampled
      - mux2_2 select into an a21oi_1 gate, buf_8 on an output that copies
-       the gate, clkinv_8 on its own input
+       the gate, ebufn_4 driving the gate onto an output while ``te_b`` is
+       low, clkinv_8 on its own input
      - CI at tt, ``make signoff-full`` at every corner
    * - drivers
      - clkinv_8 into buf_8
@@ -31,7 +32,9 @@ The designs are our own inputs under ``tests/cases/map``.
 
 The one-cell design of a per-cell library is written from the function of
 its output pins, so a cell held out of the merged library by the pending list
-is still mapped on its own.
+is still mapped on its own. A three-state output drives ``1'bz`` while its
+``three_state`` expression is true, so the design of ebufn_4 reads
+``assign Z = TE_B ? 1'bz : A;``.
 
 Route
 -----
@@ -43,18 +46,28 @@ and a21oi_1 it aborts on an assertion in ``Nf_ManCutMatch`` (runs of
 2026-12-20). The mapping therefore uses Yosys's own passes and reads every
 function from the written Liberty:
 
-#. The front end (``synth/map.ys``) runs ``proc``, ``flatten``, ``opt``,
-   ``techmap`` and ``extract_fa``, which leaves fine gates and ``$fa`` full
-   adders, and ``insbuf``, which places a ``$_BUF_`` on an output that copies
-   another port.
+#. The front end (``synth/map.ys``) runs ``proc``, ``tribuf``, ``flatten``,
+   ``opt``, ``techmap`` and ``extract_fa``, which leaves fine gates,
+   ``$_TBUF_`` tri-state buffers and ``$fa`` full adders.
+#. Each ``$_TBUF_`` is then mapped onto a three-state cell, with a
+   ``$_NOT_`` on every input whose sense differs, and ``opt_expr`` removes
+   each pair of inverters that this makes. The ``$_TBUF_`` enable is active
+   high and TE_B of ebufn_4 is active low, so ``te_b ? 1'bz : a`` puts
+   ``te_b`` straight on TE_B, also when several drivers share it, and
+   ``en ? a : 1'bz`` puts an inverter on ``en``.
+#. The front end ends with ``insbuf``, which places a ``$_BUF_`` on an output
+   that copies another port.
 #. Cells of two or more gates are found by ``extract`` against the modules
    that ``read_liberty`` (without ``-lib``) builds from the library's
    functions. One-gate cells are left out of that pass, because a buffer's
    function has no gate and matches anywhere.
 #. ``$_NOT_``, ``$_BUF_``, ``$_MUX_``, ``$fa`` and the other one-gate types
-   go through a techmap file that ``lib/map.tcl`` writes by comparing truth
-   tables under every order of the cell's pins. Of several cells with one
-   function, the one of least area is taken.
+   go through a techmap file. This file and the one of the second step are
+   written by ``lib/map.tcl``, which compares truth tables under every order
+   of the cell's pins. An output compares as z while its ``three_state``
+   expression is true, and only the inputs of a tri-state buffer may be
+   inverted. Of several cells with one function, the one with the fewest
+   inverters is taken, then the one of least area.
 
 The mapper never restructures logic. A cell of two gates or more is found
 only when the design has the same gate structure as the function in the
@@ -82,6 +95,25 @@ A mapping passes only when all of these hold:
   library. A virtual clock with input and output delays of zero makes every
   path a timed one.
 
+Yosys ``sat`` has no z value, so before the miter every tri-state buffer of
+the design and of the netlist is split in the same way into two outputs: its
+value while enabled (``A & E``) and its enable (``E``), named after the
+output port that it drives. Two drivers of an output then prove equal exactly
+when their enables are equal and their values are equal while enabled, which
+is what the output shows. A netlist that drives a value while the design
+drives z, or the reverse, therefore fails on the enable output. An output
+that has a tri-state buffer on one side only gets an enable port on that
+side alone, and the miter stops on the missing port. The proof also fails
+when a tri-state buffer drives anything but an output port, shares its net
+with another driver, or is read by a cell, because z would then reach logic
+that SAT cannot model. ``tests/map.test`` plants netlists with the enable
+inverted, the data inverted and the enable widened, and a value on either
+side against z on the other.
+
+``read_verilog`` warns on every z constant that its tri-state support is
+limited. That notice, and the warning count that it alone makes up, is the
+only Yosys warning that a mapping accepts.
+
 A missing tool, a non-zero exit, a time-out of 300 s, a report with no path
 or one that cannot be parsed fails the mapping. A failure fails
 ``balvane map`` unless signoff/pending holds ``balvane:missed:map/DESIGN/CORNER``
@@ -100,13 +132,20 @@ OpenSTA's 0.169568 ns. The same sum on the rising edges gives 0.143588 ns,
 Results
 -------
 
+ebufn_4 is not characterised yet, so no corner writes its library, and the
+sampled and adder designs, which need it for their ``e`` output, cannot map
+at any corner until it is. ``tests/map.test`` shows this at tt on the
+committed samples, where the sampled design fails naming ebufn_4, mux2_2 and
+a21oi_1. On the test library of the same file the sampled design maps, and
+its longest path runs from s to e through mux2_2, a21oi_1 and ebufn_4.
+
 At tt the merged library holds buf_8 and clkinv_8 only, because mux2_2,
-a21oi_1 and fa_1 are held out by their kit medians. The sampled and adder
-designs therefore fail there with the missing cells named, and stand on the
-pending list. The drivers design and every per-cell library, held ones
-included, map at tt. At ss_100C_1v60 and ff_n40C_1v95 every design and every
-per-cell library maps (``balvane map`` on the libraries of the full-scope run
-on 20a7afe):
+a21oi_1 and fa_1 are held out by their kit medians. The drivers design and
+every per-cell library, held ones included, map at tt. Before the ``e``
+output was added to the sampled design, every design and every per-cell
+library mapped at ss_100C_1v60 and ff_n40C_1v95 (``balvane map`` on the
+libraries of the full-scope run on 20a7afe). These runs were not repeated
+with the new sampled design:
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,5 @@
 namespace eval balvane::arcs {
-    namespace export pins evaluate groups edges
+    namespace export pins evaluate groups edges cases table_states type
     variable compiled   ;# function -> {pins tcl-expression}
     array set compiled {}
 }
@@ -239,13 +239,10 @@ proc balvane::arcs::groups {cell} {
             }
         }
 
-        # Three-state data arcs only
+        # Data arcs of a three-state output run with the output enabled
         set hold {}
-        set extra {}
         if {[dict exists $threeState $output]} {
             set hold [EnablingHold $output [dict get $threeState $output] $inputs]
-            set skipped [lmap pin [dict keys $hold] {list $pin $output three_state}]
-            set extra [list hold $hold skipped $skipped]
         }
         set data [lmap pin $inputs {
             if {[dict exists $hold $pin]} continue
@@ -261,20 +258,88 @@ proc balvane::arcs::groups {cell} {
                 set low [evaluate $function [dict merge $values [list $input 0]]]
                 set high [evaluate $function [dict merge $values [list $input 1]]]
                 if {$low < $high} {
-                    lappend positive $state
+                    lappend positive $values
                 } elseif {$low > $high} {
-                    lappend negative $state
+                    lappend negative $values
                 }
             }
             foreach sense {positive_unate negative_unate} states [list $positive $negative] {
                 if {[llength $states]} {
-                    lappend groups [dict merge [dict create input $input output $output \
-                        sense $sense states $states] $extra]
+                    lappend groups [dict create input $input output $output sense $sense \
+                        type combinational states $states]
                 }
             }
         }
+
+        if {[dict exists $threeState $output]} {
+            lappend groups {*}[ThreeStateGroups $output $function [dict get $threeState $output] $inputs]
+        }
     }
     return $groups
+}
+
+# Enable and disable groups of a three-state output from each pin of its
+# three_state expression. A state of the other inputs counts when the pin
+# alone switches the output between driven and high impedance. Each table
+# takes the states whose driven level it needs: cell_rise of an enable ends
+# at 1 and cell_rise of a disable starts at 0, as OpenSTA reads them.
+proc balvane::arcs::ThreeStateGroups {output function expression inputs} {
+    set groups {}
+    foreach pin [pins $expression] {
+        set side [lsearch -all -inline -exact -not $inputs $pin]
+        set found [dict create]
+        foreach state [States $side] {
+            set off_low [evaluate $expression [dict merge $state [list $pin 0]]]
+            set off_high [evaluate $expression [dict merge $state [list $pin 1]]]
+            if {$off_low == $off_high} {
+                continue
+            }
+            set enabled [dict merge $state [list $pin [expr {$off_low ? 1 : 0}]]]
+            set level [evaluate $function $enabled]
+            # A rising pin that disables makes a positive unate disable arc
+            set disable_sense [expr {$off_high ? "positive_unate" : "negative_unate"}]
+            set enable_sense [expr {$off_high ? "negative_unate" : "positive_unate"}]
+            foreach type {three_state_enable three_state_disable} sense [list $enable_sense $disable_sense] {
+                set table [expr {($type eq "three_state_enable") == $level ? "cell_rise" : "cell_fall"}]
+                dict lappend found [list $type $sense] [list $state $table]
+            }
+        }
+        foreach key [lsort -index 0 -decreasing [lsort [dict keys $found]]] {
+            lassign $key type sense
+            set states {}
+            set tables [dict create cell_rise {} cell_fall {}]
+            foreach pair [dict get $found $key] {
+                lassign $pair state table
+                dict lappend tables $table [llength $states]
+                lappend states $state
+            }
+            lappend groups [dict create input $pin output $output sense $sense type $type \
+                states $states table_states $tables]
+        }
+    }
+    return $groups
+}
+
+# State indices of GROUP that a table may use
+proc balvane::arcs::table_states {group table} {
+    if {[dict exists $group table_states]} {
+        if {![dict exists $group table_states $table]} {
+            return {}
+        }
+        return [dict get $group table_states $table]
+    }
+    set indices {}
+    for {set index 0} {$index < [llength [dict get $group states]]} {incr index} {
+        lappend indices $index
+    }
+    return $indices
+}
+
+proc balvane::arcs::type {group} {
+    if {[dict exists $group type]} {
+        return [dict get $group type]
+    }
+    return combinational
 }
 
 # TABLE EDGES
@@ -294,4 +359,20 @@ proc balvane::arcs::edges {sense} {
                 "unknown timing sense \"$sense\": expected positive_unate or negative_unate"
         }
     }
+}
+
+# The tables of a group, each as {table input-edge output-edge}. The input
+# edge of an enable or disable follows its sense, and the output edge names
+# the level that the table's table_states drive (for a disable, the level
+# the output leaves). A disable has no transition tables.
+proc balvane::arcs::cases {group} {
+    set type [type $group]
+    if {$type eq "combinational"} {
+        return [edges [dict get $group sense]]
+    }
+    if {$type ni {three_state_enable three_state_disable}} {
+        return -code error -errorcode {BALVANE ARCS TYPE} "unknown timing type \"$type\""
+    }
+    set input [lindex [lindex [edges [dict get $group sense]] 0] 1]
+    list [list cell_rise $input rise] [list cell_fall $input fall]
 }

@@ -9,6 +9,11 @@ namespace eval balvane::deck {
     variable screen_steps 1000          ;# steps of a point without its own stop time
     variable settle_margin 3.0          ;# edge stop: ramp end plus this many delays and transitions
     variable settle_band 0.01           ;# settled output lies within this share of vdd from its rail
+    variable pull_siemens 1e-3          ;# enable points hold their output at a rail with this
+    variable off_share 0.1              ;# a disable ends when the output current falls to this share
+    variable off_settled 0.01           ;# and has settled below this share at the stop time
+    variable least_on_current 1e-6      ;# an output current below this is no on value
+    variable disable_floor 0.5e-9       ;# a disable runs at least this long after its ramp
 }
 
 proc balvane::deck::template {name} {
@@ -77,11 +82,39 @@ proc balvane::deck::edge_stop {ramp delay transition} {
     return [expr {$ramp_start + $ramp + $settle_margin * (max($delay, 0.0) + $transition)}]
 }
 
-# The settling check of a timing point: its output at the stop time must lie
-# within the band of the rail that its edge ends on. Returns an empty string
-# or the reason it failed.
-proc balvane::deck::unsettled {point value vdd} {
+# Stop time of a disable point from its expected delay, in seconds
+proc balvane::deck::disable_stop {ramp delay} {
+    variable ramp_start
+    variable settle_margin
+    variable disable_floor
+    if {![string is double -strict $delay]} {
+        error "deck: expected delay '$delay' is not a number"
+    }
+    expr {$ramp_start + $ramp + max($disable_floor, $settle_margin * max($delay, 0.0))}
+}
+
+# The settling check of a point, from its MEASURES. A timing point's output
+# at the stop time must lie within the band of the rail that its edge ends
+# on. A disable point's output current must have an on value and have fallen
+# below its share of it. Returns an empty string or the reason it failed.
+proc balvane::deck::unsettled {point measures vdd} {
     variable settle_band
+    variable off_settled
+    variable least_on_current
+    if {[dict get $point kind] eq "disable"} {
+        set on [dict get $measures on]
+        set last [dict get $measures settle]
+        if {abs($on) < $least_on_current} {
+            return [format "point %s has an output current of %.3g A before its edge, too little to time a disable" \
+                [dict get $point name] $on]
+        }
+        if {abs($last) <= $off_settled * abs($on)} {
+            return ""
+        }
+        return [format "point %s has not settled at its stop time: output current %.4g A, %.2f%% of its on value" \
+            [dict get $point name] $last [expr {100.0 * abs($last / $on)}]]
+    }
+    set value [dict get $measures settle]
     set rail [expr {[dict get $point output_edge] eq "rise" ? $vdd : 0.0}]
     set distance [expr {abs($value - $rail)}]
     if {$distance <= $settle_band * $vdd} {
@@ -112,17 +145,49 @@ proc balvane::deck::check_edge {edge} {
     }
 }
 
-# Control lines that set every input source and load for one point.
+# Deck family of a point: "hold" when it drives a three-state output with a
+# source (disable and output capacitance), else "drive".
+proc balvane::deck::family {context point} {
+    if {[dict get $point kind] eq "disable"
+            || ([dict get $point kind] eq "capacitance" && [dict get $point input] in [ThreeState $context])} {
+        return hold
+    }
+    return drive
+}
+
+proc balvane::deck::ThreeState {context} {
+    if {[dict exists $context three_state]} {
+        return [dict get $context three_state]
+    }
+    return {}
+}
+
+# Control lines that set every input source and load for one point. In a
+# hold deck the three-state outputs are sources too: a disable point holds
+# its output at its delay threshold, an output capacitance point ramps it.
 proc balvane::deck::alters {context point ramp} {
     variable ramp_start
+    variable pull_siemens
     set vdd [dict get $context vdd]
+    set family [family $context $point]
+    set sources [dict get $context inputs]
+    if {$family eq "hold"} {
+        lappend sources {*}[ThreeState $context]
+    }
     set lines {}
-    foreach pin [dict get $context inputs] {
+    foreach pin $sources {
         if {$pin eq [dict get $point input]} {
             set edge [dict get $point input_edge]
             lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
             set end [expr {$ramp_start + $ramp}]
             set wave "0 [number $from] [number $ramp_start] [number $from] [number $end] [number $to] 1 [number $to]"
+        } elseif {$pin ni [dict get $context inputs]} {
+            if {[dict get $point kind] ne "disable" || [dict get $point output] ne $pin} {
+                error "deck: point [dict get $point name] gives no level for output $pin"
+            }
+            set hold [dict get [levels [dict get $context thresholds] $vdd \
+                [dict get $point input_edge] [dict get $point output_edge]] output]
+            set wave "0 [number $hold] 1 [number $hold]"
         } else {
             if {![dict exists $point state $pin]} {
                 error "deck: point [dict get $point name] gives no level for input $pin"
@@ -133,7 +198,28 @@ proc balvane::deck::alters {context point ramp} {
         lappend lines "alter @V$pin\[pwl\] = \[ $wave \]"
     }
     foreach pin [dict get $context outputs] {
+        if {$family eq "hold" && $pin in [ThreeState $context]} {
+            continue
+        }
         lappend lines "alter Cload_$pin = [number [dict get $point load]]"
+    }
+
+    # An enable starts from the other rail, held there by a pull that lets go
+    # before the input ramp starts, so the output floats into the edge.
+    if {$family eq "drive"} {
+        foreach pin [ThreeState $context] {
+            set conductance 0
+            set rail 0
+            if {[dict exists $point pull] && [dict get $point output] eq $pin} {
+                set conductance $pull_siemens
+                set rail [dict get {low 0 high 1} [dict get $point pull]]
+            }
+            set release [expr {$ramp_start / 4.0}]
+            set released [expr {$ramp_start / 2.0}]
+            lappend lines "alter @Vpull_$pin\[pwl\] = \[ 0 [number $conductance] [number $release]\
+                [number $conductance] [number $released] 0 1 0 \]"
+            lappend lines "alter @Vrail_$pin\[pwl\] = \[ 0 [number [expr {$rail * $vdd}]] 1 [number [expr {$rail * $vdd}]] \]"
+        }
     }
     return [join $lines \n]
 }
@@ -165,7 +251,13 @@ proc balvane::deck::point_text {context point} {
             dict set counts $key $count
         }
     }
-    if {[dict exists $point expected]} {
+    if {[dict exists $point expected] && [dict get $point kind] eq "disable"} {
+        set stop [disable_stop $ramp [lindex [dict get $point expected] 0]]
+        set step [expr {$stop / [dict get $counts steps]}]
+        if {[dict get $counts edge_steps] > 0} {
+            set step [expr {min($step, $ramp / [dict get $counts edge_steps])}]
+        }
+    } elseif {[dict exists $point expected]} {
         # A slow ramp on a light load gives a sharp output edge late in a
         # long run, so the step also follows the expected transition.
         lassign [dict get $point expected] delay transition
@@ -195,6 +287,15 @@ proc balvane::deck::point_text {context point} {
                 @SLEW_TO@ [number [dict get $levels slew_to]]
             return [string map $map [template timing_point.sp]]
         }
+        disable {
+            variable off_share
+            set output_edge [dict get $point output_edge]
+            check_edge $output_edge
+            set levels [levels [dict get $context thresholds] [dict get $context vdd] $input_edge $output_edge]
+            lappend map @OUTPUT@ [dict get $point output] @INPUT_EDGE@ $input_edge \
+                @INPUT_LEVEL@ [number [dict get $levels input]] @SHARE@ [number $off_share]
+            return [string map $map [template disable_point.sp]]
+        }
         capacitance {
             # Only the charge drawn while the input ramps is counted, so that
             # rise and fall differ as the cell's Miller charge does.
@@ -212,6 +313,7 @@ proc balvane::deck::point_text {context point} {
 proc balvane::deck::measures {kind} {
     switch -- $kind {
         timing { return {delay transition settle} }
+        disable { return {on edge off delay settle} }
         capacitance { return {charge} }
     }
     error "deck: no measures for kind '$kind'"
@@ -221,13 +323,25 @@ proc balvane::deck::measures {kind} {
 # block walks through every point. CONTEXT holds cell, corner, model,
 # section, netlist, temp, vdd, options, ports, inputs, outputs, thresholds.
 proc balvane::deck::cell_deck {context points} {
+    set families [lsort -unique [lmap point $points {family $context $point}]]
+    if {[llength $families] > 1} {
+        error "deck: [dict get $context cell] mixes points that hold an output with points that load it"
+    }
     set sources {}
     foreach pin [dict get $context inputs] {
         lappend sources "V$pin $pin 0 PWL(0 0 1 0)"
     }
     set loads {}
     foreach pin [dict get $context outputs] {
-        lappend loads "Cload_$pin $pin 0 1e-15"
+        if {$pin ni [ThreeState $context]} {
+            lappend loads "Cload_$pin $pin 0 1e-15"
+        } elseif {$families eq "hold"} {
+            lappend loads "V$pin $pin 0 PWL(0 0 1 0)"
+        } else {
+            lappend loads "Cload_$pin $pin 0 1e-15" "Vpull_$pin pull_$pin 0 PWL(0 0 1 0)" \
+                "Vrail_$pin rail_$pin 0 PWL(0 0 1 0)" \
+                "Bpull_$pin $pin 0 I=v(pull_$pin)*(v($pin)-v(rail_$pin))"
+        }
     }
     foreach pin [concat [dict get $context inputs] [dict get $context outputs] {VGND VNB VPB VPWR}] {
         if {$pin ni [dict get $context ports]} {

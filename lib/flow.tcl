@@ -50,10 +50,11 @@ proc balvane::flow::netlist_ports {path cell} {
 # sense, or else any kit group of that output and related pin.
 proc balvane::flow::kit_grid {kit_groups group label} {
     set fallback ""
+    set type [balvane::arcs::type $group]
     foreach kit $kit_groups {
         if {[dict get $kit output] ne [dict get $group output]
             || [dict get $kit related_pin] ne [dict get $group input]
-            || [dict get $kit timing_type] ne "combinational"} {
+            || [dict get $kit timing_type] ne $type} {
             continue
         }
         if {[dict get $kit timing_sense] eq [dict get $group sense]} {
@@ -64,9 +65,38 @@ proc balvane::flow::kit_grid {kit_groups group label} {
         }
     }
     if {$fallback eq ""} {
-        error "$label: the kit has no timing group [dict get $group input] to [dict get $group output]"
+        error "$label: the kit has no $type timing group [dict get $group input] to [dict get $group output]"
     }
     return $fallback
+}
+
+# The kit's load index of a three-state output holds the pin's own
+# capacitance, as OpenSTA adds it to the net. We simulate and refine on the
+# external load, so that index less the kit's capacitance, and write our
+# own capacitance back into the index (see cell_data).
+proc balvane::flow::kit_external {tables kit_cell output three_state label} {
+    if {$output ni $three_state} {
+        return $tables
+    }
+    set own ""
+    foreach pin [balvane::liberty::children $kit_cell pin group] {
+        if {[lindex [dict get $pin args] 0] eq $output} {
+            set own [balvane::liberty::attribute $pin capacitance "$label, kit pin $output"]
+        }
+    }
+    if {$own eq "" || ![string is double -strict $own] || $own <= 0} {
+        error "$label: the kit gives three-state output $output no capacitance"
+    }
+    dict map {table content} $tables {
+        dict set content loads [lmap load [dict get $content loads] {
+            set external [expr {$load - $own}]
+            if {$external <= 0} {
+                error "$label: the kit's $table load index $load is not above its $output capacitance $own"
+            }
+            format %.6g $external
+        }]
+        set content
+    }
 }
 
 proc balvane::flow::same_grid {tables first second label} {
@@ -78,11 +108,26 @@ proc balvane::flow::same_grid {tables first second label} {
 }
 
 proc balvane::flow::group_key {group} {
-    list [dict get $group input] [dict get $group output] [dict get $group sense]
+    set key [list [dict get $group input] [dict get $group output] [dict get $group sense]]
+    if {[balvane::arcs::type $group] ne "combinational"} {
+        lappend key [balvane::arcs::type $group]
+    }
+    return $key
+}
+
+# Tables that a group writes: a disable has no transitions
+proc balvane::flow::group_tables {group} {
+    variable tables
+    if {[balvane::arcs::type $group] eq "three_state_disable"} {
+        return {cell_rise cell_fall}
+    }
+    return $tables
 }
 
 # One timing point. SLEW, LOAD and MAX_LOAD are in library units, EXPECTED
 # is the estimated delay and transition in seconds (see estimate).
+# An enable starts with its output pulled to the other rail, and a disable
+# holds its output at the delay threshold of the level it leaves (see deck).
 proc balvane::flow::timing_point {name group edge state slew load max_load units {expected ""}} {
     lassign $edge table input_edge output_edge
     set point [dict create name $name kind timing input [dict get $group input] output [dict get $group output] \
@@ -90,6 +135,14 @@ proc balvane::flow::timing_point {name group edge state slew load max_load units
         slew [expr {$slew * [dict get $units time]}] \
         load [expr {$load * [dict get $units capacitance]}] \
         max_load [expr {$max_load * [dict get $units capacitance]}] state $state]
+    switch -- [balvane::arcs::type $group] {
+        three_state_enable {
+            dict set point pull [expr {$output_edge eq "rise" ? "low" : "high"}]
+        }
+        three_state_disable {
+            dict set point kind disable
+        }
+    }
     if {$expected ne ""} {
         dict set point expected $expected
     }
@@ -118,11 +171,15 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids "
 
     set inputs [dict get $cell_spec inputs]
     set outputs [dict keys [dict get $cell_spec outputs]]
+    set three_state {}
+    if {[dict exists $cell_spec three_state]} {
+        set three_state [dict get $cell_spec three_state]
+    }
     set context [dict create cell $cell corner $corner_name \
         model [file normalize [dict get $corner model]] section [dict get $corner section] \
         netlist [file normalize $netlist] temp [dict get $corner temp] vdd [dict get $corner vdd] \
         options [dict get $corner options] ports [netlist_ports $netlist $cell] \
-        inputs $inputs outputs $outputs thresholds $thresholds]
+        inputs $inputs outputs $outputs three_state [dict keys $three_state] thresholds $thresholds]
 
     set groups [balvane::arcs::groups $cell_spec]
     if {$grids ne ""} {
@@ -136,21 +193,27 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids "
     set layout {}
     set group_index 0
     foreach group $groups {
-        set grid [kit_grid $kit_groups $group $label]
+        set grid [kit_external [kit_grid $kit_groups $group $label] $kit_cell [dict get $group output] \
+            [dict keys $three_state] $label]
+        set group_tables [group_tables $group]
+        set grid [dict filter $grid key {*}$group_tables]
         set kit $grid
-        foreach table $tables {
+        foreach table $group_tables {
             if {![dict exists $grid $table]} {
                 error "$label: the kit group [dict get $group input] to [dict get $group output] has no $table"
             }
         }
-        same_grid $grid cell_rise rise_transition $label
-        same_grid $grid cell_fall fall_transition $label
+        same_grid $grid cell_rise cell_fall $label
+        if {"rise_transition" in $group_tables} {
+            same_grid $grid cell_rise rise_transition $label
+            same_grid $grid cell_fall fall_transition $label
+        }
         if {$grids ne ""} {
             set key [group_key $group]
             if {![dict exists $grids $key]} {
                 error "$label: the grid file has no group $key"
             }
-            foreach table $tables {
+            foreach table $group_tables {
                 set slews [dict get $grids $key slews]
                 set loads [dict get $grids $key loads]
                 dict set grid $table template [template_for $header [dict get $grid $table template] $slews $loads]
@@ -194,19 +257,85 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids "
         dict set capacitance $pin max_transition [tcl::mathfunc::max {*}$slews]
     }
 
+    # A three-state output's capacitance is taken with its driver off, in
+    # every state that turns it off, with the pin driven by a ramp source
+    set output_points {}
+    dict for {pin expression} $three_state {
+        set found ""
+        foreach item $layout {
+            if {[dict get $item group output] eq $pin} {
+                set found $item
+                break
+            }
+        }
+        set slews [dict get $found kit cell_rise slews]
+        set slew [expr {[lindex $slews [expr {[llength $slews] / 2}]] * [dict get $units time]}]
+        set count 0
+        foreach state [balvane::arcs::States $inputs] {
+            if {![balvane::arcs::evaluate $expression $state]} {
+                continue
+            }
+            foreach edge {rise fall} {
+                lappend output_points [dict create name cap.$pin.s$count.$edge kind capacitance input $pin \
+                    input_edge $edge slew $slew load 0.0 max_load 1.0 state $state]
+            }
+            incr count
+        }
+    }
+
     return [dict create label $label context $context header $header thresholds $thresholds units $units \
-        layout $layout capacitance $capacitance capacitance_points $capacitance_points cell_spec $cell_spec]
+        layout $layout capacitance $capacitance capacitance_points $capacitance_points \
+        output_points $output_points cell_spec $cell_spec]
 }
+
+# Capacitance of a three-state output in library units, from its points in
+# RESULTS: the largest charge over swing of any state for each edge, and
+# their mean as the pin's capacitance. Another output gives an empty dict.
+proc balvane::flow::output_capacitance {job results pin} {
+    set vdd [dict get $job context vdd]
+    set unit [dict get $job units capacitance]
+    set figures [dict create]
+    foreach point [dict get $job output_points] {
+        if {[dict get $point input] ne $pin} {
+            continue
+        }
+        set name [dict get $point name]
+        if {![dict exists $results $name charge]} {
+            error "[dict get $job label]: point $name is missing from the results"
+        }
+        set edge [dict get $point input_edge]
+        set farads [expr {($edge eq "rise" ? -1.0 : 1.0) * [dict get $results $name charge] / $vdd}]
+        if {$farads <= 0} {
+            error "[dict get $job label]: output $pin draws a charge of [dict get $results $name charge] C\
+                on a $edge edge with its driver off, of the wrong sign"
+        }
+        set value [expr {$farads / $unit}]
+        if {![dict exists $figures $edge] || $value > [dict get $figures $edge]} {
+            dict set figures $edge $value
+        }
+    }
+    if {![dict size $figures]} {
+        return {}
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $figures $edge]} {
+            error "[dict get $job label]: output $pin has no $edge capacitance point"
+        }
+    }
+    dict set figures capacitance [expr {([dict get $figures rise] + [dict get $figures fall]) / 2.0}]
+    return $figures
+}
+
 
 # SIDE-STATE SCREENING
 
-# Every timing table of a job, as {item group index edge table}, where EDGE is
-# {table input-edge output-edge} from arcs::edges.
+# Every simulated table of a job, as {item group index edge table}, where EDGE
+# is {table input-edge output-edge} from arcs::cases.
 proc balvane::flow::tables_of {job} {
     set result {}
     foreach item [dict get $job layout] {
         set group [dict get $item group]
-        foreach edge [balvane::arcs::edges [dict get $group sense]] {
+        foreach edge [balvane::arcs::cases $group] {
             lappend result [list $item $group [dict get $item index] $edge [lindex $edge 0]]
         }
     }
@@ -222,20 +351,27 @@ proc balvane::flow::screen_points {job {capacitance 1}} {
         lassign $entry item group index edge table
         set slews [dict get $item grid $table slews]
         set loads [dict get $item grid $table loads]
-        set state_index 0
-        foreach state [dict get $group states] {
+        foreach state_index [balvane::arcs::table_states $group $table] {
+            set state [lindex [dict get $group states] $state_index]
             foreach pair [balvane::tables::screen_points $slews $loads] {
                 lassign $pair i j
                 lappend points [timing_point x$index.$table.s$state_index.$i.$j $group $edge $state \
                     [lindex $slews $i] [lindex $loads $j] [dict get $item max_load] [dict get $job units]]
             }
-            incr state_index
         }
     }
     if {$capacitance} {
-        lappend points {*}[dict get $job capacitance_points]
+        lappend points {*}[dict get $job capacitance_points] {*}[dict get $job output_points]
     }
     return $points
+}
+
+# Measures that decide the states and stop times of a table
+proc balvane::flow::table_measures {group} {
+    if {[balvane::arcs::type $group] eq "three_state_disable"} {
+        return delay
+    }
+    return {delay transition}
 }
 
 # Screened values of one table: STATE -> {i j} -> value of MEASURE.
@@ -244,8 +380,7 @@ proc balvane::flow::screened {job screen index table measure} {
     set slews [dict get $item grid $table slews]
     set loads [dict get $item grid $table loads]
     set values [dict create]
-    set count [llength [dict get $item group states]]
-    for {set state 0} {$state < $count} {incr state} {
+    foreach state [balvane::arcs::table_states [dict get $item group] $table] {
         foreach pair [balvane::tables::screen_points $slews $loads] {
             lassign $pair i j
             set name x$index.$table.s$state.$i.$j
@@ -261,12 +396,16 @@ proc balvane::flow::screened {job screen index table measure} {
 # States that fill a table: the one state that is slowest in delay and in
 # transition at every screening point, or else every state.
 proc balvane::flow::fill_states {job screen index table} {
-    set delay [balvane::tables::fill_states [screened $job $screen $index $table delay]]
-    set transition [balvane::tables::fill_states [screened $job $screen $index $table transition]]
-    if {[llength $delay] == 1 && $delay eq $transition} {
-        return $delay
+    set group [dict get [lindex [dict get $job layout] $index] group]
+    set chosen ""
+    foreach measure [table_measures $group] {
+        set states [balvane::tables::fill_states [screened $job $screen $index $table $measure]]
+        if {[llength $states] != 1 || ($chosen ne "" && $states ne $chosen)} {
+            return [dict keys [screened $job $screen $index $table delay]]
+        }
+        set chosen $states
     }
-    return [dict keys [screened $job $screen $index $table delay]]
+    return $chosen
 }
 
 # Expected delay and transition in seconds at a slew and load (library
@@ -280,7 +419,7 @@ proc balvane::flow::estimate {job screen index table slew load} {
     set last_j [expr {[llength $loads] - 1}]
     set centre [list [expr {$last_i / 2}] [expr {$last_j / 2}]]
     set result {}
-    foreach measure {delay transition} {
+    foreach measure [table_measures [dict get $item group]] {
         set by_state [screened $job $screen $index $table $measure]
         set slowest [dict create]
         dict for {state values} $by_state {
@@ -340,7 +479,7 @@ proc balvane::flow::grid_fill {job name screen} {
         foreach state_index [dict get $plan $index.$table] {
             set state [lindex [dict get $group states] $state_index]
             for {set i 0} {$i < [llength $slews]} {incr i} {
-                for {set j 0} {$j < [llength $loads]} {incr j} {
+                foreach j [load_columns $group $loads] {
                     set slew [lindex $slews $i]
                     set load [lindex $loads $j]
                     lappend points [timing_point g$index.$table.s$state_index.$i.$j $group $edge $state \
@@ -353,9 +492,21 @@ proc balvane::flow::grid_fill {job name screen} {
     dict create points $points plan $plan
 }
 
+# Load columns that are simulated. A disable holds its output with a source,
+# so the load takes no part and the first column serves every load.
+proc balvane::flow::load_columns {group loads} {
+    if {[balvane::arcs::type $group] eq "three_state_disable"} {
+        return 0
+    }
+    for {set j 0} {$j < [llength $loads]} {incr j} {
+        lappend columns $j
+    }
+    return $columns
+}
+
 # Turn parsed measures into the cell dict of the Liberty writer. PLAN gives
 # the states that fill each table (see grid_fill); by default every state.
-proc balvane::flow::cell_data {job results area {plan ""}} {
+proc balvane::flow::cell_data {job results area {plan ""} {external 0}} {
     variable tables
     set label [dict get $job label]
     set vdd [dict get $job context vdd]
@@ -376,16 +527,29 @@ proc balvane::flow::cell_data {job results area {plan ""}} {
         dict set inputs $pin max_transition [dict get $job capacitance $pin max_transition]
     }
 
+    set three_state [dict create]
+    if {[dict exists $cell_spec three_state]} {
+        set three_state [dict get $cell_spec three_state]
+    }
     set outputs [dict create]
     dict for {pin function} [dict get $cell_spec outputs] {
         dict set outputs $pin [dict create function $function max_capacitance 0.0 timing {}]
+        if {[dict exists $three_state $pin]} {
+            dict set outputs $pin three_state [dict get $three_state $pin]
+            dict set outputs $pin capacitance [dict get [output_capacitance $job $results $pin] capacitance]
+        }
     }
     foreach item [dict get $job layout] {
         set group [dict get $item group]
         set grid [dict get $item grid]
         set index [dict get $item index]
+        set disable [expr {[balvane::arcs::type $group] eq "three_state_disable"}]
+        set own 0.0
+        if {!$external && [dict exists $outputs [dict get $group output] capacitance]} {
+            set own [dict get $outputs [dict get $group output] capacitance]
+        }
         set timing [dict create related_pin [dict get $group input] \
-            timing_sense [dict get $group sense] timing_type combinational tables [dict create]]
+            timing_sense [dict get $group sense] timing_type [balvane::arcs::type $group] tables [dict create]]
         foreach {delay_table slew_table} {cell_rise rise_transition cell_fall fall_transition} {
             set slews [dict get $grid $delay_table slews]
             set loads [dict get $grid $delay_table loads]
@@ -397,7 +561,7 @@ proc balvane::flow::cell_data {job results area {plan ""}} {
                 }
                 set states [dict get $plan $index.$delay_table]
             } else {
-                set states [lsearch -all [dict get $group states] *]
+                set states [balvane::arcs::table_states $group $delay_table]
             }
             foreach state $states {
                 set delay_rows {}
@@ -406,15 +570,19 @@ proc balvane::flow::cell_data {job results area {plan ""}} {
                     set delay_row {}
                     set slew_row {}
                     for {set j 0} {$j < [llength $loads]} {incr j} {
-                        set point g$index.$delay_table.s$state.$i.$j
+                        # a disable's first column serves every load
+                        set point g$index.$delay_table.s$state.$i.[expr {$disable ? 0 : $j}]
                         if {![dict exists $results $point]} {
                             error "$label: point $point is missing from the results"
+                        }
+                        lappend delay_row [expr {[dict get $results $point delay] / $time_unit}]
+                        if {$disable} {
+                            continue
                         }
                         set transition [dict get $results $point transition]
                         if {$transition <= 0} {
                             error "$label: point $point has a transition of $transition s"
                         }
-                        lappend delay_row [expr {[dict get $results $point delay] / $time_unit}]
                         lappend slew_row [expr {$transition / $derate / $time_unit}]
                     }
                     lappend delay_rows $delay_row
@@ -423,16 +591,25 @@ proc balvane::flow::cell_data {job results area {plan ""}} {
                 dict set delays s$state $delay_rows
                 dict set transitions s$state $slew_rows
             }
-            foreach {table by_state} [list $delay_table $delays $slew_table $transitions] {
+            set written [list $delay_table $delays]
+            if {!$disable} {
+                lappend written $slew_table $transitions
+            } else {
+                # A disabled output drives no edge, but OpenSTA warns when
+                # a disable group has no transition, so it gets a scalar 0
+                dict set timing tables $slew_table [dict create template scalar values 0.0]
+            }
+            set index_2 [lmap load $loads {expr {$load + $own}}]
+            foreach {table by_state} $written {
                 dict set timing tables $table [dict create \
-                    template [dict get $grid $table template] slews $slews loads $loads \
+                    template [dict get $grid $table template] slews $slews loads $index_2 \
                     values [dict get [balvane::tables::worst $by_state] values]]
             }
         }
         set output [dict get $group output]
         dict set outputs $output timing [concat [dict get $outputs $output timing] [list $timing]]
-        dict set outputs $output max_capacitance [tcl::mathfunc::max [dict get $outputs $output max_capacitance] \
-            {*}[dict get $grid cell_rise loads] {*}[dict get $grid cell_fall loads]]
+        dict set outputs $output max_capacitance [expr {max([dict get $outputs $output max_capacitance],
+            $own + [tcl::mathfunc::max {*}[dict get $grid cell_rise loads] {*}[dict get $grid cell_fall loads]])}]
     }
     return [dict create name [dict get $job context cell] area $area inputs $inputs outputs $outputs]
 }
@@ -560,7 +737,16 @@ proc balvane::flow::Stage {name stage points} {
     variable Run
     set job [dict get $Run items $name job]
     set context [dict get $job context]
-    set chunks [split_points $points [dict get $Run limit]]
+
+    # Points that hold an output with a source go in decks of their own
+    set families [dict create]
+    foreach point $points {
+        dict lappend families [balvane::deck::family $context $point] $point
+    }
+    set chunks {}
+    dict for {family members} $families {
+        lappend chunks {*}[split_points $members [dict get $Run limit]]
+    }
     dict set Run left $name [llength $chunks]
     if {[llength $chunks] == 0} {
         return [Advance $name $stage]
@@ -618,9 +804,9 @@ proc balvane::flow::Deliver {deck_name output from_cache} {
             [dict get $output exit_code] [dict get $deck expected] $label]
         set unsettled {}
         foreach point [dict get $deck points] {
-            if {[dict get $point kind] eq "timing"} {
+            if {[dict get $point kind] in {timing disable}} {
                 set reason [balvane::deck::unsettled $point \
-                    [dict get $parsed [dict get $point name] settle] [dict get $job context vdd]]
+                    [dict get $parsed [dict get $point name]] [dict get $job context vdd]]
                 if {$reason ne ""} {
                     lappend unsettled $reason
                 }
@@ -724,17 +910,20 @@ proc balvane::flow::characterise {args} {
 
     set written {}
     set held_paths {}
+    set external_paths {}
     set screening {}
     dict for {name item} $items {
         lassign [split $name /] corner_name cell
         set job [dict get $item job]
         foreach layout [dict get $job layout] {
             set group [dict get $layout group]
-            set count [llength [dict get $group states]]
-            if {$count < 2} {
+            set counts [lmap table {cell_rise cell_fall} {
+                llength [balvane::arcs::table_states $group $table]
+            }]
+            if {[tcl::mathfunc::max {*}$counts] < 2} {
                 continue
             }
-            set filled [lmap table {cell_rise cell_fall} {
+            set filled [lmap table {cell_rise cell_fall} count $counts {
                 set states [dict get $outcome $name plan [dict get $layout index].$table]
                 format "%s %d of %d" $table [llength $states] $count
             }]
@@ -751,11 +940,23 @@ proc balvane::flow::characterise {args} {
             set path [file join $build lib $corner_name $cell.lib]
             lappend written $path
         }
-        file delete [file join $build lib $corner_name $cell.lib] [file join $build held $corner_name $cell.lib]
-        balvane::liberty::write_cell_library $path [dict get $job header] \
-            [dict create name $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp]] $data
+        file delete [file join $build lib $corner_name $cell.lib] [file join $build held $corner_name $cell.lib] \
+            [file join $build external $corner_name $cell.lib]
+        set conditions [dict create name $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp]]
+        balvane::liberty::write_cell_library $path [dict get $job header] $conditions $data
+
+        # Signoff's arcs check loads the index as the external load, so a
+        # three-state cell is also written with that index for it to judge
+        if {[llength [dict get $job context three_state]]} {
+            set path [file join $build external $corner_name $cell.lib]
+            lappend external_paths $path
+            balvane::liberty::write_cell_library $path [dict get $job header] $conditions \
+                [cell_data $job [dict get $outcome $name results] [dict get $data area] \
+                    [dict get $outcome $name plan] 1]
+        }
     }
-    return [dict create written $written held $held_paths screening $screening decks [dict get $totals decks] \
+    return [dict create written $written held $held_paths external $external_paths \
+        screening $screening decks [dict get $totals decks] \
         simulated [dict get $totals ran] points [dict get $totals points] \
         seconds [dict get $totals seconds] core_seconds [dict get $totals core_seconds]]
 }

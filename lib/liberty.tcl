@@ -461,7 +461,8 @@ proc balvane::liberty::header_text {header corner templates} {
 
 # CELL is a dict: name, area, inputs (ordered dict PIN -> dict
 # rise_capacitance fall_capacitance max_transition), outputs (ordered dict
-# PIN -> dict function max_capacitance timing), where timing is a list of
+# PIN -> dict function max_capacitance timing, and for a three-state output
+# three_state and capacitance), where timing is a list of
 # dicts related_pin timing_sense timing_type tables, and tables maps a table
 # name to a dict template slews loads values (values: rows by slew).
 proc balvane::liberty::cell_text {cell} {
@@ -492,7 +493,13 @@ proc balvane::liberty::cell_text {cell} {
     dict for {pin data} [dict get $cell outputs] {
         append text "        pin (\"$pin\") \{\n"
         append text "            direction : \"output\" ;\n"
+        if {[dict exists $data capacitance]} {
+            append text "            capacitance : [format_number [dict get $data capacitance]] ;\n"
+        }
         append text "            function : \"[dict get $data function]\" ;\n"
+        if {[dict exists $data three_state]} {
+            append text "            three_state : \"[dict get $data three_state]\" ;\n"
+        }
         append text "            max_capacitance : [format_number [dict get $data max_capacitance]] ;\n"
         append text "            related_ground_pin : \"VGND\" ;\n"
         append text "            related_power_pin : \"VPWR\" ;\n"
@@ -502,6 +509,12 @@ proc balvane::liberty::cell_text {cell} {
             append text "                timing_sense : \"[dict get $timing timing_sense]\" ;\n"
             append text "                timing_type : \"[dict get $timing timing_type]\" ;\n"
             dict for {table content} [dict get $timing tables] {
+                if {[dict get $content template] eq "scalar"} {
+                    append text "                $table (\"scalar\") \{\n"
+                    append text "                    values (\"[format_number [dict get $content values]]\") ;\n"
+                    append text "                \}\n"
+                    continue
+                }
                 set slews [dict get $content slews]
                 set loads [dict get $content loads]
                 set rows [dict get $content values]
@@ -539,7 +552,7 @@ proc balvane::liberty::write_cell_library {path header corner cell} {
     dict for {pin data} [dict get $cell outputs] {
         foreach timing [dict get $data timing] {
             dict for {table content} [dict get $timing tables] {
-                if {[dict get $content template] ni $templates} {
+                if {[dict get $content template] ni [concat $templates scalar]} {
                     lappend templates [dict get $content template]
                 }
             }

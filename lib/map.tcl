@@ -3,7 +3,8 @@ namespace eval balvane::map {
     variable seconds 300                ;# time-out of one Yosys or OpenSTA run
     variable period 100                 ;# virtual clock, in library time units
 
-    # Yosys gate types: input ports, then output ports and their functions
+    # Yosys gate types: input ports, output functions and, for a tri-state
+    # gate, the condition under which each output is high impedance
     variable gates {
         $_BUF_    {{A} {Y A}}
         $_NOT_    {{A} {Y !A}}
@@ -17,6 +18,7 @@ namespace eval balvane::map {
         $_ORNOT_  {{A B} {Y A|!B}}
         $_MUX_    {{A B S} {Y (A&!S)|(B&S)}}
         $fa       {{A B C} {X (A&B)|(A&C)|(B&C) Y A^B^C}}
+        $_TBUF_   {{A E} {Y A} {Y !E}}
     }
 }
 
@@ -117,14 +119,14 @@ proc balvane::map::ReadCell {group label} {
     if {[dict size $outputs] == 0} {
         Fail "$label has no output pin"
     }
-    foreach expressions [list $outputs $three_states] {
+    foreach expressions [list $outputs $three_states] suffix {"" ", three_state"} {
         dict for {pin expression} $expressions {
             if {[catch {balvane::arcs::pins $expression} used]} {
-                Fail "$label, pin $pin: $used"
+                Fail "$label, pin $pin$suffix: $used"
             }
             foreach input $used {
                 if {![dict exists $inputs $input]} {
-                    Fail "$label, pin $pin: \"$expression\" uses $input, which is not an input"
+                    Fail "$label, pin $pin$suffix: \"$expression\" uses $input, which is not an input"
                 }
             }
         }
@@ -174,54 +176,89 @@ proc balvane::map::Permutations {items} {
     return $result
 }
 
-# The pins of CELL that take the ports of GATE, as a dict port -> pin, or an
-# empty string when no order of the pins gives the gate's truth table.
+# Every subset of ITEMS, the smallest first
+proc balvane::map::Subsets {items} {
+    set subsets [list {}]
+    foreach item $items {
+        foreach subset $subsets {
+            lappend subsets [linsert $subset end $item]
+        }
+    }
+    lsort -command {apply {{a b} {expr {[llength $a] - [llength $b]}}}} $subsets
+}
+
+# How CELL takes the ports of GATE, as {pins inverted}: a dict port -> pin
+# and the input ports that reach their pin through an inverter. Empty when
+# no order of the pins gives the gate's truth table. An output compares as
+# z while its three_state expression is true, whatever its function gives.
+# Only the inputs of a tri-state gate may be inverted, because the kit
+# drives high impedance on an active-low enable (TE_B) where Yosys's $_TBUF_
+# has an active-high one.
 proc balvane::map::Match {gate cell} {
-    lassign $gate ports functions
+    lassign $gate ports functions conditions
     set pins [dict keys [dict get $cell inputs]]
     set outputs [dict keys [dict get $cell outputs]]
-    if {[llength $pins] != [llength $ports] || [llength $outputs] != [dict size $functions]} {
+    set three_state [dict get $cell three_state]
+    if {[llength $pins] != [llength $ports] || [llength $outputs] != [dict size $functions]
+        || [dict size $three_state] != [dict size $conditions]} {
         return ""
     }
+    set inversions [list {}]
+    if {[dict size $conditions]} {
+        set inversions [Subsets $ports]
+    }
     set count [llength $ports]
-    foreach order [Permutations $pins] {
-        foreach output_order [Permutations $outputs] {
-            set same 1
-            for {set code 0} {$same && $code < (1 << $count)} {incr code} {
-                set port_values [dict create]
-                set pin_values [dict create]
-                set bit [expr {$count - 1}]
-                foreach port $ports pin $order {
-                    dict set port_values $port [expr {($code >> $bit) & 1}]
-                    dict set pin_values $pin [expr {($code >> $bit) & 1}]
-                    incr bit -1
-                }
-                foreach {port function} $functions output $output_order {
-                    if {[balvane::arcs::evaluate $function $port_values]
-                        != [balvane::arcs::evaluate [dict get $cell outputs $output] $pin_values]} {
-                        set same 0
-                        break
+    foreach inverted $inversions {
+        foreach order [Permutations $pins] {
+            foreach output_order [Permutations $outputs] {
+                set same 1
+                for {set code 0} {$same && $code < (1 << $count)} {incr code} {
+                    set port_values [dict create]
+                    set pin_values [dict create]
+                    set bit [expr {$count - 1}]
+                    foreach port $ports pin $order {
+                        set value [expr {($code >> $bit) & 1}]
+                        dict set port_values $port $value
+                        dict set pin_values $pin [expr {$port in $inverted ? !$value : $value}]
+                        incr bit -1
+                    }
+                    foreach {port function} $functions output $output_order {
+                        if {[Value $function $conditions $port $port_values]
+                            ne [Value [dict get $cell outputs $output] $three_state $output $pin_values]} {
+                            set same 0
+                            break
+                        }
                     }
                 }
-            }
-            if {$same} {
-                set map [dict create]
-                foreach port $ports pin $order {
-                    dict set map $port $pin
+                if {$same} {
+                    set map [dict create]
+                    foreach port $ports pin $order {
+                        dict set map $port $pin
+                    }
+                    foreach port [dict keys $functions] output $output_order {
+                        dict set map $port $output
+                    }
+                    return [list $map $inverted]
                 }
-                foreach port [dict keys $functions] output $output_order {
-                    dict set map $port $output
-                }
-                return $map
             }
         }
     }
     return ""
 }
 
-# The cell that each Yosys gate type maps to, as a dict gate -> {cell pins}.
-# Of several cells with the gate's function the one of least area is taken,
-# and of equal areas the first by name.
+# The value of FUNCTION, or z while the three_state expression of OUTPUT
+# in CONDITIONS is true
+proc balvane::map::Value {function conditions output values} {
+    if {[dict exists $conditions $output] && [balvane::arcs::evaluate [dict get $conditions $output] $values]} {
+        return z
+    }
+    balvane::arcs::evaluate $function $values
+}
+
+# The cell that each Yosys gate type maps to, as a dict gate -> {cell pins
+# inverted}. Of several cells with the gate's function the one with the
+# fewest inverters is taken, then the one of least area, and of equal areas
+# the first by name.
 proc balvane::map::choices {library} {
     variable gates
     set cells [dict get $library cells]
@@ -229,15 +266,14 @@ proc balvane::map::choices {library} {
     dict for {gate definition} $gates {
         set best ""
         foreach cell [lsort [dict keys $cells]] {
-            if {[dict size [dict get $cells $cell three_state]]} {
+            set match [Match $definition [dict get $cells $cell]]
+            if {$match eq ""} {
                 continue
             }
-            set pins [Match $definition [dict get $cells $cell]]
-            if {$pins eq ""} {
-                continue
-            }
-            if {$best eq "" || [dict get $cells $cell area] < [dict get $cells [lindex $best 0] area]} {
-                set best [list $cell $pins]
+            set cost [list [llength [lindex $match 1]] [dict get $cells $cell area]]
+            if {$best eq "" || [Cheaper $cost $best_cost]} {
+                set best [list $cell {*}$match]
+                set best_cost $cost
             }
         }
         if {$best ne ""} {
@@ -247,9 +283,16 @@ proc balvane::map::choices {library} {
     return $result
 }
 
+proc balvane::map::Cheaper {cost other} {
+    lassign $cost inverters area
+    lassign $other other_inverters other_area
+    expr {$inverters < $other_inverters || ($inverters == $other_inverters && $area < $other_area)}
+}
+
 # Cells that Yosys builds from two gates or more. Only these go to extract:
 # a needle with no gate, as a buffer's function gives, matches anywhere and
-# leaves a cell with open pins.
+# leaves a cell with open pins. Three-state cells are left out, because the
+# front end has already mapped every tri-state buffer.
 proc balvane::map::needles {library} {
     set result {}
     dict for {cell data} [dict get $library cells] {
@@ -271,7 +314,7 @@ proc balvane::map::gates_verilog {choices} {
     variable gates
     set text ""
     dict for {gate choice} $choices {
-        lassign $choice cell pins
+        lassign $choice cell pins inverted
         lassign [dict get $gates $gate] ports functions
         set outputs [dict keys $functions]
         if {$gate eq {$fa}} {
@@ -292,32 +335,41 @@ proc balvane::map::gates_verilog {choices} {
             continue
         }
         set connections [lmap port [concat $ports $outputs] {
-            string cat .[dict get $pins $port] ($port)
+            string cat .[dict get $pins $port] ($port[expr {$port in $inverted ? "_inverted" : ""}])
         }]
         append text "module \\$gate (input [join $ports {, }], output [join $outputs {, }]);\n"
+        foreach port $inverted {
+            append text "    wire ${port}_inverted;\n"
+            append text "    \\\$_NOT_ ${port}_inverter (.A($port), .Y(${port}_inverted));\n"
+        }
         append text "    $cell _TECHMAP_REPLACE_ ([join $connections {, }]);\n"
         append text "endmodule\n\n"
     }
     return $text
 }
 
-# A design of the cell's own function, named CELL_function.
+# A design of the cell's own function, named CELL_function. A three-state
+# output drives z while its three_state expression is true.
 proc balvane::map::cell_verilog {cell data} {
-    if {[dict size [dict get $data three_state]]} {
-        Fail "$cell has a three-state output ([join [dict keys [dict get $data three_state]] {, }]),\
-            which the mapping does not cover"
-    }
     set text "module ${cell}_function (input [join [dict keys [dict get $data inputs]] {, }],\
         output [join [dict keys [dict get $data outputs]] {, }]);\n"
     dict for {pin function} [dict get $data outputs] {
-        # The parser's expression is fully parenthesised, so Liberty's
-        # precedence of ^ over & survives in Verilog.
-        set expression [lindex [balvane::arcs::Compile $function] 1]
-        regsub -all {\$bit\(([A-Za-z_][A-Za-z0-9_]*)\)} $expression {\1} expression
-        append text "    assign $pin = [string map {! ~} $expression];\n"
+        set expression [Expression $function]
+        if {[dict exists $data three_state $pin]} {
+            set expression "[Expression [dict get $data three_state $pin]] ? 1'bz : $expression"
+        }
+        append text "    assign $pin = $expression;\n"
     }
     append text "endmodule\n"
     return $text
+}
+
+# The parser's expression is fully parenthesised, so Liberty's precedence of
+# ^ over & survives in Verilog.
+proc balvane::map::Expression {function} {
+    set expression [lindex [balvane::arcs::Compile $function] 1]
+    regsub -all {\$bit\(([A-Za-z_][A-Za-z0-9_]*)\)} $expression {\1} expression
+    string map {! ~} $expression
 }
 
 # TOOLS
@@ -371,7 +423,11 @@ proc balvane::map::Run {tool arguments log} {
 }
 
 proc balvane::map::Warning {log} {
-    set lines [regexp -all -inline -line -nocase {^.*\m(?:warning|error)s?\M.*$} [balvane::liberty::read_text $log]]
+    FirstWarning [balvane::liberty::read_text $log]
+}
+
+proc balvane::map::FirstWarning {text} {
+    set lines [regexp -all -inline -line -nocase {^.*\m(?:warning|error)s?\M.*$} $text]
     return [string trim [lindex $lines 0]]
 }
 
@@ -386,7 +442,17 @@ proc balvane::map::Yosys {script text folder} {
         }
         Fail "yosys $script exited with $status: $error (log $log)" [list YOSYS $script]
     }
-    set warning [Warning $log]
+
+    # read_verilog warns on every z constant that its tri-state support is
+    # limited. These notices, and the count that they alone make up, are let
+    # through, because tribuf and the proof take up each tri-state driver.
+    set text [balvane::liberty::read_text $log]
+    set notice {^[^\n]*: Warning: Yosys has only limited support for tri-state logic at the moment\.$}
+    set notices [regsub -all -line $notice $text "" text]
+    if {$notices} {
+        regsub -line "^Warnings: 1 unique messages?, $notices total\$" $text "" text
+    }
+    set warning [FirstWarning $text]
     if {$warning ne ""} {
         Fail "yosys $script: $warning (log $log)"
     }
@@ -434,19 +500,33 @@ proc balvane::map::Counts {instances} {
 # (instances after the front end), mapped (instances after mapping) and
 # netlist.
 proc balvane::map::Synthesise {library files top folder} {
+    variable gates
     set choices [choices $library]
     set needles [needles $library]
     set others [lmap cell [dict keys [dict get $library cells]] {
         if {$cell in $needles} continue
         set cell
     }]
-    set gates [Write [file join $folder gates.v] [gates_verilog $choices]]
+
+    # Tri-state buffers are mapped in the front end, before its clean-up, so
+    # that an inverter which a cell's enable needs cancels one that the
+    # design already has (te_b ? 1'bz : a puts te_b straight on TE_B).
+    set three_state_choices [dict filter $choices script {gate choice} {
+        expr {[llength [dict get $gates $gate]] == 3}
+    }]
+    set three_state ""
+    if {[dict size $three_state_choices]} {
+        set path [Write [file join $folder three_state_gates.v] [gates_verilog $three_state_choices]]
+        set three_state "techmap -map \"$path\"\nopt_expr t:\$_NOT_"
+    }
+    set gate_map [Write [file join $folder gates.v] [gates_verilog [dict remove $choices {*}[dict keys $three_state_choices]]]]
     set values [list @LIBERTY@ [file normalize [dict get $library path]] \
         @DELETE@ [expr {[llength $others] ? "delete [join $others]" : ""}] \
         @VERILOG@ [Quoted $files] @TOP@ $top \
+        @THREE_STATE@ $three_state \
         @FRONT@ [file join $folder front.json] \
         @EXTRACT@ [expr {[llength $needles] ? "extract -map %cells" : ""}] \
-        @GATES@ $gates \
+        @GATES@ $gate_map \
         @RESULT@ [file join $folder result.json] \
         @NETLIST@ [file join $folder mapped.v]]
     Yosys map [Template {synth map.ys} $values] $folder
@@ -509,15 +589,16 @@ proc balvane::map::check_netlist {netlist top library folder} {
 proc balvane::map::KitLibrary {kit folder} {
     set text "library (kit_functions) \{\n"
     dict for {cell data} $kit {
-        if {[dict size [dict get $data three_state]]} {
-            continue
-        }
         append text "    cell ($cell) \{\n        area : 1 ;\n"
         foreach pin [dict get $data inputs] {
             append text "        pin ($pin) \{\n            direction : input ;\n            capacitance : 0 ;\n        \}\n"
         }
         dict for {pin function} [dict get $data outputs] {
-            append text "        pin ($pin) \{\n            direction : output ;\n            function : \"$function\" ;\n        \}\n"
+            append text "        pin ($pin) \{\n            direction : output ;\n            function : \"$function\" ;\n"
+            if {[dict exists $data three_state $pin]} {
+                append text "            three_state : \"[dict get $data three_state $pin]\" ;\n"
+            }
+            append text "        \}\n"
         }
         append text "    \}\n"
     }
@@ -550,12 +631,11 @@ proc balvane::map::Lacking {library front leftovers files top folder kit} {
         }
         if {[llength $needs] == 0} {
             set outputs [dict get $kit $cell outputs]
-            if {[dict size $outputs] == 1} {
-                set needs [dict values $outputs]
-            } else {
-                dict for {pin function} $outputs {
-                    lappend needs "$pin = $function"
+            dict for {pin function} $outputs {
+                if {[dict exists $kit $cell three_state $pin]} {
+                    append function " with three_state [dict get $kit $cell three_state $pin]"
                 }
+                lappend needs [expr {[dict size $outputs] == 1 ? $function : "$pin = $function"}]
             }
         }
         lappend lacking $cell
@@ -572,15 +652,38 @@ proc balvane::map::Lacking {library front leftovers files top folder kit} {
     list $lacking [join $reasons "; "]
 }
 
+# A SAT proof that NETLIST equals TOP from FILES. A failure names the cause
+# where the log shows it: a counterexample, an output that only one side
+# drives through a tri-state buffer, or a tri-state driver that the proof
+# cannot take up.
 proc balvane::map::equivalent {library files top netlist folder} {
+    variable root
+    set three_state [file join $root synth three_state.v]
+    if {![file isfile $three_state]} {
+        Fail "techmap file $three_state does not exist"
+    }
     set values [list @VERILOG@ [Quoted $files] @TOP@ $top \
-        @LIBERTY@ [file normalize [dict get $library path]] @NETLIST@ [file normalize $netlist]]
+        @LIBERTY@ [file normalize [dict get $library path]] @NETLIST@ [file normalize $netlist] \
+        @THREE_STATE@ $three_state]
+    set log [file join $folder equivalence.log]
     try {
         Yosys equivalence [Template {synth equivalence.ys} $values] $folder
     } trap {BALVANE MAP YOSYS equivalence} {message} {
-        if {[regexp {proof did fail} [balvane::liberty::read_text [file join $folder equivalence.log]]]} {
-            Fail "the mapped netlist of $top differs from the design\
-                (counterexample in [file join $folder equivalence.log])"
+        set text [balvane::liberty::read_text $log]
+        if {[regexp {proof did fail} $text]} {
+            Fail "the mapped netlist of $top differs from the design (counterexample in $log)"
+        }
+        if {[regexp {No matching port in (gold|gate) module was found for \\?(\S+)_driver\.enable} $text -> side port]} {
+            set driver [dict get {gold "mapped netlist" gate design} $side]
+            Fail "the mapped netlist of $top differs from the design: only the $driver drives $port\
+                through a tri-state buffer (log $log)"
+        }
+        if {[regexp -line {^Warning: multiple conflicting drivers for (\S+):$} $text -> net]} {
+            Fail "$net has more than one driver, which the proof of $top does not cover (log $log)"
+        }
+        if {[regexp {Assertion failed: selection is not empty} $text]} {
+            Fail "a tri-state buffer of $top or of its mapped netlist drives a net that is not\
+                an output port or is read by a cell, which the proof does not cover (log $log)"
         }
         Fail $message
     }

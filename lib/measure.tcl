@@ -32,7 +32,19 @@ proc balvane::measure::parse {stdout stderr exit_code expected {label deck}} {
     }
     set bad [concat [error_lines $stdout] [error_lines $stderr]]
     if {[llength $bad]} {
-        error "$label: ngspice reported [llength $bad] error line(s), first: [lindex $bad 0]"
+        # ngspice names no point, so the one printed last before the first
+        # error line on standard output is given
+        set at ""
+        set point ""
+        foreach line [split $stdout \n] {
+            if {[regexp {^balvane point (\S+)$} [string trim $line] -> name]} {
+                set point $name
+            } elseif {[llength [error_lines $line]] && $point ne ""} {
+                set at ", in point $point"
+                break
+            }
+        }
+        error "$label: ngspice reported [llength $bad] error line(s)$at, first: [lindex $bad 0]"
     }
 
     set results [dict create]

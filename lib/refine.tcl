@@ -52,8 +52,10 @@ proc balvane::refine::bound {value time_unit} {
 # table at a slew and load. Returns a list of dicts: table, slew, load,
 # slew_interval, load_interval, simulated, interpolated, ratio (error over the
 # whole bound).
-proc balvane::refine::errors {slews loads value time_unit} {
-    variable tables
+proc balvane::refine::errors {slews loads value time_unit {tables ""}} {
+    if {$tables eq ""} {
+        set tables $balvane::refine::tables
+    }
     set result {}
     foreach table $tables {
         set rows {}
@@ -110,7 +112,7 @@ proc balvane::refine::with_grids {job grids} {
     set layout {}
     foreach item [dict get $job layout] {
         lassign [dict get $grids [dict get $item index]] slews loads
-        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+        foreach table [balvane::flow::group_tables [dict get $item group]] {
             dict set item grid $table slews $slews
             dict set item grid $table loads $loads
         }
@@ -136,7 +138,7 @@ proc balvane::refine::round_fill {wanted values job name screen} {
         lassign $want group_index table slew load
         set item [lindex [dict get $job layout] $group_index]
         set group [dict get $item group]
-        set edge [lsearch -inline -index 0 [balvane::arcs::edges [dict get $group sense]] $table]
+        set edge [lsearch -inline -index 0 [balvane::arcs::cases $group] $table]
         foreach state_index [dict get $plan $group_index.$table] {
             set point_key [list $name $group_index $table $state_index $slew $load]
             if {[dict exists $values $point_key]} {
@@ -179,19 +181,26 @@ proc balvane::refine::simulate_round {build workers limit jobs grids wanted valu
         }
         dict for {point_name point_key} [dict get $names $name] {
             set measured [dict get $results $point_name]
-            if {[dict get $measured transition] <= 0} {
-                error "refinement of [dict get $job label]: point $point_key has a transition of [dict get $measured transition] s"
+            set value [dict create delay [expr {[dict get $measured delay] / $time_unit}]]
+            if {[dict exists $measured transition]} {
+                if {[dict get $measured transition] <= 0} {
+                    error "refinement of [dict get $job label]: point $point_key has a transition of [dict get $measured transition] s"
+                }
+                dict set value transition [expr {[dict get $measured transition] / $derate / $time_unit}]
             }
-            dict set values $point_key [dict create \
-                delay [expr {[dict get $measured delay] / $time_unit}] \
-                transition [expr {[dict get $measured transition] / $derate / $time_unit}]]
+            dict set values $point_key $value
         }
     }
     list $values $states
 }
 
-# Value of a Liberty table at one point: the slowest of the STATES.
-proc balvane::refine::table_value {values name group_index states table slew load} {
+# Value of a Liberty table at one point: the slowest of the STATES. A
+# disable does not depend on the load, so FIRST_LOAD, when given, stands in
+# for every load.
+proc balvane::refine::table_value {values name group_index states first_load table slew load} {
+    if {$first_load ne ""} {
+        set load $first_load
+    }
     switch -- $table {
         cell_rise { lassign {cell_rise delay} edge measure }
         rise_transition { lassign {cell_rise transition} edge measure }
@@ -225,13 +234,20 @@ proc balvane::refine::wanted_points {grids jobs} {
             set group_index [dict get $layout index]
             lassign [dict get $grids $name $group_index] slews loads
             set coordinates {}
-            foreach slew $slews {
-                foreach load $loads {
-                    lappend coordinates [list $slew $load]
+            if {[balvane::arcs::type [dict get $layout group]] eq "three_state_disable"} {
+                foreach slew [lsort -real -unique [concat $slews [lmap point [check_points $slews $loads] {
+                        dict get $point slew}]]] {
+                    lappend coordinates [list $slew [lindex $loads 0]]
                 }
-            }
-            foreach point [check_points $slews $loads] {
-                lappend coordinates [list [dict get $point slew] [dict get $point load]]
+            } else {
+                foreach slew $slews {
+                    foreach load $loads {
+                        lappend coordinates [list $slew $load]
+                    }
+                }
+                foreach point [check_points $slews $loads] {
+                    lappend coordinates [list [dict get $point slew] [dict get $point load]]
+                }
             }
             foreach table {cell_rise cell_fall} {
                 foreach pair $coordinates {
@@ -261,16 +277,24 @@ proc balvane::refine::grow {jobs grids simulate rounds} {
             foreach layout [dict get $job layout] {
                 set group_index [dict get $layout index]
                 lassign [dict get $grids $name $group_index] slews loads
+                set group [dict get $layout group]
+                set first_load ""
+                if {[balvane::arcs::type $group] eq "three_state_disable"} {
+                    set first_load [lindex $loads 0]
+                }
                 set errors [errors $slews $loads \
                     [list ::balvane::refine::table_value $values $name $group_index \
-                        [dict get $states $name $group_index]] \
-                    [dict get $job units time]]
+                        [dict get $states $name $group_index] $first_load] \
+                    [dict get $job units time] [balvane::flow::group_tables $group]]
                 dict set history $name $group_index $round [dict create slews $slews loads $loads \
                     worst [worst $errors] checked [llength $errors]]
                 if {$round > $rounds} {
                     continue
                 }
                 lassign [additions $slews $loads $errors] new_slews new_loads
+                if {$first_load ne ""} {
+                    set new_loads $loads
+                }
                 if {$new_slews ne $slews || $new_loads ne $loads} {
                     dict set grids $name $group_index [list $new_slews $new_loads]
                     incr grown
@@ -323,7 +347,12 @@ proc balvane::refine::run {args} {
             set group_index [dict get $layout index]
             set group [dict get $layout group]
             lassign [dict get $grids $name $group_index] slews loads
-            append text [list grid {*}[balvane::flow::group_key $group] -slews $slews -loads $loads] \n
+            set key [balvane::flow::group_key $group]
+            set type {}
+            if {[llength $key] > 3} {
+                set type [list -type [lindex $key 3]]
+            }
+            append text [list grid {*}[lrange $key 0 2] {*}$type -slews $slews -loads $loads] \n
 
             set kit_slews [lmap value [dict get $layout grid cell_rise slews] {key $value}]
             set kit_loads [lmap value [dict get $layout grid cell_rise loads] {key $value}]
@@ -338,8 +367,12 @@ proc balvane::refine::run {args} {
                 }
             }
             set worst [dict get $final worst]
-            lappend lines [format "| %s | %s | %s to %s, %s | %s | %s | %d | %d | %.2f (%s at %s ns, %s pF) |" \
-                $corner_name $cell [dict get $group input] [dict get $group output] [dict get $group sense] \
+            set arc "[dict get $group input] to [dict get $group output], [dict get $group sense]"
+            if {[balvane::arcs::type $group] ne "combinational"} {
+                append arc ", [balvane::arcs::type $group]"
+            }
+            lappend lines [format "| %s | %s | %s | %s | %s | %d | %d | %.2f (%s at %s ns, %s pF) |" \
+                $corner_name $cell $arc \
                 [join [lmap value $slews {expr {$value in $kit_slews ? [continue] : $value}}] {, }] \
                 [join [lmap value $loads {expr {$value in $kit_loads ? [continue] : $value}}] {, }] \
                 $grown [dict get $final checked] [dict get $worst ratio] \

@@ -1,4 +1,6 @@
-namespace eval balvane::report {}
+namespace eval balvane::report {
+    variable disable_bound_pct 10.0     ;# kit median of the disable tables signoff does not compare
+}
 
 proc balvane::report::median {values} {
     if {[llength $values] == 0} {
@@ -36,6 +38,7 @@ proc balvane::report::kit_medians {path {keep ""}} {
             error "report: $path has no column $name"
         }
     }
+    set at(timing_type) [lsearch -exact $columns timing_type]
     set errors [dict create]
     set seen [dict create]
     set number 1
@@ -52,6 +55,9 @@ proc balvane::report::kit_medians {path {keep ""}} {
         if {$keep ne "" && ![Kept $keep $cell $arc [dict get $seen [list $cell $arc $table]] \
                 [lindex $fields $at(index)] "$path:$number"]} {
             continue
+        }
+        if {$at(timing_type) >= 0 && [lindex $fields $at(timing_type)] ni {"" combinational}} {
+            set table "[lindex $fields $at(timing_type)] $table"
         }
         set own [lindex $fields $at(own_ps)]
         set kit [lindex $fields $at(kit_ps)]
@@ -137,12 +143,21 @@ proc balvane::report::kit_keep {csv run_spec grids corner} {
             dict set keep $cell all
             continue
         }
-        set kit [balvane::liberty::grids $header [balvane::liberty::read_cell $liberty $cell] $cell]
+        set kit_cell [balvane::liberty::read_cell $liberty $cell]
+        set kit [balvane::liberty::grids $header $kit_cell $cell]
+        set three_state [lmap pin [balvane::liberty::children $kit_cell pin group] {
+            if {[balvane::liberty::attribute $pin three_state] eq ""} continue
+            lindex [dict get $pin args] 0
+        }]
         set arcs [dict create]
         dict for {key grid} [balvane::spec::read_grid $path] {
-            lassign $key input output sense
-            set tables [balvane::flow::kit_grid $kit [dict create input $input output $output sense $sense] \
-                "report: $cell"]
+            lassign $key input output sense type
+            set group [dict create input $input output $output sense $sense]
+            if {$type ne ""} {
+                dict set group type $type
+            }
+            set tables [balvane::flow::kit_external [balvane::flow::kit_grid $kit $group "report: $cell"] \
+                $kit_cell $output $three_state "report: $cell"]
             dict lappend arcs $input-$output [list \
                 [expr {[llength [dict get $grid slews]] * [llength [dict get $grid loads]]}] \
                 [kit_indices [dict get $grid slews] [dict get $grid loads] \
@@ -162,4 +177,131 @@ proc balvane::report::kit_median_table {path {keep ""}} {
         }
     }
     return [join $lines \n]
+}
+
+# DISABLE DELAYS
+
+# Disable tables of every cell in a library, as a dict CELL -> TABLE -> dict
+# slews loads values (values in rows by slew).
+proc balvane::report::disable_tables {path} {
+    set text [balvane::liberty::read_text $path]
+    set result [dict create]
+    foreach node [balvane::liberty::parse_tokens [balvane::liberty::tokens $text] $path] {
+        foreach cell [balvane::liberty::children $node cell group] {
+            set tables [disable_groups $cell $path]
+            if {[dict size $tables]} {
+                dict set result [lindex [dict get $cell args] 0] $tables
+            }
+        }
+    }
+    return $result
+}
+
+# Disable tables of one cell node, TABLE -> dict slews loads values
+proc balvane::report::disable_groups {cell label} {
+    set name [lindex [dict get $cell args] 0]
+    set result [dict create]
+    foreach pin [balvane::liberty::children $cell pin group] {
+        foreach timing [balvane::liberty::children $pin timing group] {
+            if {[balvane::liberty::attribute $timing timing_type] ne "three_state_disable"} {
+                continue
+            }
+            foreach table {cell_rise cell_fall} {
+                set node [lindex [balvane::liberty::children $timing $table group] 0]
+                set where "$label: $name $table"
+                if {$node eq ""} {
+                    error "report: $label: the disable group of $name has no $table"
+                }
+                set axes {}
+                foreach axis {index_1 index_2 values} {
+                    set found [lindex [balvane::liberty::children $node $axis complex] 0]
+                    if {$found eq ""} {
+                        error "report: $where has no $axis"
+                    }
+                    lappend axes [dict get $found args]
+                }
+                lassign $axes slews loads rows
+                set slews [balvane::liberty::numbers [lindex $slews 0] "$where index_1"]
+                set loads [balvane::liberty::numbers [lindex $loads 0] "$where index_2"]
+                set rows [lmap row $rows {balvane::liberty::numbers $row "$where values"}]
+                if {[llength $rows] != [llength $slews]
+                        || [lsearch -exact -not [lmap row $rows {llength $row}] [llength $loads]] >= 0} {
+                    error "report: $where has [llength $rows] rows for [llength $slews] slews and [llength $loads] loads"
+                }
+                dict set result $table [dict create slews $slews loads $loads values $rows]
+            }
+        }
+    }
+    return $result
+}
+
+# Our disable delays beside the kit's. Our value does not depend on the load,
+# so each kit entry is compared with our first column at the kit's slew,
+# which our grid must hold. Returns a dict: rows (table slew ours least
+# greatest, in the time unit) and medians (TABLE -> {median_pct count}, with
+# "all tables").
+proc balvane::report::disable_comparison {ours kit cell} {
+    foreach {what tables} [list ours $ours kit $kit] {
+        if {![dict exists $tables $cell]} {
+            error "report: $what has no disable group of $cell"
+        }
+    }
+    set rows {}
+    set errors [dict create]
+    foreach table {cell_rise cell_fall} {
+        set own [dict get $ours $cell $table]
+        set shipped [dict get $kit $cell $table]
+        set own_slews [lmap value [dict get $own slews] {format %.6g $value}]
+        foreach slew [dict get $shipped slews] row [dict get $shipped values] {
+            set at [lsearch -exact $own_slews [format %.6g $slew]]
+            if {$at < 0} {
+                error "report: our $table of $cell has no slew [format %.6g $slew] of the kit's"
+            }
+            set value [lindex [dict get $own values] $at 0]
+            set sorted [lsort -real $row]
+            lappend rows [list $table $slew $value [lindex $sorted 0] [lindex $sorted end]]
+            foreach entry $row {
+                if {$entry == 0} {
+                    error "report: the kit's $table of $cell is 0 at slew $slew"
+                }
+                set error [expr {abs($value - $entry) / abs($entry) * 100.0}]
+                dict lappend errors $table $error
+                dict lappend errors "all tables" $error
+            }
+        }
+    }
+    set medians [dict create]
+    foreach table {cell_rise cell_fall "all tables"} {
+        dict set medians $table [list [median [dict get $errors $table]] [llength [dict get $errors $table]]]
+    }
+    dict create rows $rows medians $medians
+}
+
+proc balvane::report::disable_table {ours kit cell time_unit} {
+    set comparison [disable_comparison $ours $kit $cell]
+    disable_check $comparison $cell
+    set scale [expr {$time_unit / 1e-12}]
+    set lines [list "| table | slew | ours (ps) | kit (ps), over its loads |" "|---|---|---|---|"]
+    foreach row [dict get $comparison rows] {
+        lassign $row table slew value least greatest
+        lappend lines [format "| %s | %s | %.1f | %.1f to %.1f |" $table [format %.6g $slew] \
+            [expr {$value * $scale}] [expr {$least * $scale}] [expr {$greatest * $scale}]]
+    }
+    lappend lines "" "| cell | table | entries | median error |" "|---|---|---|---|"
+    dict for {table figures} [dict get $comparison medians] {
+        lassign $figures median count
+        lappend lines "| $cell | three_state_disable $table | $count | [format %.1f $median]% |"
+    }
+    join $lines \n
+}
+
+# The disable tables are outside signoff's reference check, so their pooled
+# kit median is held to the same bound here
+proc balvane::report::disable_check {comparison cell} {
+    variable disable_bound_pct
+    lassign [dict get $comparison medians "all tables"] median count
+    if {$median > $disable_bound_pct} {
+        error [format "the kit median of the disable tables of %s is %.3f%% over %d entries, above the bound of %g%%" \
+            $cell $median $count $disable_bound_pct]
+    }
 }

@@ -572,8 +572,8 @@ proc balvane::spec::Increasing {what values} {
 
 proc balvane::spec::Grid {args} {
     variable state
-    if {[llength $args] != 7} {
-        Fail "grid needs INPUT OUTPUT SENSE -slews LIST -loads LIST"
+    if {[llength $args] != 7 && [llength $args] != 9} {
+        Fail "grid needs INPUT OUTPUT SENSE ?-type TYPE? -slews LIST -loads LIST"
     }
     lassign $args input output sense
     Name pin $input
@@ -581,12 +581,19 @@ proc balvane::spec::Grid {args} {
     if {$sense ni {positive_unate negative_unate}} {
         Fail "grid $input $output: sense \"$sense\" is neither positive_unate nor negative_unate"
     }
+    set values [Options "grid $input $output $sense" [lrange $args 3 end] {-slews -loads -type}]
+    Require "grid $input $output $sense" $values {slews loads}
     set key [list $input $output $sense]
+    if {[dict exists $values type]} {
+        set type [dict get $values type]
+        if {$type ni {three_state_enable three_state_disable}} {
+            Fail "grid $key: type \"$type\" is neither three_state_enable nor three_state_disable"
+        }
+        lappend key $type
+    }
     if {[dict exists $state(lines) $key]} {
         Fail "duplicate grid $key, first given on line [dict get $state(lines) $key]"
     }
-    set values [Options "grid $key" [lrange $args 3 end] {-slews -loads}]
-    Require "grid $key" $values {slews loads}
     dict set state(grids) $key [dict create \
         slews [Increasing "grid $key -slews" [dict get $values slews]] \
         loads [Increasing "grid $key -loads" [dict get $values loads]]]
@@ -594,7 +601,8 @@ proc balvane::spec::Grid {args} {
 }
 
 # Refined index values of one cell at one corner, as a dict
-# {INPUT OUTPUT SENSE} -> dict slews loads, in library units.
+# {INPUT OUTPUT SENSE ?TYPE?} -> dict slews loads, in library units. A
+# three-state output's loads are external loads, without its own capacitance.
 proc balvane::spec::read_grid {path} {
     variable state
     array unset state

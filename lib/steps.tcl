@@ -50,6 +50,10 @@ proc balvane::steps::sample_points {job screen plan scheme steps edge_steps} {
     set points {}
     foreach entry [balvane::flow::tables_of $job] {
         lassign $entry item group index edge table
+        # a disable holds its output with a source and has a stop of its own
+        if {[balvane::arcs::type $group] eq "three_state_disable"} {
+            continue
+        }
         set slews [dict get $item kit $table slews]
         set loads [dict get $item kit $table loads]
         foreach state_index [dict get $plan $index.$table] {

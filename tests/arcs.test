@@ -131,11 +131,11 @@ test arcs-2.11 {values not a dict} -body {
 
 test arcs-3.1 {buffer has one positive group with an empty state} -body {
     balvane::arcs::groups [dict get $cells buf_8]
-} -result {{input A output X sense positive_unate states {{}}}}
+} -result {{input A output X sense positive_unate type combinational states {{}}}}
 
 test arcs-3.2 {inverter has one negative group} -body {
     balvane::arcs::groups [dict get $cells clkinv_8]
-} -result {{input A output Y sense negative_unate states {{}}}}
+} -result {{input A output Y sense negative_unate type combinational states {{}}}}
 
 test arcs-3.3 {a21oi_1 A1 is sensitised only by A2=1, B1=0} -body {
     groupStates [dict get $cells a21oi_1] A1 Y negative_unate
@@ -165,11 +165,42 @@ test arcs-3.8 {output independent of an input gets no group for it} -body {
     arcTriples {outputs {X A Y {A&B}} inputs {A B}}
 } -result {{X A positive_unate} {Y A positive_unate} {Y B positive_unate}}
 
-test arcs-3.9 {three-state output: data arc only, enable held and listed as skipped} -body {
+test arcs-3.9 {three-state output: a data group with the output enabled, then an enable and a disable group} -body {
     balvane::arcs::groups [dict get $cells ebufn_4]
-} -result {{input A output Z sense positive_unate states {{}} hold {TE_B 0} skipped {{TE_B Z three_state}}}}
+} -result {{input A output Z sense positive_unate type combinational states {{TE_B 0}}}\
+    {input TE_B output Z sense negative_unate type three_state_enable states {{A 0} {A 1}} table_states {cell_rise 1 cell_fall 0}}\
+    {input TE_B output Z sense positive_unate type three_state_disable states {{A 0} {A 1}} table_states {cell_rise 0 cell_fall 1}}}
 
-test arcs-3.10 {data group and state pairs of the six cells, enable arcs excluded} -body {
+# An active-high enable turns the senses round, and an inverting data path
+# turns the driven levels round.
+test arcs-3.9.1 {active-high enable and inverted data swap the senses and the tables' states} -body {
+    balvane::arcs::groups {outputs {Z !A} inputs {A EN} three_state {Z !EN}}
+} -result {{input A output Z sense negative_unate type combinational states {{EN 1}}}\
+    {input EN output Z sense positive_unate type three_state_enable states {{A 0} {A 1}} table_states {cell_rise 0 cell_fall 1}}\
+    {input EN output Z sense negative_unate type three_state_disable states {{A 0} {A 1}} table_states {cell_rise 1 cell_fall 0}}}
+
+test arcs-3.9.2 {two enables: each is timed while the other holds the output on} -body {
+    lmap group [balvane::arcs::groups {outputs {Z A} inputs {A E1 E2} three_state {Z {E1|E2}}}] {
+        list [dict get $group input] [dict get $group type] [dict get $group states]
+    }
+} -result {{A combinational {{E1 0 E2 0}}} {E1 three_state_enable {{A 0 E2 0} {A 1 E2 0}}}\
+    {E1 three_state_disable {{A 0 E2 0} {A 1 E2 0}}} {E2 three_state_enable {{A 0 E1 0} {A 1 E1 0}}}\
+    {E2 three_state_disable {{A 0 E1 0} {A 1 E1 0}}}}
+
+test arcs-3.9.3 {table states and cases of each timing type} -body {
+    lmap group [balvane::arcs::groups [dict get $cells ebufn_4]] {
+        list [balvane::arcs::cases $group] [balvane::arcs::table_states $group cell_rise] \
+            [balvane::arcs::table_states $group cell_fall] [balvane::arcs::table_states $group rise_transition]
+    }
+} -result {{{{cell_rise rise rise} {cell_fall fall fall}} 0 0 0}\
+    {{{cell_rise fall rise} {cell_fall fall fall}} 1 0 {}}\
+    {{{cell_rise rise rise} {cell_fall rise fall}} 0 1 {}}}
+
+test arcs-3.9.4 {an unknown timing type has no cases} -body {
+    balvane::arcs::cases {input A output Z sense positive_unate type three_state_sideways states {{}}}
+} -returnCodes error -result {unknown timing type "three_state_sideways"}
+
+test arcs-3.10 {group and state pairs of the six cells, ebufn_4's enable and disable included} -body {
     set pairs 0
     foreach {name cell} $cells {
         foreach group [balvane::arcs::groups $cell] {
@@ -177,7 +208,7 @@ test arcs-3.10 {data group and state pairs of the six cells, enable arcs exclude
         }
     }
     set pairs
-} -result 32
+} -result 36
 
 # KIT COMPARISON
 

@@ -138,14 +138,36 @@ test deck-edge-stop {a negative expected delay adds nothing; a garbled or zero t
 
 # The band is 1% of vdd: 18 mV at 1.8 V
 test deck-unsettled-band {an output just inside the band of its rail passes, just outside fails} -body {
-    list [balvane::deck::unsettled [point] 1.7821 1.8] \
-        [balvane::deck::unsettled [point] 1.7819 1.8] \
-        [balvane::deck::unsettled [point output_edge fall] 0.0179 1.8] \
-        [balvane::deck::unsettled [point output_edge fall] 0.0181 1.8] \
-        [balvane::deck::unsettled [point output_edge fall] 1.8 1.8]
+    list [balvane::deck::unsettled [point] {settle 1.7821} 1.8] \
+        [balvane::deck::unsettled [point] {settle 1.7819} 1.8] \
+        [balvane::deck::unsettled [point output_edge fall] {settle 0.0179} 1.8] \
+        [balvane::deck::unsettled [point output_edge fall] {settle 0.0181} 1.8] \
+        [balvane::deck::unsettled [point output_edge fall] {settle 1.8} 1.8]
 } -result {{} {point g0.cell_rise.s0.1.2 has not settled at its stop time: output 1.782 V, 1.01% of vdd from its rail}\
     {} {point g0.cell_rise.s0.1.2 has not settled at its stop time: output 0.0181 V, 1.01% of vdd from its rail}\
     {point g0.cell_rise.s0.1.2 has not settled at its stop time: output 1.8 V, 100.00% of vdd from its rail}}
+
+# A disable settles when its output current is within 1% of its on value
+test deck-unsettled-disable {a disable current just below 1% of its on value passes, just above fails, in both senses} -body {
+    set disable [point kind disable output Z name g2.cell_fall.s1.3.0]
+    list [balvane::deck::unsettled $disable {on 2e-4 settle 1.99e-6} 1.8] \
+        [balvane::deck::unsettled $disable {on 2e-4 settle 2.01e-6} 1.8] \
+        [balvane::deck::unsettled $disable {on -5e-4 settle -4.99e-6} 1.8] \
+        [balvane::deck::unsettled $disable {on -5e-4 settle 5.01e-6} 1.8]
+} -result {{} {point g2.cell_fall.s1.3.0 has not settled at its stop time: output current 2.01e-06 A, 1.00% of its on value}\
+    {} {point g2.cell_fall.s1.3.0 has not settled at its stop time: output current 5.01e-06 A, 1.00% of its on value}}
+
+test deck-unsettled-no-current {a disable with no output current before its edge fails} -body {
+    list [balvane::deck::unsettled [point kind disable name d0] {on 0.99e-6 settle 0} 1.8] \
+        [balvane::deck::unsettled [point kind disable name d0] {on -1.01e-6 settle 0} 1.8]
+} -result {{point d0 has an output current of 9.9e-07 A before its edge, too little to time a disable} {}}
+
+test deck-disable-stop {a disable runs the longer of its floor and three delays past its ramp} -body {
+    list [balvane::deck::number [balvane::deck::disable_stop 100e-12 50e-12]] \
+        [balvane::deck::number [balvane::deck::disable_stop 100e-12 200e-12]] \
+        [balvane::deck::number [balvane::deck::disable_stop 100e-12 -90e-12]] \
+        [failure {balvane::deck::disable_stop 100e-12 x}]
+} -result {6.2e-10 7.2e-10 6.2e-10 {deck: expected delay 'x' is not a number}}
 
 test deck-point-capacitance {the control lines of a capacitance point} -body {
     balvane::deck::point_text $context [point name cap.B.fall kind capacitance input B input_edge fall \
@@ -222,7 +244,7 @@ proc and2_run {level} {
 
 test deck-side-level-applied {a deck runs in ngspice, and its side input level reaches the cell} -body {
     list [expr {[dict get [and2_run 1] B1 delay] > 0}] [failure {and2_run 0}]
-} -match glob -result {1 {deck: ngspice reported * error line(s), first: meas tran delay * failed!}}
+} -match glob -result {1 {deck: ngspice reported * error line(s), in point B0, first: meas tran delay * failed!}}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -107,7 +107,7 @@ test flow-kit-grid-fallback {a group of another sense serves when the kit has no
 test flow-kit-grid-missing {no kit group for the arc, and a three-state group is no combinational grid} -body {
     list [failure {balvane::flow::kit_grid $kit_groups {input B output X sense positive_unate} fake}] \
         [failure {balvane::flow::kit_grid $kit_groups {input E output Z sense positive_unate} fake}]
-} -result {{fake: the kit has no timing group B to X} {fake: the kit has no timing group E to Z}}
+} -result {{fake: the kit has no combinational timing group B to X} {fake: the kit has no combinational timing group E to Z}}
 
 test flow-same-grid {a transition table on another grid than its delay table fails} -body {
     set other $grid
@@ -155,7 +155,7 @@ foreach table {cell_rise rise_transition cell_fall fall_transition} {
 
 proc screen_job {} {
     dict create label "fake at tt" units [dict create time 1e-9 capacitance 1e-12] \
-        layout [list [dict create group $::group grid $::grid3 index 0 max_load 0.1]]
+        layout [list [dict create group $::group grid $::grid3 index 0 max_load 0.1]] output_points {}
 }
 
 # Delay VALUE0 and VALUE1 seconds for the two states at the five points, with

@@ -113,18 +113,20 @@ proc mapped_text {result} {
 
 # PASSING DESIGNS
 
-test map-sampled {the sampled design maps onto the test library of five cells and is timed} -body {
+test map-sampled {the sampled design maps onto the test library and is timed, with te_b straight on TE_B} -body {
     set result [map [case five_cells.lib] sampled]
     set proof [balvane::liberty::read_text [file join [file dirname [dict get $result netlist]] equivalence.log]]
+    regexp {sky130_fd_sc_hd__ebufn_4 \S+ \(([^;]*)\);} [mapped_text $result] -> connections
     list [dict get $result library] [lsort -stride 2 [dict get $result cells]] \
         [dict get $result start] [dict get $result end] [expr {[dict get $result delay] > 0}] \
-        [regexp {SAT proof finished - no model found: SUCCESS} $proof]
-} -result {map_cells {sky130_fd_sc_hd__a21oi_1 1 sky130_fd_sc_hd__buf_8 1 sky130_fd_sc_hd__clkinv_8 1 sky130_fd_sc_hd__mux2_2 1} s y 1 1}
+        [regexp {SAT proof finished - no model found: SUCCESS} $proof] \
+        [regexp -all -inline {\.TE_B\(\w+\)|\.Z\(\w+\)} $connections]
+} -result {map_cells {sky130_fd_sc_hd__a21oi_1 1 sky130_fd_sc_hd__buf_8 1 sky130_fd_sc_hd__clkinv_8 1 sky130_fd_sc_hd__ebufn_4 1 sky130_fd_sc_hd__mux2_2 1} s e 1 1 {.TE_B(te_b) .Z(e)}}
 
 test map-adder {the ripple adder takes two fa_1 beside the sampled cells} -body {
     set result [map [case five_cells.lib] adder]
     lsort -stride 2 [dict get $result cells]
-} -result {sky130_fd_sc_hd__a21oi_1 1 sky130_fd_sc_hd__buf_8 1 sky130_fd_sc_hd__clkinv_8 1 sky130_fd_sc_hd__fa_1 2 sky130_fd_sc_hd__mux2_2 1}
+} -result {sky130_fd_sc_hd__a21oi_1 1 sky130_fd_sc_hd__buf_8 1 sky130_fd_sc_hd__clkinv_8 1 sky130_fd_sc_hd__ebufn_4 1 sky130_fd_sc_hd__fa_1 2 sky130_fd_sc_hd__mux2_2 1}
 
 test map-own-functions {each cell's own function maps onto exactly that cell} -body {
     set library [balvane::map::read_library [case five_cells.lib]]
@@ -134,9 +136,37 @@ test map-own-functions {each cell's own function maps onto exactly that cell} -b
         lappend used $cell [dict get [map [case five_cells.lib] $cell $design ${cell}_function] cells]
     }
     set used
-} -result [join [lmap cell {buf_8 clkinv_8 mux2_2 a21oi_1 fa_1} {
+} -result [join [lmap cell {buf_8 ebufn_4 clkinv_8 mux2_2 a21oi_1 fa_1} {
     list sky130_fd_sc_hd__$cell [list sky130_fd_sc_hd__$cell 1]
 }]]
+
+set high [write high.v "// A tri-state output enabled high.\nmodule high (input a, en, output q);\n    assign q = en ? a : 1'bz;\nendmodule\n"]
+
+test map-three-state {a three-state cell's own function drives z while its three_state is true, and maps onto that cell} -body {
+    set data [dict get [balvane::map::read_library [case five_cells.lib]] cells sky130_fd_sc_hd__ebufn_4]
+    set text [balvane::map::cell_verilog sky130_fd_sc_hd__ebufn_4 $data]
+    set result [map [case five_cells.lib] ebufn_4 [list [write ebufn_4.v $text]] sky130_fd_sc_hd__ebufn_4_function]
+    set proof [balvane::liberty::read_text [file join [file dirname [dict get $result netlist]] equivalence.log]]
+    list $text [dict get $result cells] [dict get $result start] [dict get $result end] \
+        [regexp {SAT proof finished - no model found: SUCCESS} $proof]
+} -result [list "module sky130_fd_sc_hd__ebufn_4_function (input A, TE_B, output Z);\n    assign Z = TE_B ? 1'bz : A;\nendmodule\n" \
+    {sky130_fd_sc_hd__ebufn_4 1} TE_B Z 1]
+
+test map-three-state-output {an active-high enable maps onto ebufn_4 with clkinv_8 on TE_B, and proves} -body {
+    set result [map [case five_cells.lib] high [list $high]]
+    set text [mapped_text $result]
+    regexp {sky130_fd_sc_hd__clkinv_8 \S+ \(\s*\.A\(en\),\s*\.Y\((\w+)\)} $text -> inverted
+    list [lsort -stride 2 [dict get $result cells]] \
+        [regexp "sky130_fd_sc_hd__ebufn_4 \\S+ \\(\\s*\\.A\\(a\\),\\s*\\.TE_B\\($inverted\\),\\s*\\.Z\\(q\\)" $text] \
+        [dict get $result start] [dict get $result end]
+} -result {{sky130_fd_sc_hd__clkinv_8 1 sky130_fd_sc_hd__ebufn_4 1} 1 en q}
+
+test map-three-state-inverting {a three-state cell that inverts its data takes clkinv_8 on A as well as on TE_B} -body {
+    set text [in_cell $kit_text sky130_fd_sc_hd__ebufn_4 {function : "A"} {function : "!A"}]
+    set result [map [write einvn.lib [string map {sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__einvn_4} $text]] \
+        high [list $high]]
+    lsort -stride 2 [dict get $result cells]
+} -result {sky130_fd_sc_hd__clkinv_8 2 sky130_fd_sc_hd__einvn_4 1}
 
 # MISSING CELLS
 
@@ -158,6 +188,15 @@ test map-missing-buf {a library without buf_8 fails on the output that copies an
     failure {map [write no_buf.lib [without $kit_text sky130_fd_sc_hd__buf_8]] sampled}
 } -result {map_cells lacks sky130_fd_sc_hd__buf_8, which the design needs for $_BUF_}
 
+test map-missing-ebufn {a library without ebufn_4 fails the tri-state output naming it} -body {
+    catch {map [write no_ebufn.lib [without $kit_text sky130_fd_sc_hd__ebufn_4]] sampled} message options
+    list $message [dict get $options -errorcode]
+} -result {{map_cells lacks sky130_fd_sc_hd__ebufn_4, which the design needs for $_TBUF_} {BALVANE MAP LACKS sky130_fd_sc_hd__ebufn_4}}
+
+test map-missing-enable-inverter {an active-high enable on a library without an inverter fails naming clkinv_8} -body {
+    failure {map [write no_inverter.lib [without $kit_text sky130_fd_sc_hd__clkinv_8]] high [list $high]}
+} -result {map_cells lacks sky130_fd_sc_hd__clkinv_8, which the design needs for $_NOT_}
+
 test map-no-listed-cell {a gate that no listed cell has fails saying so} -body {
     set design [write and2.v "// A lone AND gate.\nmodule and2 (input a, b, output y);\n    assign y = a & b;\nendmodule\n"]
     failure {map [case five_cells.lib] and2 [list $design]}
@@ -175,6 +214,13 @@ test map-garbled-function {a garbled function fails naming its cell and pin} -bo
     failure {map $path sampled}
 } -result {library map_cells, cell sky130_fd_sc_hd__a21oi_1, pin Y: garbled function "!((A1&A2)|)": unexpected ")" at offset 10}
 
+test map-garbled-three-state {a garbled three_state, or one on a pin that is not an input, fails naming its cell and pin} -body {
+    lmap {name expression} {dangling TE_B& foreign TE} {
+        set path [write three_state_$name.lib [in_cell $kit_text sky130_fd_sc_hd__ebufn_4 {three_state : "TE_B"} "three_state : \"$expression\""]]
+        failure {map $path sampled}
+    }
+} -result {{library map_cells, cell sky130_fd_sc_hd__ebufn_4, pin Z, three_state: garbled function "TE_B&": dangling operator at end} {library map_cells, cell sky130_fd_sc_hd__ebufn_4, pin Z, three_state: "TE" uses TE, which is not an input}}
+
 test map-no-library {a missing library fails} -body {
     failure {map [file join $scratch absent.lib] sampled}
 } -match glob -result {library */absent.lib does not exist}
@@ -182,6 +228,14 @@ test map-no-library {a missing library fails} -body {
 test map-no-design {a missing design file fails} -body {
     failure {map [case five_cells.lib] absent}
 } -match glob -result {design file */absent.v does not exist}
+
+test map-yosys-warning {the tri-state notices of read_verilog are let through, but no other warning} -body {
+    set two [write two.v "// Two tri-state outputs.\nmodule two (input a, b, te_b, output q, output r);\n    assign q = te_b ? 1'bz : a;\n    assign r = te_b ? 1'bz : b;\nendmodule\n"]
+    set implicit [write implicit.v "// A tri-state output beside an implicit wire.\nmodule implicit (input a, en, output q, output r);\n    assign q = en ? a : 1'bz;\n    assign r = ~missing;\nendmodule\n"]
+    list [dict get [map [case five_cells.lib] two [list $two]] cells] \
+        [regexp -all {limited support for tri-state logic} [balvane::liberty::read_text [file join $scratch run five_cells.lib.two map.log]]] \
+        [failure {map [case five_cells.lib] implicit [list $implicit]}]
+} -match glob -result {{sky130_fd_sc_hd__ebufn_4 2} 2 {yosys map: *Warning: Identifier `\\missing' is implicitly declared. (log */map.log)}}
 
 test map-yosys-error {a design that Yosys rejects fails with its error} -body {
     set design [write broken.v "// A design with a syntax error.\nmodule broken (input a, output y);\n    assign y = ~a\nendmodule\n"]
@@ -226,6 +280,64 @@ test map-wrong-netlist {a netlist with the mux data pins swapped differs from th
     list [failure {balvane::map::equivalent $library [list $design] mux $right [file join $scratch right]}] \
         [failure {balvane::map::equivalent $library [list $design] mux $wrong [file join $scratch wrong]}]
 } -match glob -result {{*} {the mapped netlist of mux differs from the design (counterexample in */wrong/equivalence.log)}}
+
+# THREE-STATE PROOF
+
+set bus_design "// A tri-state driver and an inverter.\nmodule bus (input a, te_b, output z, output y);\n\
+    assign z = te_b ? 1'bz : a;\n    assign y = ~a;\nendmodule\n"
+set bus_netlist "module bus (a, te_b, z, y);\n  input a;\n  input te_b;\n  output z;\n  output y;\n  wire n;\n\
+    DRIVER\n  sky130_fd_sc_hd__clkinv_8 _1_ (.A(a), .Y(y));\nendmodule\n"
+
+proc prove {name design netlist} {
+    set library [balvane::map::read_library [case five_cells.lib]]
+    set design [write $name/design.v $design]
+    set mapped [write $name/mapped.v [string map [list DRIVER $netlist] $::bus_netlist]]
+    failure {balvane::map::equivalent $library [list $design] bus $mapped [file join $::scratch $name]}
+}
+
+test map-three-state-proof {the proof holds the enable of a tri-state driver as an output of its own} -body {
+    set message [prove bus_right $bus_design {sky130_fd_sc_hd__ebufn_4 _0_ (.A(a), .TE_B(te_b), .Z(z));}]
+    set proof [balvane::liberty::read_text [file join $scratch bus_right equivalence.log]]
+    list $message [regexp -all -line {^New module port: \w+/z_driver\.enable$} $proof] \
+        [regexp {SAT proof finished - no model found: SUCCESS} $proof]
+} -result {{no error} 2 1}
+
+# The last netlist enables z on te_b & !a as well. Its value while enabled
+# still equals the design's, so only the enable output shows the 0 that it
+# drives where the design is high impedance.
+test map-three-state-wrong {a netlist with the enable or the data inverted, or enabled too often, differs from the design} -body {
+    lmap {name driver} {
+        enable {sky130_fd_sc_hd__clkinv_8 _2_ (.A(te_b), .Y(n));
+            sky130_fd_sc_hd__ebufn_4 _0_ (.A(a), .TE_B(n), .Z(z));}
+        data {sky130_fd_sc_hd__ebufn_4 _0_ (.A(y), .TE_B(te_b), .Z(z));}
+        widened {sky130_fd_sc_hd__mux2_2 _2_ (.A0(1'b0), .A1(te_b), .S(a), .X(n));
+            sky130_fd_sc_hd__ebufn_4 _0_ (.A(a), .TE_B(n), .Z(z));}
+    } {
+        prove bus_$name $bus_design $driver
+    }
+} -match glob -result {{the mapped netlist of bus differs from the design (counterexample in */bus_enable/equivalence.log)} {the mapped netlist of bus differs from the design (counterexample in */bus_data/equivalence.log)} {the mapped netlist of bus differs from the design (counterexample in */bus_widened/equivalence.log)}}
+
+test map-three-state-value {z in the design where the netlist drives a value, and the reverse, fail} -body {
+    set value_design [string map {"te_b ? 1'bz : a" a} $bus_design]
+    list [prove value_netlist $bus_design {sky130_fd_sc_hd__buf_8 _0_ (.A(a), .X(z));}] \
+        [prove value_design $value_design {sky130_fd_sc_hd__ebufn_4 _0_ (.A(a), .TE_B(te_b), .Z(z));}]
+} -match glob -result {{the mapped netlist of bus differs from the design: only the design drives z through a tri-state buffer (log */value_netlist/equivalence.log)} {the mapped netlist of bus differs from the design: only the mapped netlist drives z through a tri-state buffer (log */value_design/equivalence.log)}}
+
+test map-three-state-uncovered {two tri-state drivers on one output, or one read by a cell, fail the proof} -body {
+    set driver {sky130_fd_sc_hd__ebufn_4 _0_ (.A(a), .TE_B(te_b), .Z(z));}
+    list [prove two_drivers [string map {"assign y = ~a;" "assign z = te_b ? a : 1'bz;\n    assign y = ~a;"} $bus_design] $driver] \
+        [prove read [string map {"assign y = ~a;" "assign y = ~z;"} $bus_design] $driver]
+} -match glob -result {{reference.\\z has more than one driver, which the proof of bus does not cover (log */two_drivers/equivalence.log)} {a tri-state buffer of bus or of its mapped netlist drives a net that is not an output port or is read by a cell, which the proof does not cover (log */read/equivalence.log)}}
+
+test map-three-state-no-techmap {a missing techmap file of the proof fails} -body {
+    set saved $balvane::map::root
+    set balvane::map::root $scratch
+    try {
+        prove no_techmap $bus_design {sky130_fd_sc_hd__ebufn_4 _0_ (.A(a), .TE_B(te_b), .Z(z));}
+    } finally {
+        set balvane::map::root $saved
+    }
+} -match glob -result {techmap file */synth/three_state.v does not exist}
 
 # SINGLE GATES
 
@@ -277,11 +389,28 @@ test map-gate-pins {each gate type finds its pins, and a cell of another functio
     set choices [balvane::map::choices $library]
     list [lsort [dict keys $choices]] [dict get $choices {$_MUX_}] [lindex [dict get $choices {$fa}] 0] \
         [lsort -stride 2 [lindex [dict get $choices {$fa}] 1]]
-} -result {{{$_BUF_} {$_MUX_} {$_NOT_} {$fa}} {sky130_fd_sc_hd__mux2_2 {A A0 B A1 S S Y X}} sky130_fd_sc_hd__fa_1 {A CIN B B C A X COUT Y SUM}}
+} -result {{{$_BUF_} {$_MUX_} {$_NOT_} {$_TBUF_} {$fa}} {sky130_fd_sc_hd__mux2_2 {A A0 B A1 S S Y X} {}} sky130_fd_sc_hd__fa_1 {A CIN B B C A X COUT Y SUM}}
 
-test map-three-state {a cell with a three-state output gets no design of its own} -body {
-    failure {balvane::map::cell_verilog sky130_fd_sc_hd__ebufn_4 {area 1 inputs {A 0.002 TE_B 0.004} outputs {Z A} three_state {Z TE_B}}}
-} -result {sky130_fd_sc_hd__ebufn_4 has a three-state output (Z), which the mapping does not cover}
+test map-tbuf-pins {$_TBUF_ takes ebufn_4 with its enable inverted, and a gate without three_state never takes it} -body {
+    set library [balvane::map::read_library [write tbuf.lib [reorder $kit_text sky130_fd_sc_hd__ebufn_4 {Z TE_B A}]]]
+    set cell [dict get $library cells sky130_fd_sc_hd__ebufn_4]
+    list [dict get [balvane::map::choices $library] {$_TBUF_}] \
+        [balvane::map::Match [dict get $balvane::map::gates {$_AND_}] $cell] \
+        [balvane::map::Match [dict get $balvane::map::gates {$_TBUF_}] [dict get $library cells sky130_fd_sc_hd__buf_8]]
+} -result {{sky130_fd_sc_hd__ebufn_4 {A A E TE_B Y Z} E} {} {}}
+
+test map-tbuf-pick {of two three-state cells the one with fewer inverters, then the smaller, is taken, in both orders} -body {
+    set picks {}
+    foreach {high_area low_area} {20.0 10.0 5.0 20.0} {
+        set text [copy $kit_text sky130_fd_sc_hd__ebufn_4 enable_high $high_area]
+        set text [in_cell $text enable_high {three_state : "TE_B"} {three_state : "!TE_B"}]
+        set text [copy $text sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__ebufn_2 $low_area]
+        lappend picks [lindex [dict get [balvane::map::choices [balvane::map::read_library [write tbuf_pick.lib $text]]] {$_TBUF_}] 0]
+        set text [copy $kit_text sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__ebufn_2 $low_area]
+        lappend picks [lindex [dict get [balvane::map::choices [balvane::map::read_library [write tbuf_area.lib $text]]] {$_TBUF_}] 0]
+    }
+    set picks
+} -result {enable_high sky130_fd_sc_hd__ebufn_2 enable_high sky130_fd_sc_hd__ebufn_4}
 
 # SLEW AND LOAD
 
@@ -421,13 +550,14 @@ foreach sample [glob -directory [file join $root samples] *.lib] {
 balvane::liberty::merge [glob -directory [file join $build lib $corner] *.lib] \
     [file join $build lib balvane_$corner.lib] balvane_$corner
 write build/held/$corner/sky130_fd_sc_hd__mux2_2.lib [only $kit_text sky130_fd_sc_hd__mux2_2]
+write build/held/$corner/sky130_fd_sc_hd__ebufn_4.lib [only $kit_text sky130_fd_sc_hd__ebufn_4]
 
 proc map_corner {rows} {
     set pending [write pending "# MAPPING\n$rows"]
     balvane::map::corner $::corner -build $::build -designs {sampled drivers} -pending $pending
 }
 
-set lacking "sky130_fd_sc_hd__mux2_2 and sky130_fd_sc_hd__a21oi_1 are held out at tt"
+set lacking "sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_2 and sky130_fd_sc_hd__a21oi_1 are held out at tt"
 
 test map-corner-fails {a failure that no pending row holds is a problem} -body {
     set summary [map_corner ""]
@@ -437,8 +567,10 @@ test map-corner-fails {a failure that no pending row holds is a problem} -body {
     {sampled balvane_tt_025C_1v80 fail} {drivers balvane_tt_025C_1v80 pass} \
     {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__buf_8.lib pass} \
     {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__clkinv_8.lib pass} \
+    {sky130_fd_sc_hd__ebufn_4 {sky130_fd_sc_hd__ebufn_4.lib (held)} pass} \
     {sky130_fd_sc_hd__mux2_2 {sky130_fd_sc_hd__mux2_2.lib (held)} pass}] \
-    [list "sampled on balvane_tt_025C_1v80: balvane_tt_025C_1v80 lacks sky130_fd_sc_hd__mux2_2, which the design needs for \$_MUX_;\
+    [list "sampled on balvane_tt_025C_1v80: balvane_tt_025C_1v80 lacks sky130_fd_sc_hd__ebufn_4, which the design needs for \$_TBUF_;\
+        balvane_tt_025C_1v80 lacks sky130_fd_sc_hd__mux2_2, which the design needs for \$_MUX_;\
         balvane_tt_025C_1v80 lacks sky130_fd_sc_hd__a21oi_1, which the design needs for !((A1&A2)|B1)"]]
 
 test map-corner-held {a pending row naming the lacking cells holds the failure, and a row over a pass is a problem} -body {
@@ -449,7 +581,7 @@ test map-corner-held {a pending row naming the lacking cells holds the failure, 
     [list "balvane:missed:map/drivers/$corner stands on the pending list, but drivers maps on balvane_tt_025C_1v80; remove the row"] 1]
 
 test map-corner-other-failure {a pending row that does not name a lacking cell holds nothing} -body {
-    dict get [map_corner "balvane:missed:map/sampled/$corner  sky130_fd_sc_hd__mux2_2 is held out\n"] problems
+    dict get [map_corner "balvane:missed:map/sampled/$corner  sky130_fd_sc_hd__mux2_2 and sky130_fd_sc_hd__ebufn_4 are held out\n"] problems
 } -match glob -result {{sampled on balvane_tt_025C_1v80: * (balvane:missed:map/sampled/tt_025C_1v80 does not name sky130_fd_sc_hd__a21oi_1)}}
 
 test map-corner-other-cause {a pending row does not hold a failure other than a missing cell} -setup {

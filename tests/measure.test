@@ -73,13 +73,13 @@ test measure-numbers {plain forms of a number are read} -body {
 
 test measure-failed-measure {a measure that printed "failed" fails the deck, exit code 0} -body {
     failure {parse [case failed_measure.out] [case failed_measure.err] 0}
-} -result "deck: ngspice reported 4 error line(s), first: meas tran delay trig v(a) val=0.9 fall=1 targ v(x) val=0.9 rise=1 failed!"
+} -result "deck: ngspice reported 4 error line(s), in point g0.cell_fall.s0.0.0, first: meas tran delay trig v(a) val=0.9 fall=1 targ v(x) val=0.9 rise=1 failed!"
 
 test measure-failed-measure-stdout {the "failed" line alone fails, even with every value present} -body {
     set text [string map [list "Note: Simulation" \
         " meas tran delay trig v(a) val=0.9 fall=1 targ v(x) val=0.9 fall=1 failed!\nNote: Simulation"] $good]
     failure {parse $text}
-} -match glob -result "*error line(s), first: meas tran delay * failed!"
+} -match glob -result "*error line(s), in point g0.cell_fall.s0.0.0, first: meas tran delay * failed!"
 
 test measure-stderr-error-exit-zero {a clean standard output with an error on standard error} -body {
     set passed {}

@@ -150,8 +150,22 @@ test refine-round-fill-skips-known {a round simulates only points that have no v
 } -result {{0.cell_rise 0 0.cell_fall 0} {{q0 1e-09 1e-13} {q1 1e-11 1e-15}} {q0 {fake 0 cell_rise 0 1.0 0.1} q1 {fake 0 cell_fall 0 0.01 0.001}}}
 
 test refine-table-value-missing {a point with no simulated value fails} -body {
-    failure {balvane::refine::table_value {} fake 0 {cell_rise {0}} cell_rise 0.01 0.001}
+    failure {balvane::refine::table_value {} fake 0 {cell_rise {0}} "" cell_rise 0.01 0.001}
 } -result {refinement: no simulated value for fake 0 cell_rise 0 0.01 0.001}
+
+# A disable is simulated at the first load only, which serves every load
+test refine-table-value-first-load {a disable reads its first load at any load, the slower state at each} -body {
+    set values [dict create {fake 2 cell_fall 0 0.5 0.0005} {delay 0.040} {fake 2 cell_fall 1 0.5 0.0005} {delay 0.055} \
+        {fake 2 cell_rise 0 0.5 0.0005} {delay 0.070} {fake 2 cell_rise 1 0.5 0.0005} {delay 0.030}]
+    list [balvane::refine::table_value $values fake 2 {cell_fall {0 1} cell_rise {0 1}} 0.0005 cell_fall 0.5 0.2] \
+        [balvane::refine::table_value $values fake 2 {cell_fall {0 1} cell_rise {0 1}} 0.0005 cell_rise 0.5 0.07] \
+        [failure {balvane::refine::table_value $values fake 2 {cell_fall {0 1}} "" cell_fall 0.5 0.2}]
+} -result {0.055 0.070 {refinement: no simulated value for fake 2 cell_fall 0 0.5 0.2}}
+
+test refine-errors-disable {a disable's table of delays only is judged on delays only} -body {
+    set errors [balvane::refine::errors {1 2 3} {1 2} bowl 1e-9 {cell_rise cell_fall}]
+    lsort -unique [lmap error $errors {dict get $error table}]
+} -result {cell_fall cell_rise}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

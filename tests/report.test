@@ -106,6 +106,89 @@ test report-kit-keep-corner {a corner outside the run spec fails} -body {
     failure {balvane::report::kit_keep [case buf_8.csv] $run_spec [file join $here cases report grids] nokit_025C_1v80}
 } -result "report: corner nokit_025C_1v80 is not in $run_spec"
 
+test report-timing-types {an enable table gets its own median beside the combinational one} -body {
+    set path [makeFile "cell,arc,timing_type,table,index,own_ps,kit_ps
+c1,A-Z,combinational,cell_rise,0 0,110,100
+c1,TE_B-Z,three_state_enable,cell_rise,0 0,150,100
+c1,TE_B-Z,three_state_enable,cell_rise,0 1,120,100" types.csv]
+    rounded [balvane::report::kit_medians $path]
+} -result {c1 cell_rise 10.000 1 c1 {all tables} 20.000 3 c1 {three_state_enable cell_rise} 35.000 2}
+
+# DISABLE DELAYS
+
+proc disable_table {slews loads rows} {
+    dict create slews $slews loads $loads values $rows
+}
+
+# Ours: 50 and 100 ps at the two slews of cell_rise, 40 and -20 ps of
+# cell_fall, flat over the loads. The kit's rows hold unequal entries in both
+# orders: cell_rise errors 0%, 25% (50 against 40), 0%, 50% (100 against
+# 200), median 12.5%; cell_fall 100% (40 against 20), 33.3% (40 against 30),
+# 0%, 50% (-20 against -40), median 41.7%; all eight, median 29.2%.
+set ours [dict create c1 [dict create \
+    cell_rise [disable_table {0.01 0.05 0.1} {0.001 0.01} {{0.050 0.050} {0.070 0.070} {0.100 0.100}}] \
+    cell_fall [disable_table {0.01 0.05 0.1} {0.001 0.01} {{0.040 0.040} {0.010 0.010} {-0.020 -0.020}}]]]
+set kit [dict create c1 [dict create \
+    cell_rise [disable_table {0.01 0.1} {0.005 0.05} {{0.050 0.040} {0.100 0.200}}] \
+    cell_fall [disable_table {0.01 0.1} {0.005 0.05} {{0.020 0.030} {-0.020 -0.040}}]]]
+
+test report-disable-hand {disable delays beside the kit's, with medians by hand} -body {
+    set comparison [balvane::report::disable_comparison $ours $kit c1]
+    list [dict get $comparison rows] [dict map {table figures} [dict get $comparison medians] {
+        lassign $figures median count
+        list [format %.1f $median] $count
+    }]
+} -result {{{cell_rise 0.01 0.050 0.040 0.050} {cell_rise 0.1 0.100 0.100 0.200} {cell_fall 0.01 0.040 0.020 0.030}\
+    {cell_fall 0.1 -0.020 -0.040 -0.020}} {cell_rise {12.5 4} cell_fall {41.7 4} {all tables} {29.2 8}}}
+
+test report-disable-missing {a kit slew that our grid lacks, a missing cell and a zero kit entry fail} -body {
+    set short [dict create c1 [dict create cell_rise [disable_table {0.01 0.05} {0.001} {0.05 0.07}] \
+        cell_fall [disable_table {0.01 0.05} {0.001} {0.04 0.01}]]]
+    set zero $kit
+    dict set zero c1 cell_fall values {{0.020 0.0} {-0.020 -0.040}}
+    list [failure {balvane::report::disable_comparison $short $kit c1}] \
+        [failure {balvane::report::disable_comparison $ours $kit c2}] \
+        [failure {balvane::report::disable_comparison $ours $zero c1}]
+} -result {{report: our cell_rise of c1 has no slew 0.1 of the kit's} {report: ours has no disable group of c2}\
+    {report: the kit's cell_fall of c1 is 0 at slew 0.01}}
+
+# Two kit entries of 0.1 ns against ours at 0.11 and 0.11001 ns: 10% and
+# 10.01%, median 10.005%; with 0.10999 ns instead, median 9.995%.
+test report-disable-bound {a pooled disable median just above 10% fails, just below passes} -body {
+    set result {}
+    foreach second {0.11001 0.10999} {
+        set mine [dict create c1 [dict create cell_rise [disable_table {0.01} {0.001} [list 0.11]] \
+            cell_fall [disable_table {0.01} {0.001} [list $second]]]]
+        set shipped [dict create c1 [dict create cell_rise [disable_table {0.01} {0.001} 0.1] \
+            cell_fall [disable_table {0.01} {0.001} 0.1]]]
+        lappend result [failure {balvane::report::disable_check [balvane::report::disable_comparison $mine $shipped c1] c1}]
+    }
+    set result
+} -result {{the kit median of the disable tables of c1 is 10.005% over 2 entries, above the bound of 10%} {no error}}
+
+test report-disable-read {disable tables are read from a library, and a short row fails} -body {
+    set good [makeFile {library (l) {
+    cell (c1) {
+        pin (Z) {
+            timing () {
+                timing_type : "three_state_disable" ;
+                cell_rise (t) { index_1 ("0.01, 0.1") ; index_2 ("0.001, 0.01") ; values ("0.05, 0.05", "0.1, 0.1") ; }
+                cell_fall (t) { index_1 ("0.01, 0.1") ; index_2 ("0.001, 0.01") ; values ("0.04, 0.04", "-0.02, -0.02") ; }
+            }
+            timing () {
+                timing_type : "three_state_enable" ;
+                cell_rise (t) { index_1 ("0.01") ; index_2 ("0.001") ; values ("9") ; }
+            }
+        }
+    }
+}} good.lib]
+    set short [makeFile [string map {{"-0.02, -0.02"} {"-0.02"}} [viewFile good.lib]] short.lib]
+    set none [makeFile [string map {cell_fall cell_fell} [viewFile good.lib]] none.lib]
+    list [balvane::report::disable_tables $good] [failure {balvane::report::disable_tables $short}] \
+        [failure {balvane::report::disable_tables $none}]
+} -match glob -result {{c1 {cell_rise {slews {0.01 0.1} loads {0.001 0.01} values {{0.05 0.05} {0.1 0.1}}} cell_fall {slews {0.01 0.1} loads {0.001 0.01} values {{0.04 0.04} {-0.02 -0.02}}}}}\
+    {report: *short.lib: c1 cell_fall has 2 rows for 2 slews and 2 loads} {report: *none.lib: the disable group of c1 has no cell_fall}}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {

@@ -84,7 +84,7 @@ test spec-default-scopes {the default scopes load against the default run spec a
         -run [balvane::spec::read_run [file join $top spec run.tcl]] \
         -cells [balvane::spec::read_cells [file join $top spec cells.tcl]]]
     list [dict keys $scopes] [dict get $scopes ci] [dict keys [dict get $scopes full]]
-} -result {{ci full} {tt_025C_1v80 {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__a21oi_1}}\
+} -result {{ci full} {tt_025C_1v80 {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__a21oi_1}}\
     {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}}
 
 # CORNERS THAT LOAD
@@ -314,7 +314,18 @@ test spec-grid-single {an axis of one value} -body {
 
 test spec-grid-no-loads {a grid without loads} -body {
     grid_failure grid_no_loads.tcl
-} -result "[case grid_no_loads.tcl]:1: grid needs INPUT OUTPUT SENSE -slews LIST -loads LIST"
+} -result "[case grid_no_loads.tcl]:1: grid needs INPUT OUTPUT SENSE ?-type TYPE? -slews LIST -loads LIST"
+
+test spec-grid-type {enable and disable grids of one pin pair are keyed by their type} -body {
+    set path [makeFile "grid TE_B Z negative_unate -type three_state_enable -slews {0.01 1.5} -loads {0.0005 0.2}
+grid TE_B Z positive_unate -type three_state_disable -slews {0.01 0.5 1.5} -loads {0.0005 0.2}
+grid TE_B Z positive_unate -slews {0.01 1.5} -loads {0.0005 0.3}\n" grid_types.tcl $scratch]
+    dict keys [balvane::spec::read_grid $path]
+} -result {{TE_B Z negative_unate three_state_enable} {TE_B Z positive_unate three_state_disable} {TE_B Z positive_unate}}
+
+test spec-grid-bad-type {a timing type that a grid cannot have} -body {
+    line_failure balvane::spec::read_grid {grid TE_B Z positive_unate -type combinational -slews {0.01 0.5} -loads {0.0005 0.2}}
+} -result {LINE:1: grid TE_B Z positive_unate: type "combinational" is neither three_state_enable nor three_state_disable}
 
 test spec-grid-empty {a grid file with no grid} -body {
     grid_failure grid_empty.tcl

@@ -28,7 +28,8 @@ proc near {value expected percent} {
 set corner [dict create liberty [file join $cases fake.lib] header tt_025C_1v80 \
     model [file join $cases models.lib] section tt temp 25 vdd 1.8 options reltol=1e-4]
 set cells [balvane::spec::read_cells [makeFile "cell fake_mux2 {X {(A0&!S)|(A1&S)}}
-cell fake_fa1 {COUT {(A&B)|(A&CIN)|(B&CIN)} SUM {A^B^CIN}}\n" cells.tcl $scratch]]
+cell fake_fa1 {COUT {(A&B)|(A&CIN)|(B&CIN)} SUM {A^B^CIN}}
+cell fake_ebufn -three_state {Z TE_B} {Z A}\n" cells.tcl $scratch]]
 
 # The flow's chain for CELL: NETLISTS maps an item name to a netlist.
 # Returns the cell data of each item and the totals of the run.
@@ -290,6 +291,92 @@ test staged-unsettled {a point that stops after 4.5 tau fails its deck by name} 
     failure {settle_run [settle_point stop.450ps 450e-12] [file join $scratch unsettled]}
 } -match glob -result "1 of 1 decks failed:\nfake_rc at tt_025C_1v80, screen deck 1 of 1:\
     point stop.450ps has not settled at its stop time: output * V, 1.1?% of vdd from its rail"
+
+# THREE-STATE OUTPUT
+
+# fake_ebufn drives Z through RUP and RDOWN, scaled by enables that fall
+# linearly as TE_B rises: the pull-up's reaches 10% at 1.62 V and the
+# pull-down's at 1.08 V. With Z held at 0.9 V a disable therefore ends 0.4
+# (1 to Z) and 0.1 (0 to Z) of the ramp after TE_B crosses 0.9 V. Z has
+# 2 fF of its own, as the fake kit says.
+proc ebufn_groups {data} {
+    set groups [dict create]
+    foreach timing [dict get $data outputs Z timing] {
+        dict set groups [dict get $timing timing_type] [dict get $timing tables]
+    }
+    return $groups
+}
+
+set ebufn_netlists [dict create rise_fast [file join $cases fake_ebufn_rise_fast.spice] \
+    fall_fast [file join $cases fake_ebufn_fall_fast.spice]]
+set ebufn_data [lindex [characterise $ebufn_netlists [file join $scratch ebufn] 1000 fake_ebufn] 0]
+
+test staged-enable-order {enable rise and fall land in their own tables, unequal in both orders} -body {
+    set checks {}
+    foreach variant {rise_fast fall_fast} {
+        set tables [dict get [ebufn_groups [dict get $ebufn_data $variant]] three_state_enable]
+        set order {}
+        foreach rise_row [dict get $tables cell_rise values] fall_row [dict get $tables cell_fall values] {
+            foreach rise $rise_row fall $fall_row {
+                lappend order [expr {$rise < $fall ? "rise first" : "fall first"}]
+            }
+        }
+        lappend checks $variant [lsort -unique $order]
+    }
+    set checks
+} -result {rise_fast {{rise first}} fall_fast {{fall first}}}
+
+test staged-disable-hand {disable delays against the hand calculation, equal over the loads, in both variants} -body {
+    set checks {}
+    foreach variant {rise_fast fall_fast} {
+        set tables [dict get [ebufn_groups [dict get $ebufn_data $variant]] three_state_disable]
+        foreach table {cell_rise cell_fall} share {0.1 0.4} {
+            foreach slew [dict get $tables $table slews] row [dict get $tables $table values] {
+                set expected [expr {$share * $slew / 0.6}]
+                foreach value $row {
+                    lappend checks [near $value $expected 1.0]
+                }
+            }
+        }
+        lappend checks [dict get $tables rise_transition] [dict get $tables fall_transition]
+    }
+    lsort -unique $checks
+} -result {ok {template scalar values 0.0}}
+
+test staged-three-state-load {Z gets its own capacitance, and the index holds it over the external load} -body {
+    set data [dict get $ebufn_data rise_fast]
+    set job [balvane::flow::cell_job tt_025C_1v80 $corner fake_ebufn [dict get $cells fake_ebufn] \
+        [file join $cases fake_ebufn_rise_fast.spice]]
+    set external [dict get [lindex [dict get $job layout] 0] grid cell_rise loads]
+    set own [dict get $data outputs Z capacitance]
+    set tables [dict get [ebufn_groups $data] combinational]
+    list [near $own 0.002 1.0] $external \
+        [lmap load [dict get $tables cell_rise loads] base $external {near $load [expr {$base + $own}] 0.01}] \
+        [dict get $data outputs Z three_state]
+} -result {ok {0.005 0.05} {ok ok} TE_B}
+
+proc disable_run {variant build} {
+    set job [balvane::flow::cell_job tt_025C_1v80 $::corner fake_ebufn [dict get $::cells fake_ebufn] \
+        [file join $::cases fake_ebufn_$variant.spice]]
+    set item [lindex [dict get $job layout] 2]
+    set group [dict get $item group]
+    set point [balvane::flow::timing_point d.$variant.fall $group {cell_fall rise fall} \
+        [lindex [dict get $group states] 1] 0.1 0.005 [dict get $item max_load] [dict get $job units] {0.1e-9}]
+    set items [dict create ebufn [dict create job $job screen [list $point] fill ::no_fill]]
+    dict get [lindex [balvane::flow::run_staged $items $build 1 1000] 0] ebufn results d.$variant.fall
+}
+
+test staged-disable-stuck {a disable whose current never falls to its share fails the deck naming the point} -body {
+    failure {disable_run stuck [file join $scratch stuck]}
+} -match glob -result "1 of 1 decks failed:\nfake_ebufn at tt_025C_1v80, screen deck 1 of 1:\
+    ngspice reported * error line(s), in point d.stuck.fall, first: meas tran off when *failed!"
+
+test staged-disable-settle {a disable current held at 1.01% of its on value fails by name, at 0.99% passes} -body {
+    set below [disable_run floor_below [file join $scratch below]]
+    list [failure {disable_run floor_above [file join $scratch above]}] \
+        [near [expr {[dict get $below settle] / [dict get $below on]}] 0.0099 0.1]
+} -match glob -result "{1 of 1 decks failed:\nfake_ebufn at tt_025C_1v80, screen deck 1 of 1:\
+    point d.floor_above.fall has not settled at its stop time: output current * A, 1.01% of its on value} ok"
 
 file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]

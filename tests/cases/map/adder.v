@@ -8,6 +8,7 @@ module adder (
     input        b,
     input        c,
     input        d,
+    input        te_b,
     input  [1:0] p,
     input  [1:0] q,
     input        cin,
@@ -15,14 +16,15 @@ module adder (
     output       y,
     output       z,
     output       w,
+    output       e,
     output [1:0] sum,
     output       cout
 );
     wire carry;
 
     sampled cells (
-        .a0(a0), .a1(a1), .s(s), .b(b), .c(c), .d(d),
-        .x(x), .y(y), .w(w), .z(z)
+        .a0(a0), .a1(a1), .s(s), .b(b), .c(c), .d(d), .te_b(te_b),
+        .x(x), .y(y), .w(w), .z(z), .e(e)
     );
 
     assign sum[0] = p[0] ^ q[0] ^ cin;

@@ -59,6 +59,92 @@ library ("map_cells") {
             }
         }
     }
+    cell ("sky130_fd_sc_hd__ebufn_4") {
+        area : 14.0 ;
+        pin ("A") {
+            direction : "input" ;
+            capacitance : 0.0025 ;
+        }
+        pin ("TE_B") {
+            direction : "input" ;
+            capacitance : 0.0069 ;
+        }
+        pin ("Z") {
+            direction : "output" ;
+            function : "A" ;
+            three_state : "TE_B" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : "positive_unate" ;
+                cell_rise ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.1105, 0.2215", "0.2175, 0.3285") ;
+                }
+                rise_transition ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.0412, 0.2496", "0.2254, 0.4338") ;
+                }
+                cell_fall ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.1216, 0.2082", "0.2366, 0.3232") ;
+                }
+                fall_transition ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.0348, 0.1872", "0.1906, 0.343") ;
+                }
+            }
+            timing () {
+                related_pin : "TE_B" ;
+                timing_type : "three_state_enable" ;
+                timing_sense : "negative_unate" ;
+                cell_rise ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.1384, 0.2494", "0.2256, 0.3366") ;
+                }
+                rise_transition ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.0415, 0.2499", "0.2161, 0.4245") ;
+                }
+                cell_fall ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.1463, 0.2329", "0.2287, 0.3153") ;
+                }
+                fall_transition ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.0351, 0.1875", "0.1897, 0.3421") ;
+                }
+            }
+            timing () {
+                related_pin : "TE_B" ;
+                timing_type : "three_state_disable" ;
+                timing_sense : "positive_unate" ;
+                cell_rise ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.0826, 0.0826", "0.1512, 0.1512") ;
+                }
+                rise_transition ("scalar") {
+                    values ("0.0253") ;
+                }
+                cell_fall ("map_2_2") {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.001, 0.05") ;
+                    values ("0.0972, 0.0972", "0.1894, 0.1894") ;
+                }
+                fall_transition ("scalar") {
+                    values ("0.0317") ;
+                }
+            }
+        }
+    }
     cell ("sky130_fd_sc_hd__clkinv_8") {
         area : 16.0 ;
         pin ("A") {

@@ -321,4 +321,89 @@ library ("fake_tt_025C_1v80") {
             }
         }
     }
+    cell ("fake_ebufn") {
+        pin ("A") {
+            direction : "input" ;
+        }
+        pin ("TE_B") {
+            direction : "input" ;
+        }
+        pin ("Z") {
+            direction : "output" ;
+            capacitance : 0.002 ;
+            function : "A" ;
+            three_state : "TE_B" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : "positive_unate" ;
+                timing_type : "combinational" ;
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+            }
+            timing () {
+                related_pin : "TE_B" ;
+                timing_sense : "negative_unate" ;
+                timing_type : "three_state_enable" ;
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+            }
+            timing () {
+                related_pin : "TE_B" ;
+                timing_sense : "positive_unate" ;
+                timing_type : "three_state_disable" ;
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.01, 0.1") ;
+                    index_2 ("0.007, 0.052") ;
+                    values ("0.0, 0.0", "0.0, 0.0") ;
+                }
+                rise_transition ("scalar") {
+                    values ("0.0") ;
+                }
+                fall_transition ("scalar") {
+                    values ("0.0") ;
+                }
+            }
+        }
+    }
 }
