@@ -80,24 +80,25 @@ signoff-full: full
 	$(BALVANE) inputs -scope full -output reports/signoff_full_inputs.md
 
 # ebufn_4 as written, and with its index read as the external load, which is
-# what signoff's arcs check simulates
+# what signoff's arcs check simulates. make held compares its kit form.
 three-state:
-	signoff run signoff/three_state.toml --only logic,liberty,reference
+	signoff run signoff/three_state.toml --only logic,liberty
 	signoff run signoff/three_state.toml -D form=external --only arcs
 
 three-state-full:
-	signoff run signoff/three_state_full.toml --only logic,liberty,reference
+	signoff run signoff/three_state_full.toml --only logic,liberty
 	signoff run signoff/three_state_full.toml -D form=external --only arcs
 
 stale:
 	$(BALVANE) stale reports/signoff_full_inputs.md signoff/pending
 
 # Kit medians of the cells that the pending list holds out of the tt library,
-# of the ci scope (held) and of the full scope (held-full). Most miss by
+# of the ci scope (held) and of the full scope (held-full). They miss by
 # definition, so signoff's verdict is not the result here. The medians are,
-# and a missing reference table fails. ebufn_4 is held for another reason, and
-# make three-state judges its median. The disable tables are outside
-# signoff's reference check, and kit-disable fails above 10%.
+# and a missing reference table fails. signoff meets the kit's table at equal
+# index, so ebufn_4 is compared in its kit form, whose Z index holds the
+# kit's own capacitance. Its disable tables are outside signoff's reference
+# check and are compared by kit-disable.
 held:
 	-signoff run signoff/held.toml --only reference
 	$(BALVANE) kit-medians build/signoff/held/models/reference.$(CI_CORNER).csv $(CI_CORNER)

@@ -315,13 +315,34 @@ therefore simulate and refine Z on the kit's external loads (the index less
 5.2039 fF), and the grid files hold those. The written index is the external
 load plus our own Z capacitance, so OpenSTA looks up what was simulated.
 
-signoff's arcs check loads the index as the external capacitance, so it
-simulates ebufn_4 8.2 fF heavier than the table means and fails it at small
-loads. The cell is therefore held out of the written libraries by a pending
-row that starts with ``tool:``. ``characterise`` also writes
-``build/external/CORNER/CELL.lib``, the same tables with the external load as
-the index, and ``make three-state`` runs signoff's arcs check on that file and
-its logic, liberty and reference checks on the held library as written.
+signoff reads the index in two other ways, so ``characterise`` writes two
+more forms of a three-state cell beside the library:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Z index
+     - Read by
+   * - ``build/lib`` or ``build/held``
+     - external load plus our Z capacitance
+     - OpenSTA and Yosys, and signoff's logic and liberty checks
+   * - ``build/external``
+     - external load
+     - signoff's arcs check, which loads the index as the external capacitance
+   * - ``build/kit``
+     - external load plus the kit's Z capacitance
+     - signoff's reference check, which meets the kit's table at equal index
+
+Only the index differs between the forms. Compared at equal index instead,
+a model that behaved exactly as the kit's would show a median error of 4.1%
+over the Z tables, and 18.5% on the A to Z rise_transition, because our Z
+capacitance is 2.97 fF larger. In its kit form ebufn_4 misses the kit median
+(10.6% at tt), so it is held out of the written libraries, and it would stay
+out for signoff's arcs check alone, which simulates the library as written
+8.2 fF heavier than it means. ``make three-state`` runs signoff's logic and
+liberty checks on the held library and its arcs check on the external form,
+and ``make held`` compares the kit form with the kit.
 
 Z capacitance
 ~~~~~~~~~~~~~
@@ -329,7 +350,9 @@ Z capacitance
 With TE_B high, Z is driven by a ramp source at the middle slew, in both
 states of A, and the charge drawn during the ramp over VDD is its
 capacitance. The pin takes the larger state of each edge and the mean of the
-two edges. At tt_025C_1v80 that is 8.17 fF, against the kit's 5.20 fF. The
+two edges, and only ``capacitance`` is written, because OpenSTA would add
+``rise_capacitance`` or ``fall_capacitance`` by edge while the tables hold
+one offset. At tt_025C_1v80 that is 8.17 fF, against the kit's 5.20 fF. The
 kit's schematic netlist, which has no source and drain areas, gives 4.9 fF and
 5.9 fF in the two states by the same measure. Our netlist has the junction
 areas and 1.3 fF of wiring on Z.
@@ -337,18 +360,33 @@ areas and 1.3 fF of wiring on Z.
 Enable
 ~~~~~~
 
-An enable point starts with TE_B high and Z pulled to the rail opposite the
-level that A gives, by a 1 mS conductance that falls to zero between 5 ps and
-10 ps. The input ramp starts at 20 ps, so Z floats into the edge. From there
-the point is measured and checked like any timing point.
+An enable point starts with the driver on and Z at the level that A gives.
+TE_B turns the driver off at 20 ps, a conductance pulls Z to the other rail
+from 60 ps and lets go 20 ps before the edge, and the edge comes 1 ns after
+the driver was turned off, so Z floats into it. The conductance is 1 mS, or
+more at a heavy load, so that its RC stays under a tenth of the 0.93 ns that
+it is on. The point fails unless Z lies within 1% of VDD of the other rail
+when its edge starts. From there the point is measured and checked like any
+timing point.
+
+The enable depends on how long the driver has been off, because the node
+between the two NMOS (or PMOS) of the output stack keeps charging below
+threshold towards Z. For a falling enable at ff_n40C_1v95 (slew 10 ps,
+2.83 fF) it gave 81.0, 81.7, 82.0 and 83.3 ps after 0.5 ns, 1 ns, 2 ns and
+40 ns off, and 85.2 ps from an operating point with the driver off, which
+was our first method. signoff's arcs check turns the driver off 2 ns before
+the edge and gave 81.1 ps, so the operating point failed it by 5.1% there,
+and 1 ns keeps within 1% of it. Our first prefix of 1 ns had a fixed 1 mS
+pull, which left Z 0.14 V from the rail at 390 fF at ss_100C_1v60, and the
+enable came out 18% fast against signoff's.
 
 Disable
 ~~~~~~~
 
-A resistor pull cannot time a disable here. To hold the driven level within
-10%, the pull must be 7 kohm or more at tt, because the driver is weak (with
-20 kohm to VSS the high level still sags to 1.54 V), and its RC with the load
-then sets the delay. A disable point therefore holds Z with a voltage source
+A resistor pull cannot time a disable here. The driver is weak, so a pull
+that holds the driven level within 10% must be about 30 kohm for the high
+level and 11 kohm for the low level at tt (20 kohm to VSS lets the high level
+sag to 1.54 V), and its RC with the load then sets the delay. A disable point therefore holds Z with a voltage source
 at the output delay threshold (50% of VDD) and times the driver's own current:
 
 - the on value is the source current at the operating point, before the edge;
@@ -357,8 +395,8 @@ at the output delay threshold (50% of VDD) and times the driver's own current:
 - the point has settled when the current at its stop time is below 1% of the
   on value, and fails its deck by name otherwise.
 
-The stop time is the ramp end plus three times the expected delay from
-screening, and at least 0.5 ns. Disable points and the Z capacitance points
+The stop time is the ramp end plus the larger of 0.5 ns and three times the
+expected delay from screening. Disable points and the Z capacitance points
 hold Z with a source, so they go in decks of their own. The load takes no part
 while Z is held, so one load column is simulated and written to every load of
 the table. The transitions of a disable are written as a scalar 0, because a
@@ -438,7 +476,11 @@ capacitance, so ``tests/second.test`` checks both on ebufn_4 at tt:
 - The disable delays at slew 0.0531 ns against a deck of the test's own, in
   which a 10 pF capacitor set to 50% holds Z and the test reads the driver's
   current from the slope of its voltage. Both edges agree within the arcs
-  bound and differ from each other by more than it.
+  bound and differ from each other by more than it. A resistor pull to the
+  other rail, timed at a 0.1 V move and corrected for its own RC, cannot
+  serve. At 20 kohm it gave 70 ps against our 72 ps for 0 to Z but 19 ps
+  against 44 ps for 1 to Z, where the weak PMOS lets the level sag to
+  1.54 V, and at 50 kohm the correction alone was 25 ps.
 - The Z capacitance against the admittance of Z at 100 MHz with TE_B high, at
   17 biases over the swing, integrated by Simpson's rule. This gives 9.15 fF
   against our 8.17 fF, outside the 5% of the test, which stands on the
@@ -620,8 +662,13 @@ Limits of this version
   0.025 µm tall, which doubles the resistance to the gate of X13 (366 ohm
   against 174 ohm from the layout). It moves the TE_B tables by 0.25 ps at
   most.
-- ebufn_4 is held out of every written library, because signoff's arcs check
-  reads its load index in another way than OpenSTA does.
+- ebufn_4 is held out of every written library. Its kit median at tt is
+  10.6%, and signoff's arcs check reads its load index in another way than
+  OpenSTA does, so the merged libraries that Yosys maps and OpenSTA times in
+  CI hold no three-state cell. Yosys and OpenSTA read only its own held
+  library.
+- The enable delay depends on how long the driver has been off, and the
+  tables hold the value 1 ns after it was turned off.
 - A disable table is simulated at one load and is flat over the loads.
 - The Z capacitance of ebufn_4 is 11% below the quasi-static value of its
   second simulation.

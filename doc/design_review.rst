@@ -21,6 +21,12 @@ Rows 20 to 24 come from the second round of review, of the revised budget,
 scopes and decks, by one reviewer who saw only the requirements and the revised
 plan and recomputed its arithmetic.
 
+Rows 25 to 29 come from the review of the three-state characterisation of
+ebufn_4, by one reviewer who saw only the requirements, the plan and the
+characterisation note's section on three-state outputs, and who ran short
+ngspice and OpenSTA experiments on the kit's Liberty and our netlist. Rows 30
+and 31 were found by ``make three-state-full`` on the same work.
+
 Rows 13 to 15 come from a second reading of the plan. They were found by
 reading alone. The parts they touch are not built, so none of them could be
 simulated yet. Their fixes are written into the playback and corners method
@@ -331,7 +337,7 @@ notes, and each case stays open on the pending list until its part is built.
      - The full-scope report records the SHA-256 of every input its decks
        depend on, lib/ included. CI recomputes it and fails unless the pending
        list names the stale inputs.
-     - Not built yet; it stands on the pending list and comes with fa_1.
+     - Built with fa_1: ``make stale`` runs in CI, covered by ``stale.test``.
    * - 24
      - The drift baseline named its scope but not the scope's content, so a
        changed CI sample would read as drift, and the faults caught by drift
@@ -342,3 +348,76 @@ notes, and each case stays open on the pending list until its part is built.
        Each fault caught by drift must move its expected keys, and its narrow
        build without the patch must exit 0.
      - Not built yet; the drift comparator stands on the pending list.
+   * - 25
+     - signoff's reference check meets the kit's table at equal index, but our
+       Z index holds our 8.17 fF and the kit's its 5.20 fF. A model that
+       behaved exactly as the kit's would show a median error of 4.1% over
+       the Z tables and 18.5% on the A to Z rise_transition, and a writer
+       that offset the index by the kit's capacitance would score 0% while
+       OpenSTA read A to Z 15% slow.
+     - high
+     - A third form of the library, indexed by the external load plus the
+       kit's capacitance, is what signoff's reference check compares. The
+       library as written keeps our own capacitance, which OpenSTA adds.
+     - ``make held`` on ``build/kit``, where ebufn_4 misses at 10.6%, and
+       ``staged-three-state-opensta``, in which OpenSTA's lookup on the
+       written library of a fake three-state cell equals the external form
+       at the same load.
+   * - 26
+     - The note's stop rule read as an absolute floor of 0.5 ns, which would
+       stop a 1 to Z disable at ss_100C_1v60 (slew 0.282 ns) at 614 ps with
+       its current still at 1.17% of its on value.
+     - low
+     - The stop is the ramp end plus the larger of 0.5 ns and three times the
+       expected delay, as the deck builds it (990 ps for that point). The
+       note now says so.
+     - ``deck-disable-stop``, and the full scope at ss_100C_1v60, whose
+       disable points all settled.
+   * - 27
+     - ebufn_4 is held out of every written library, so the merged libraries
+       that CI maps and times hold no three-state pin, enable arc, disable
+       arc or Z capacitance.
+     - medium
+     - Kept: the cell misses the kit median, and a missed arc may not stand
+       on the pending list. Yosys maps and OpenSTA reads the held library of
+       ebufn_4 in CI (``balvane map``, signoff's liberty check in
+       ``make three-state``). Timed paths are not built.
+     - Per-cell mapping in ``make map`` and ``make three-state`` in CI; the
+       timed paths stand on the pending list.
+   * - 28
+     - OpenSTA adds a three-state output's rise_capacitance and
+       fall_capacitance by edge, so per-edge values of 7.97 fF and 8.37 fF
+       against one index offset of 8.17 fF would look cell_rise up 0.2 fF
+       light.
+     - low
+     - Only ``capacitance`` is written on a three-state output.
+     - ``staged-three-state-load``.
+   * - 29
+     - The plan's 7 kohm for a resistor pull that holds the driven level
+       within 10% is wrong: 7 kohm to VSS lets the high level sag to 1.10 V.
+       About 30 kohm is needed for the high level and 11 kohm for the low
+       level.
+     - low
+     - The note gives the measured figures. The conclusion against a resistor
+       pull stands.
+     - None needed.
+   * - 30
+     - An enable from an operating point with the driver off gave 85.2 ps at
+       ff_n40C_1v95 (falling, slew 10 ps, 2.83 fF) against 81.1 ps from
+       signoff's arcs check, which turns the driver off 2 ns before the
+       edge: 5.1% against a bound of 5%.
+     - high
+     - An enable point drives its level, turns the driver off and times the
+       edge 1 ns later, which agrees with signoff's sequence within 1% (81.7
+       ps). The note gives the delay against the time off.
+     - ``make three-state-full`` (signoff's arcs check on the external form
+       at three corners) and ``deck-point-enable``.
+   * - 31
+     - With the 1 ns prefix a fixed 1 mS pull left Z 0.14 V from the rail at
+       390 fF at ss_100C_1v60, and the enable came out 18% fast.
+     - high
+     - The pull grows with the load so that its RC stays under a tenth of
+       the time it is on, and an enable point fails unless Z lies within 1%
+       of VDD of the other rail when its edge starts.
+     - ``deck-point-enable``, ``deck-unsettled-enable`` and
+       ``make three-state-full``.

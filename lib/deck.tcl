@@ -10,6 +10,8 @@ namespace eval balvane::deck {
     variable settle_margin 3.0          ;# edge stop: ramp end plus this many delays and transitions
     variable settle_band 0.01           ;# settled output lies within this share of vdd from its rail
     variable pull_siemens 1e-3          ;# enable points hold their output at a rail with this
+    variable enable_prefix 1e-9         ;# an enable's edge comes this long after its driver was turned off
+    variable disable_ramp 20e-12        ;# which takes this ramp
     variable off_share 0.1              ;# a disable ends when the output current falls to this share
     variable off_settled 0.01           ;# and has settled below this share at the stop time
     variable least_on_current 1e-6      ;# an output current below this is no on value
@@ -114,6 +116,14 @@ proc balvane::deck::unsettled {point measures vdd} {
         return [format "point %s has not settled at its stop time: output current %.4g A, %.2f%% of its on value" \
             [dict get $point name] $last [expr {100.0 * abs($last / $on)}]]
     }
+    if {[dict get $point kind] eq "enable"} {
+        set other [expr {[dict get $point output_edge] eq "rise" ? 0.0 : $vdd}]
+        set start [dict get $measures start]
+        if {abs($start - $other) > $settle_band * $vdd} {
+            return [format "point %s did not start at the other rail: output %.4g V at its edge, %.2f%% of vdd from it" \
+                [dict get $point name] $start [expr {100.0 * abs($start - $other) / $vdd}]]
+        }
+    }
     set value [dict get $measures settle]
     set rail [expr {[dict get $point output_edge] eq "rise" ? $vdd : 0.0}]
     set distance [expr {abs($value - $rail)}]
@@ -162,13 +172,24 @@ proc balvane::deck::ThreeState {context} {
     return {}
 }
 
+# Start of the input edge of a point. An enable point first drives its
+# level, is turned off and has its output pulled to the other rail, and its
+# edge comes ENABLE_PREFIX later (see alters).
+proc balvane::deck::edge_start {point} {
+    variable ramp_start
+    variable enable_prefix
+    expr {[dict get $point kind] eq "enable" ? $enable_prefix + $ramp_start : $ramp_start}
+}
+
 # Control lines that set every input source and load for one point. In a
 # hold deck the three-state outputs are sources too: a disable point holds
 # its output at its delay threshold, an output capacitance point ramps it.
 proc balvane::deck::alters {context point ramp} {
     variable ramp_start
     variable pull_siemens
+    variable disable_ramp
     set vdd [dict get $context vdd]
+    set start [edge_start $point]
     set family [family $context $point]
     set sources [dict get $context inputs]
     if {$family eq "hold"} {
@@ -179,8 +200,12 @@ proc balvane::deck::alters {context point ramp} {
         if {$pin eq [dict get $point input]} {
             set edge [dict get $point input_edge]
             lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
-            set end [expr {$ramp_start + $ramp}]
-            set wave "0 [number $from] [number $ramp_start] [number $from] [number $end] [number $to] 1 [number $to]"
+            set end [expr {$start + $ramp}]
+            set wave "0 [number $from] [number $start] [number $from] [number $end] [number $to] 1 [number $to]"
+            if {[dict get $point kind] eq "enable"} {
+                set wave "0 [number $to] [number $ramp_start] [number $to] [number [expr {$ramp_start + $disable_ramp}]]\
+                    [number $from] [number $start] [number $from] [number $end] [number $to] 1 [number $to]"
+            }
         } elseif {$pin ni [dict get $context inputs]} {
             if {[dict get $point kind] ne "disable" || [dict get $point output] ne $pin} {
                 error "deck: point [dict get $point name] gives no level for output $pin"
@@ -204,20 +229,29 @@ proc balvane::deck::alters {context point ramp} {
         lappend lines "alter Cload_$pin = [number [dict get $point load]]"
     }
 
-    # An enable starts from the other rail, held there by a pull that lets go
-    # before the input ramp starts, so the output floats into the edge.
+    # An enable drives its level, is turned off, and has its output pulled to
+    # the other rail by a pull that lets go before the edge, so the output
+    # floats into it. The node inside the output stack keeps charging below
+    # threshold while the driver is off, so the edge would come slower after
+    # a long time off (an operating point with the driver off is the limit).
     if {$family eq "drive"} {
         foreach pin [ThreeState $context] {
-            set conductance 0
+            set wave "0 0 1 0"
             set rail 0
-            if {[dict exists $point pull] && [dict get $point output] eq $pin} {
-                set conductance $pull_siemens
-                set rail [dict get {low 0 high 1} [dict get $point pull]]
+            if {[dict get $point kind] eq "enable" && [dict get $point output] eq $pin} {
+                set rail [expr {[dict get $point output_edge] eq "rise" ? 0 : 1}]
+                set on [expr {$ramp_start + $disable_ramp + $ramp_start}]
+                set full [expr {$on + $ramp_start / 2.0}]
+                set release [expr {$start - $ramp_start}]
+                set released [expr {$start - $ramp_start / 2.0}]
+
+                # A heavy load needs a stronger pull to reach the rail: its
+                # RC stays under a tenth of the time the pull is on
+                set conductance [expr {max($pull_siemens, 10.0 * [dict get $point load] / ($release - $full))}]
+                set wave "0 0 [number $on] 0 [number $full] [number $conductance]\
+                    [number $release] [number $conductance] [number $released] 0 1 0"
             }
-            set release [expr {$ramp_start / 4.0}]
-            set released [expr {$ramp_start / 2.0}]
-            lappend lines "alter @Vpull_$pin\[pwl\] = \[ 0 [number $conductance] [number $release]\
-                [number $conductance] [number $released] 0 1 0 \]"
+            lappend lines "alter @Vpull_$pin\[pwl\] = \[ $wave \]"
             lappend lines "alter @Vrail_$pin\[pwl\] = \[ 0 [number [expr {$rail * $vdd}]] 1 [number [expr {$rail * $vdd}]] \]"
         }
     }
@@ -234,6 +268,7 @@ proc balvane::deck::point_text {context point} {
     variable steps
     variable edge_steps
     variable screen_steps
+    variable ramp_start
     set name [dict get $point name]
     if {![regexp {^[A-Za-z0-9_.:/+-]+$} $name]} {
         error "deck: point name '$name' is not a plain word"
@@ -261,13 +296,13 @@ proc balvane::deck::point_text {context point} {
         # A slow ramp on a light load gives a sharp output edge late in a
         # long run, so the step also follows the expected transition.
         lassign [dict get $point expected] delay transition
-        set stop [edge_stop $ramp $delay $transition]
+        set stop [expr {[edge_stop $ramp $delay $transition] + [edge_start $point] - $ramp_start}]
         set step [expr {$stop / [dict get $counts steps]}]
         if {[dict get $counts edge_steps] > 0} {
             set step [expr {min($step, $transition / [dict get $counts edge_steps])}]
         }
     } else {
-        set stop [stop_time $ramp [dict get $point load] [dict get $point max_load]]
+        set stop [expr {[stop_time $ramp [dict get $point load] [dict get $point max_load]] + [edge_start $point] - $ramp_start}]
         set step [expr {$stop / $screen_steps}]
     }
     set map [list @POINT@ $name @ALTERS@ [alters $context $point $ramp] \
@@ -275,7 +310,7 @@ proc balvane::deck::point_text {context point} {
         @INPUT@ [dict get $point input]]
 
     switch -- [dict get $point kind] {
-        timing {
+        timing - enable {
             set output_edge [dict get $point output_edge]
             check_edge $output_edge
             set levels [levels [dict get $context thresholds] [dict get $context vdd] $input_edge $output_edge]
@@ -284,8 +319,9 @@ proc balvane::deck::point_text {context point} {
                 @INPUT_LEVEL@ [number [dict get $levels input]] \
                 @OUTPUT_LEVEL@ [number [dict get $levels output]] \
                 @SLEW_FROM@ [number [dict get $levels slew_from]] \
-                @SLEW_TO@ [number [dict get $levels slew_to]]
-            return [string map $map [template timing_point.sp]]
+                @SLEW_TO@ [number [dict get $levels slew_to]] \
+                @EDGE_START@ [number [edge_start $point]]
+            return [string map $map [template [dict get $point kind]_point.sp]]
         }
         disable {
             variable off_share
@@ -313,6 +349,7 @@ proc balvane::deck::point_text {context point} {
 proc balvane::deck::measures {kind} {
     switch -- $kind {
         timing { return {delay transition settle} }
+        enable { return {delay transition settle start} }
         disable { return {on edge off delay settle} }
         capacitance { return {charge} }
     }

@@ -78,15 +78,7 @@ proc balvane::flow::kit_external {tables kit_cell output three_state label} {
     if {$output ni $three_state} {
         return $tables
     }
-    set own ""
-    foreach pin [balvane::liberty::children $kit_cell pin group] {
-        if {[lindex [dict get $pin args] 0] eq $output} {
-            set own [balvane::liberty::attribute $pin capacitance "$label, kit pin $output"]
-        }
-    }
-    if {$own eq "" || ![string is double -strict $own] || $own <= 0} {
-        error "$label: the kit gives three-state output $output no capacitance"
-    }
+    set own [kit_capacitance $kit_cell $output $label]
     dict map {table content} $tables {
         dict set content loads [lmap load [dict get $content loads] {
             set external [expr {$load - $own}]
@@ -97,6 +89,20 @@ proc balvane::flow::kit_external {tables kit_cell output three_state label} {
         }]
         set content
     }
+}
+
+# Capacitance of a three-state output pin in the kit, in library units
+proc balvane::flow::kit_capacitance {kit_cell output label} {
+    set own ""
+    foreach pin [balvane::liberty::children $kit_cell pin group] {
+        if {[lindex [dict get $pin args] 0] eq $output} {
+            set own [balvane::liberty::attribute $pin capacitance "$label, kit pin $output"]
+        }
+    }
+    if {$own eq "" || ![string is double -strict $own] || $own <= 0} {
+        error "$label: the kit gives three-state output $output no capacitance"
+    }
+    return $own
 }
 
 proc balvane::flow::same_grid {tables first second label} {
@@ -137,7 +143,7 @@ proc balvane::flow::timing_point {name group edge state slew load max_load units
         max_load [expr {$max_load * [dict get $units capacitance]}] state $state]
     switch -- [balvane::arcs::type $group] {
         three_state_enable {
-            dict set point pull [expr {$output_edge eq "rise" ? "low" : "high"}]
+            dict set point kind enable
         }
         three_state_disable {
             dict set point kind disable
@@ -283,9 +289,14 @@ proc balvane::flow::cell_job {corner_name corner cell cell_spec netlist {grids "
         }
     }
 
+    set kit_own [dict create]
+    foreach pin [dict keys $three_state] {
+        dict set kit_own $pin [kit_capacitance $kit_cell $pin $label]
+    }
+
     return [dict create label $label context $context header $header thresholds $thresholds units $units \
         layout $layout capacitance $capacitance capacitance_points $capacitance_points \
-        output_points $output_points cell_spec $cell_spec]
+        output_points $output_points kit_own $kit_own cell_spec $cell_spec]
 }
 
 # Capacitance of a three-state output in library units, from its points in
@@ -506,7 +517,10 @@ proc balvane::flow::load_columns {group loads} {
 
 # Turn parsed measures into the cell dict of the Liberty writer. PLAN gives
 # the states that fill each table (see grid_fill); by default every state.
-proc balvane::flow::cell_data {job results area {plan ""} {external 0}} {
+proc balvane::flow::cell_data {job results area {plan ""} {form own}} {
+    if {$form ni {own external kit}} {
+        error "cell_data: form '$form' is none of own, external and kit"
+    }
     variable tables
     set label [dict get $job label]
     set vdd [dict get $job context vdd]
@@ -544,9 +558,16 @@ proc balvane::flow::cell_data {job results area {plan ""} {external 0}} {
         set grid [dict get $item grid]
         set index [dict get $item index]
         set disable [expr {[balvane::arcs::type $group] eq "three_state_disable"}]
+        # The index of a three-state output is its external load plus its own
+        # capacitance (form own), the kit's capacitance (form kit) or nothing
+        # (form external)
         set own 0.0
-        if {!$external && [dict exists $outputs [dict get $group output] capacitance]} {
-            set own [dict get $outputs [dict get $group output] capacitance]
+        set output [dict get $group output]
+        if {[dict exists $outputs $output capacitance]} {
+            switch -- $form {
+                own { set own [dict get $outputs $output capacitance] }
+                kit { set own [dict get $job kit_own $output] }
+            }
         }
         set timing [dict create related_pin [dict get $group input] \
             timing_sense [dict get $group sense] timing_type [balvane::arcs::type $group] tables [dict create]]
@@ -804,7 +825,7 @@ proc balvane::flow::Deliver {deck_name output from_cache} {
             [dict get $output exit_code] [dict get $deck expected] $label]
         set unsettled {}
         foreach point [dict get $deck points] {
-            if {[dict get $point kind] in {timing disable}} {
+            if {[dict get $point kind] in {timing enable disable}} {
                 set reason [balvane::deck::unsettled $point \
                     [dict get $parsed [dict get $point name]] [dict get $job context vdd]]
                 if {$reason ne ""} {
@@ -910,7 +931,7 @@ proc balvane::flow::characterise {args} {
 
     set written {}
     set held_paths {}
-    set external_paths {}
+    set forms {}
     set screening {}
     dict for {name item} $items {
         lassign [split $name /] corner_name cell
@@ -941,21 +962,24 @@ proc balvane::flow::characterise {args} {
             lappend written $path
         }
         file delete [file join $build lib $corner_name $cell.lib] [file join $build held $corner_name $cell.lib] \
-            [file join $build external $corner_name $cell.lib]
+            [file join $build external $corner_name $cell.lib] [file join $build kit $corner_name $cell.lib]
         set conditions [dict create name $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp]]
         balvane::liberty::write_cell_library $path [dict get $job header] $conditions $data
 
-        # Signoff's arcs check loads the index as the external load, so a
-        # three-state cell is also written with that index for it to judge
+        # signoff's arcs check loads the index as the external load, and its
+        # reference check meets the kit's table at equal index, so a
+        # three-state cell is also written in both of those forms
         if {[llength [dict get $job context three_state]]} {
-            set path [file join $build external $corner_name $cell.lib]
-            lappend external_paths $path
-            balvane::liberty::write_cell_library $path [dict get $job header] $conditions \
-                [cell_data $job [dict get $outcome $name results] [dict get $data area] \
-                    [dict get $outcome $name plan] 1]
+            foreach form {external kit} {
+                set path [file join $build $form $corner_name $cell.lib]
+                lappend forms $path
+                balvane::liberty::write_cell_library $path [dict get $job header] $conditions \
+                    [cell_data $job [dict get $outcome $name results] [dict get $data area] \
+                        [dict get $outcome $name plan] $form]
+            }
         }
     }
-    return [dict create written $written held $held_paths external $external_paths \
+    return [dict create written $written held $held_paths forms $forms \
         screening $screening decks [dict get $totals decks] \
         simulated [dict get $totals ran] points [dict get $totals points] \
         seconds [dict get $totals seconds] core_seconds [dict get $totals core_seconds]]

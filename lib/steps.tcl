@@ -134,7 +134,7 @@ proc balvane::steps::run {args} {
                 cost [expr {[llength $points] * $count}]]
             dict set expected $deck_name [dict create]
             foreach point $points {
-                dict set expected $deck_name [dict get $point name] [balvane::deck::measures timing]
+                dict set expected $deck_name [dict get $point name] [balvane::deck::measures [dict get $point kind]]
             }
         }
     }

@@ -181,6 +181,57 @@ tran 7.095e-12 7.095e-09
 meas tran charge integ i(VB) from=2e-11 to=9.5e-11
 }
 
+# THREE-STATE OUTPUT
+
+# X of the fake AND is taken as a three-state output here. The output
+# thresholds differ by edge, so the hold level shows which edge was used.
+set three_state [dict merge $context [dict create three_state X]]
+
+test deck-family {points that hold a three-state output go in hold decks, the rest in drive decks} -body {
+    list [balvane::deck::family $three_state [point kind disable]] \
+        [balvane::deck::family $three_state [point kind capacitance input X]] \
+        [balvane::deck::family $three_state [point kind capacitance input A]] \
+        [balvane::deck::family $three_state [point kind enable]] \
+        [balvane::deck::family $context [point kind capacitance input X]] \
+        [failure {balvane::deck::cell_deck $three_state [list [point] [point kind disable name d]]}]
+} -result {hold hold drive drive drive {deck: fake_and2 mixes points that hold an output with points that load it}}
+
+# An enable's pull is 1 mS at light loads, and at 100 fF it grows to keep its
+# RC under a tenth of the 0.93 ns that it is on (1.075 mS)
+test deck-point-enable {an enable point drives its level, turns off, is pulled to the other rail and let go before its edge} -body {
+    list [lsearch -all -inline [split [balvane::deck::point_text $three_state [point kind enable]] \n] {alter *}] \
+        [lsearch -all -inline [split [balvane::deck::point_text $three_state [point kind enable output_edge fall]] \n] *rail_X*] \
+        [lsearch -all -inline [split [balvane::deck::point_text $three_state [point kind enable load 100e-15]] \n] *pull_X*] \
+        [lsearch -all -inline [split [balvane::deck::point_text $three_state [point]] \n] *pull_X*] \
+        [lsearch -all -inline [split [balvane::deck::point_text $three_state [point kind enable]] \n] {meas tran start*}]
+} -result {{{alter @VA[pwl] = [ 0 1.8 2e-11 1.8 4e-11 0 1.02e-09 0 1.12e-09 1.8 1 1.8 ]} {alter @VB[pwl] = [ 0 1.8 1 1.8 ]}\
+    {alter Cload_X = 1e-14} {alter @Vpull_X[pwl] = [ 0 0 6e-11 0 7e-11 0.001 1e-09 0.001 1.01e-09 0 1 0 ]}\
+    {alter @Vrail_X[pwl] = [ 0 0 1 0 ]}} {{alter @Vrail_X[pwl] = [ 0 1.8 1 1.8 ]}}\
+    {{alter @Vpull_X[pwl] = [ 0 0 6e-11 0 7e-11 0.00107527 1e-09 0.00107527 1.01e-09 0 1 0 ]}}\
+    {{alter @Vpull_X[pwl] = [ 0 0 1 0 ]}} {{meas tran start find v(X) at=1.02e-09}}}
+
+# The rail band is 1% of vdd: 18 mV at 1.8 V
+test deck-unsettled-enable {an enable that starts just inside the band of the other rail passes, just outside fails} -body {
+    set rise [point kind enable name e.rise]
+    set fall [point kind enable name e.fall output_edge fall]
+    list [balvane::deck::unsettled $rise {start 0.0179 settle 1.8} 1.8] \
+        [balvane::deck::unsettled $rise {start 0.0181 settle 1.8} 1.8] \
+        [balvane::deck::unsettled $fall {start 1.7821 settle 0} 1.8] \
+        [balvane::deck::unsettled $fall {start 1.7819 settle 0} 1.8] \
+        [balvane::deck::unsettled $rise {start 0 settle 1.7} 1.8]
+} -result {{} {point e.rise did not start at the other rail: output 0.0181 V at its edge, 1.01% of vdd from it}\
+    {} {point e.fall did not start at the other rail: output 1.782 V at its edge, 1.01% of vdd from it}\
+    {point e.rise has not settled at its stop time: output 1.7 V, 5.56% of vdd from its rail}}
+
+test deck-point-disable {a disable point holds its output at the delay threshold of the level it leaves} -body {
+    set rise [balvane::deck::point_text $three_state [point kind disable name d.rise expected {0.1e-9}]]
+    set fall [balvane::deck::point_text $three_state [point kind disable name d.fall output_edge fall expected {0.1e-9}]]
+    list [lsearch -all -inline [split $rise \n] *VX*] [lsearch -all -inline [split $fall \n] *VX*] \
+        [lsearch -all -inline [split $rise \n] {tran *}] [lsearch -all -inline [split $rise \n] {meas tran edge *}]
+} -result {{{alter @VX[pwl] = [ 0 0.81 1 0.81 ]} {let on = i(VX)[0]} {meas tran off when i(VX)=threshold cross=1} {let settle = i(VX)[length(time)-1]}}\
+    {{alter @VX[pwl] = [ 0 0.99 1 0.99 ]} {let on = i(VX)[0]} {meas tran off when i(VX)=threshold cross=1} {let settle = i(VX)[length(time)-1]}}\
+    {{tran 1.24e-12 6.2e-10}} {{meas tran edge when v(A)=0.72 rise=1}}}
+
 test deck-bad-edge {an edge that is neither rise nor fall} -body {
     list [failure {balvane::deck::point_text $context [point input_edge up]}] \
         [failure {balvane::deck::point_text $context [point output_edge Fall]}]

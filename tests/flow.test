@@ -109,6 +109,61 @@ test flow-kit-grid-missing {no kit group for the arc, and a three-state group is
         [failure {balvane::flow::kit_grid $kit_groups {input E output Z sense positive_unate} fake}]
 } -result {{fake: the kit has no combinational timing group B to X} {fake: the kit has no combinational timing group E to Z}}
 
+test flow-kit-grid-type {a disable group takes the kit's disable grid} -body {
+    balvane::flow::kit_grid $kit_groups {input E output Z sense positive_unate type three_state_disable} fake
+} -result disable
+
+# The kit's Z index holds its own 2 fF, so the external loads are 3 fF and
+# 48 fF; an index at or below the pin's capacitance, or a pin with none, fails.
+proc kit_pin {capacitance} {
+    set attributes {}
+    if {$capacitance ne ""} {
+        lappend attributes [dict create kind simple name capacitance value $capacitance]
+    }
+    dict create kind group name cell args fake children [list \
+        [dict create kind group name pin args Z children $attributes]]
+}
+
+test flow-kit-external {a three-state output's kit loads lose the pin's own capacitance, other outputs keep theirs} -body {
+    set tables [dict create cell_rise [dict create template t slews {0.01 0.1} loads {0.005 0.05}]]
+    list [balvane::flow::kit_external $tables [kit_pin 0.002] Z {Z} fake] \
+        [balvane::flow::kit_external $tables [kit_pin 0.002] X {Z} fake] \
+        [failure {balvane::flow::kit_external $tables [kit_pin 0.005] Z {Z} fake}] \
+        [failure {balvane::flow::kit_external $tables [kit_pin ""] Z {Z} fake}]
+} -result {{cell_rise {template t slews {0.01 0.1} loads {0.003 0.048}}}\
+    {cell_rise {template t slews {0.01 0.1} loads {0.005 0.05}}}\
+    {fake: the kit's cell_rise load index 0.005 is not above its Z capacitance 0.005}\
+    {fake, kit pin Z: attribute capacitance is missing}}
+
+# Charges over 1.8 V: state 0 gives 7.2 fF rising and 9 fF falling, state 1
+# gives 9 fF rising and 5.4 fF falling, so the pin takes 9 fF for each edge.
+proc output_job {} {
+    set points {}
+    foreach state {0 1} {
+        foreach edge {rise fall} {
+            lappend points [dict create name cap.Z.s$state.$edge kind capacitance input Z input_edge $edge]
+        }
+    }
+    dict create label "fake at tt" context [dict create vdd 1.8] units [dict create capacitance 1e-12] \
+        output_points $points
+}
+
+test flow-output-capacitance {the larger state of each edge, in both orders, and their mean} -body {
+    set results [dict create cap.Z.s0.rise {charge -12.96e-15} cap.Z.s0.fall {charge 16.2e-15} \
+        cap.Z.s1.rise {charge -16.2e-15} cap.Z.s1.fall {charge 9.72e-15}]
+    dict map {key value} [balvane::flow::output_capacitance [output_job] $results Z] {format %.4g $value}
+} -result {rise 0.009 fall 0.009 capacitance 0.009}
+
+test flow-output-capacitance-bad {a charge of the wrong sign, a missing point and another pin} -body {
+    set results [dict create cap.Z.s0.rise {charge 12.96e-15} cap.Z.s0.fall {charge 16.2e-15} \
+        cap.Z.s1.rise {charge -16.2e-15} cap.Z.s1.fall {charge 9.72e-15}]
+    set short [dict remove [dict replace $results cap.Z.s0.rise {charge -12.96e-15}] cap.Z.s1.fall]
+    list [failure {balvane::flow::output_capacitance [output_job] $results Z}] \
+        [failure {balvane::flow::output_capacitance [output_job] $short Z}] \
+        [balvane::flow::output_capacitance [output_job] $results X]
+} -result {{fake at tt: output Z draws a charge of 12.96e-15 C on a rise edge with its driver off, of the wrong sign}\
+    {fake at tt: point cap.Z.s1.fall is missing from the results} {}}
+
 test flow-same-grid {a transition table on another grid than its delay table fails} -body {
     set other $grid
     dict set other rise_transition loads {0.001 0.06}

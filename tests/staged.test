@@ -298,7 +298,7 @@ test staged-unsettled {a point that stops after 4.5 tau fails its deck by name} 
 # linearly as TE_B rises: the pull-up's reaches 10% at 1.62 V and the
 # pull-down's at 1.08 V. With Z held at 0.9 V a disable therefore ends 0.4
 # (1 to Z) and 0.1 (0 to Z) of the ramp after TE_B crosses 0.9 V. Z has
-# 2 fF of its own, as the fake kit says.
+# 3 fF of its own, where the fake kit says 2 fF.
 proc ebufn_groups {data} {
     set groups [dict create]
     foreach timing [dict get $data outputs Z timing] {
@@ -350,10 +350,44 @@ test staged-three-state-load {Z gets its own capacitance, and the index holds it
     set external [dict get [lindex [dict get $job layout] 0] grid cell_rise loads]
     set own [dict get $data outputs Z capacitance]
     set tables [dict get [ebufn_groups $data] combinational]
-    list [near $own 0.002 1.0] $external \
+    list [near $own 0.003 1.0] $external \
         [lmap load [dict get $tables cell_rise loads] base $external {near $load [expr {$base + $own}] 0.01}] \
         [dict get $data outputs Z three_state]
 } -result {ok {0.005 0.05} {ok ok} TE_B}
+
+# OpenSTA adds Z's own capacitance to the load that it looks up, so at an
+# external load of 20 fF it must read the table at the written index of
+# 20 fF plus Z's capacitance, which is the simulated value at 20 fF
+test staged-three-state-opensta {OpenSTA's lookup on the written library equals the table at the external load} -body {
+    set data [dict get $ebufn_data rise_fast]
+    set job [balvane::flow::cell_job tt_025C_1v80 $corner fake_ebufn [dict get $cells fake_ebufn] \
+        [file join $cases fake_ebufn_rise_fast.spice]]
+    set folder [file join $scratch opensta]
+    file mkdir $folder
+    balvane::liberty::write_cell_library [file join $folder own.lib] [dict get $job header] \
+        [dict create name tt_025C_1v80 vdd 1.8 temp 25] $data
+    set channel [open [file join $folder t.v] w]
+    puts $channel "module t (input a, input te, output z);\n    fake_ebufn u1 (.A(a), .TE_B(te), .Z(z));\nendmodule"
+    close $channel
+    set channel [open [file join $folder t.tcl] w]
+    puts $channel "read_liberty [file join $folder own.lib]\nread_verilog [file join $folder t.v]\nlink_design t
+set_load 0.02 \[get_ports z\]\nset_input_transition 0.05 \[all_inputs\]
+report_dcalc -from u1/A -to u1/Z -digits 6"
+    close $channel
+    set report [exec sta -no_splash -exit [file join $folder t.tcl] 2>@1]
+    set looked_up [lmap {- value} [regexp -all -inline {Table value = (\S+)} $report] {set value}]
+    set own [dict get $data outputs Z capacitance]
+    set expected {}
+    foreach table {cell_rise rise_transition cell_fall fall_transition} {
+        set content [dict get [ebufn_groups $data] combinational $table]
+        set external [lmap load [dict get $content loads] {expr {$load - $own}}]
+        lappend expected [balvane::interp::bilinear [dict get $content slews] $external \
+            [dict get $content values] 0.05 0.02]
+    }
+    list [llength $looked_up] [lmap value $looked_up reference $expected {
+        expr {abs($value - $reference) <= 2e-6 ? "same" : "$value against $reference"}
+    }]
+} -result {4 {same same same same}}
 
 proc disable_run {variant build} {
     set job [balvane::flow::cell_job tt_025C_1v80 $::corner fake_ebufn [dict get $::cells fake_ebufn] \

@@ -1,7 +1,7 @@
 .subckt fake_ebufn A TE_B VGND VNB VPB VPWR Z
 CA A VGND 1f
 CT TE_B VGND 2f
-CZ Z VGND 2f
+CZ Z VGND 3f
 RZ Z VGND 1e9
 * The pull-up turns on as TE_B falls from vdd, the pull-down only below
 * 1.2 V, so each disable has its own delay: 0.1 and 0.4 of the ramp.

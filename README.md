@@ -40,7 +40,7 @@ The spec files are Tcl scripts read in a safe interpreter. An unknown command, a
 |---|---|
 | build/lib/CORNER/CELL.lib | one library per cell and corner |
 | build/held/CORNER/CELL.lib | a cell and corner that the pending list holds out of the library, written but neither merged nor signed off |
-| build/external/CORNER/CELL.lib | a cell with a three-state output, its tables indexed by the external load for signoff's arcs check |
+| build/external/CORNER/CELL.lib, build/kit/CORNER/CELL.lib | a cell with a three-state output, its tables indexed by the external load for signoff's arcs check, and by the external load plus the kit's pin capacitance for its reference check |
 | build/lib/balvane_CORNER.lib | the cell libraries of a corner, joined by `balvane merge` |
 | samples/CELL.lib | the tt libraries, committed by `make samples` (generated) |
 | samples/held/CELL.lib | the tt libraries that the pending list holds out, committed by `make samples-held` after the full scope (generated), which `[[rebuilt]]` holds steady in signoff/tt.toml (ebufn_4, mux2_2 and a21oi_1) and signoff/full.toml (all four) |
@@ -50,7 +50,7 @@ The spec files are Tcl scripts read in a safe interpreter. An unknown command, a
 
 Thresholds, units, derate, operating conditions, supply voltages, table templates and the driver waveform are copied from the header of the shipped hd Liberty of the corner. Every table starts from the index values of the shipped table. `make refine` adds index values where bilinear interpolation between them would miss the arcs bound, and writes them to spec/grids/CORNER/CELL.tcl (generated, committed), which every run then uses. doc/characterisation.rst describes the method. Decks and their ngspice output are cached under build/cache, keyed by the SHA-256 of the deck, of every file it includes, of the ngspice version and binary and of the options. `BALVANE_JOBS` or `-workers N` sets the number of ngspice runs at once (default: all cores), and `-deck_points N` the largest deck (default 200 points). Side states are screened at the corners and the centre of each grid, and each point stops after its own edge. `characterise` and `refine` print a progress line on standard error after every deck. `make full CELL=sky130_fd_sc_hd__fa_1` characterises one cell at every corner of the full scope, `BUILD=DIR` puts the run and its cache in another folder, and `make refine CELL=...` refines the grids of one cell and replaces its rows in reports/grid_refinement.md.
 
-ebufn_4 has an enable and a disable group from TE_B beside its data group from A, and Z carries `three_state` and its capacitance with the driver off. The load index of Z's tables is the total capacitance of the net as OpenSTA computes it, which includes the pin's own capacitance, as in the kit's tables. signoff's arcs check reads the index as the external load instead, so ebufn_4 is held out of the written libraries by a pending row that starts with `tool:`. `make three-state`, which CI runs, passes signoff's logic, liberty and reference checks on the held tt library and its arcs check on build/external, where the same tables are indexed by the external load. The disable delay is timed on the driver's own current with Z held at 50% of VDD (doc/characterisation.rst, Three-state outputs).
+ebufn_4 has an enable and a disable group from TE_B beside its data group from A, and Z carries `three_state` and its capacitance with the driver off. The load index of Z's tables is the total capacitance of the net as OpenSTA computes it, which includes the pin's own capacitance, as in the kit's tables. signoff's arcs check reads the index as the external load instead, and its reference check meets the kit's table at equal index although our Z capacitance is not the kit's, so each gets a form of the library with its own index. ebufn_4 misses the kit median at tt and is held out of the written libraries. `make three-state`, which CI runs, must pass signoff's logic and liberty checks on the held tt library and its arcs check on build/external, and `make held` compares build/kit with the kit. The disable delay is timed on the driver's own current with Z held at 50% of VDD (doc/characterisation.rst, Three-state outputs).
 
 ## Mapping
 

@@ -1,6 +1,6 @@
 # Characterisation at tt_025C_1v80
 
-The four cells of the ci scope are buf_8, clkinv_8, mux2_2 and a21oi_1. The tables use the refined grids of spec/grids/tt_025C_1v80 from `make refine` on commit fb2a895 (reports, grid refinement), which left the grids of buf_8 and clkinv_8 unchanged. Side states are screened at the corners and the centre of each grid, and each point stops after its own edge (doc, characterisation). The runs named below are these:
+The five cells of the ci scope are buf_8, ebufn_4, clkinv_8, mux2_2 and a21oi_1. The tables use the refined grids of spec/grids/tt_025C_1v80 from `make refine` on commit fb2a895 (reports, grid refinement), which left the grids of buf_8 and clkinv_8 unchanged. Side states are screened at the corners and the centre of each grid, and each point stops after its own edge (doc, characterisation). The runs named below are these:
 
 | run | commit | machine |
 |---|---|---|
@@ -12,6 +12,8 @@ The four cells of the ci scope are buf_8, clkinv_8, mux2_2 and a21oi_1. The tabl
 | full: `make full FLAGS="-workers 6"` in the working folder, five cells with the tt tables of the four ci cells cached | 20a7afe | `taskset -c 2-7` |
 | held-full: `make held-full` on the held libraries of run full | 20a7afe | |
 | two-core: `make full CELL=sky130_fd_sc_hd__fa_1 BUILD=build_two FLAGS="-workers 2"`, empty cache | 20a7afe | `taskset -c 0,1`, while runs full, held-full and `make refine` used the other six cores |
+| ci-ebufn: `make ci FLAGS="-workers 6"` in the working folder, five cells, empty cache, with the first enable method (doc, design review, row 30) | working tree of 6a08b09 | `taskset -c 0-5` |
+| held-ebufn: `make held` and `make three-state` on the tt libraries of `make signoff-full` | see the full-scope sign-off | `taskset -c 0-5` |
 | CI: `.ci/run` in a fresh clone, empty HOME, `taskset -c 0,1` | see the end | two cores |
 
 ## Kit comparison
@@ -47,6 +49,43 @@ These two come from the signoff run, which ended in `SIGNOFF OPEN full` with onl
 | sky130_fd_sc_hd__a21oi_1 | all tables | 588 | 13.1% |
 
 signoff's own median over every entry of the two held cells, refined points included, is 12.6% (3,084 entries, mux2_2 furthest at 13.1%). Our rising tables are 14% to 21% slower than the kit's, and the falling delays are within 8%. The same netlists with the libs.tech/ngspice models came within 5.6% (reports, extraction), so the distance lies mostly in the combined model library.
+
+## ebufn_4
+
+ebufn_4 is in the ci scope. Its grids come from `make refine CELL=sky130_fd_sc_hd__ebufn_4` on the working tree of the commit that built it, which left every group within 0.50 of the arcs bound (reports, grid refinement). Z's load index is the total capacitance of the net as OpenSTA looks it up, the kit's external loads plus our Z capacitance with the driver off, 8.17 fF against the kit's 5.20 fF (doc, characterisation, Three-state outputs). The cell misses the kit median and is held out of the tt library by the row `tt:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present`. It would stay out for signoff's arcs check alone, which reads the index as the external load. In run held-ebufn the library as written passed signoff's logic and liberty checks, and the same tables indexed by the external load passed its arcs check, 18 of 18 items at tt and 54 of 54 at the three corners (reports, full-scope sign-off).
+
+The medians of the data and enable groups are signoff's reference table on the kit form of the library, whose index holds the kit's 5.2039 fF, so that each of our entries meets the kit's at the same slew and external load. They come from `make held` in run held-ebufn and count the kit's own points. The disable tables are outside signoff's reference check and come from `tclsh bin/balvane kit-disable`, which compares each kit entry with our delay at its slew and fails when their pooled median exceeds 10%.
+
+| group | table | entries | median error |
+|---|---|---|---|
+| A to Z | cell_rise | 49 | 1.4% |
+| A to Z | cell_fall | 49 | 14.1% |
+| A to Z | rise_transition | 49 | 3.1% |
+| A to Z | fall_transition | 49 | 13.5% |
+| TE_B to Z, three_state_enable | cell_rise | 49 | 3.9% |
+| TE_B to Z, three_state_enable | cell_fall | 49 | 14.4% |
+| TE_B to Z, three_state_enable | rise_transition | 49 | 5.7% |
+| TE_B to Z, three_state_enable | fall_transition | 49 | 14.7% |
+| data and enable | all tables | 392 | 10.6% |
+| TE_B to Z, three_state_disable | cell_rise (0 to Z) | 49 | 11.7% |
+| TE_B to Z, three_state_disable | cell_fall (1 to Z) | 49 | 5.6% |
+| TE_B to Z, three_state_disable | both tables | 98 | 8.7% |
+
+Every falling table is about 14% slower than the kit's, and the rising ones are within 6%. The extraction study found the same split on the A to Z tables (reports, extraction), where the libs.tech/ngspice models brought them within 4.6%.
+
+The disable delays beside the kit's (ps). Ours is flat over the loads, and the kit's is given from the least to the greatest over its loads.
+
+| slew (ns) | 0 to Z, ours | 0 to Z, kit | 1 to Z, ours | 1 to Z, kit |
+|---|---|---|---|---|
+| 0.01 | 56.6 | 47.6 to 47.8 | 37.6 | 41.4 to 42.1 |
+| 0.0230506 | 61.2 | 53.0 | 38.7 | 41.0 |
+| 0.0531329 | 72.2 | 64.1 | 44.2 | 41.3 to 42.9 |
+| 0.122474 | 93.7 | 83.8 to 83.9 | 38.7 | 34.2 to 38.1 |
+| 0.282311 | 117.4 | 108.6 to 108.7 | 22.8 | 17.2 to 24.0 |
+| 0.650743 | 137.1 | 135.2 to 135.9 | -6.3 | -16.8 to -4.9 |
+| 1.5 | 138.8 | 152.0 | -70.9 | -94.4 to -70.5 |
+
+Our 0 to Z disable is 8 ps to 10 ps slower than the kit's up to 0.28 ns and 13 ps faster at 1.5 ns, and our 1 to Z lies within 4 ps of the kit's range at every slew.
 
 ## fa_1
 
