@@ -621,11 +621,11 @@ characterisation report), which is about 1.8 times the cost on an idle core.
      - 904
      - 0.10
      - 106
-   * - ebufn_4 (six decks at once, run ci-ebufn of the characterisation report)
+   * - ebufn_4 (two decks at once, the CI run on 4f8f182)
      - 38
      - 376
      - 0.31
-     - 148
+     - 143
    * - fa_1 (full scope only, six decks at once, 20a7afe)
      - 186
      - 1,983
@@ -636,7 +636,8 @@ The four cells take 3,022 points and about 13 core-minutes, against the
 plan's 30 core-minutes for five. ebufn_4 adds 414 points and about 2.5
 core-minutes, because its enable and disable tables each take one state and a
 disable table one load column. The ci scope of five cells took 3,436 points
-and 932 core-seconds with six decks at once. Before this change the same tables would
+and 846 core-seconds, and ``.ci/run`` 542 s on two cores (characterisation
+report, CI wall time). Before this change the same tables would
 have taken about 22 core-minutes, because every side state filled the whole
 grid and every point ran a long stop at 1,000 steps. The full scope of the
 four cells at three corners took 11,124 points and 55 core-minutes, and 8

@@ -132,20 +132,18 @@ OpenSTA's 0.169568 ns. The same sum on the rising edges gives 0.143588 ns,
 Results
 -------
 
-ebufn_4 is not characterised yet, so no corner writes its library, and the
-sampled and adder designs, which need it for their ``e`` output, cannot map
-at any corner until it is. ``tests/map.test`` shows this at tt on the
-committed samples, where the sampled design fails naming ebufn_4, mux2_2 and
-a21oi_1. On the test library of the same file the sampled design maps, and
-its longest path runs from s to e through mux2_2, a21oi_1 and ebufn_4.
+ebufn_4 is characterised at every corner but held out of every merged
+library (its kit median at tt and signoff's reading of its load index), so
+the sampled and adder designs, which need it for their ``e`` output, fail at
+every corner naming it, and the pending list holds them. Its own held
+library maps onto its three-state function at every corner. On the test
+library of ``tests/map.test`` the sampled design maps, and its longest path
+runs from s to e through mux2_2, a21oi_1 and ebufn_4.
 
 At tt the merged library holds buf_8 and clkinv_8 only, because mux2_2,
-a21oi_1 and fa_1 are held out by their kit medians. The drivers design and
-every per-cell library, held ones included, map at tt. Before the ``e``
-output was added to the sampled design, every design and every per-cell
-library mapped at ss_100C_1v60 and ff_n40C_1v95 (``balvane map`` on the
-libraries of the full-scope run on 20a7afe). These runs were not repeated
-with the new sampled design:
+a21oi_1 and fa_1 are held out by their kit medians. ``make signoff-full`` on
+the working tree of 4f8f182 mapped the drivers design and every per-cell
+library, held ones included, at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -154,34 +152,23 @@ with the new sampled design:
      - Corner
      - Longest path
      - Delay (ns)
-   * - sampled
-     - ss_100C_1v60
-     - s to y
-     - 1.848
-   * - adder
-     - ss_100C_1v60
-     - p[0] to sum[1]
-     - 1.996
-   * - drivers
-     - ss_100C_1v60
-     - a to z
-     - 0.253
-   * - sampled
-     - ff_n40C_1v95
-     - s to y
-     - 0.903
-   * - adder
-     - ff_n40C_1v95
-     - s to y
-     - 0.903
-   * - drivers
-     - ff_n40C_1v95
-     - a to z
-     - 0.133
    * - drivers
      - tt_025C_1v80
      - a to z
      - 0.170
+   * - drivers
+     - ss_100C_1v60
+     - a to z
+     - 0.253
+   * - drivers
+     - ff_n40C_1v95
+     - a to z
+     - 0.133
+
+Before the ``e`` output was added, the sampled design mapped at ss (s to y,
+1.848 ns) and ff (s to y, 0.903 ns), and the adder at ss (p[0] to sum[1],
+1.996 ns) and ff (0.903 ns), on the libraries of the full-scope run on
+20a7afe.
 
 These delays are OpenSTA's, on the stated input slew and output load. Only
 the drivers path at tt was compared with a hand sum (in the test above). No

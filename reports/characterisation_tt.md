@@ -12,7 +12,6 @@ The five cells of the ci scope are buf_8, ebufn_4, clkinv_8, mux2_2 and a21oi_1.
 | full: `make full FLAGS="-workers 6"` in the working folder, five cells with the tt tables of the four ci cells cached | 20a7afe | `taskset -c 2-7` |
 | held-full: `make held-full` on the held libraries of run full | 20a7afe | |
 | two-core: `make full CELL=sky130_fd_sc_hd__fa_1 BUILD=build_two FLAGS="-workers 2"`, empty cache | 20a7afe | `taskset -c 0,1`, while runs full, held-full and `make refine` used the other six cores |
-| ci-ebufn: `make ci FLAGS="-workers 6"` in the working folder, five cells, empty cache, with the first enable method (doc, design review, row 30) | working tree of 6a08b09 | `taskset -c 0-5` |
 | held-ebufn: `make held` and `make three-state` on the tt libraries of `make signoff-full` | see the full-scope sign-off | `taskset -c 0-5` |
 | CI: `.ci/run` in a fresh clone, empty HOME, `taskset -c 0,1` | see the end | two cores |
 
@@ -173,5 +172,6 @@ Runs A and B wrote byte-identical libraries, held ones included, for all twelve 
 | 2dfba1b (held tt samples in `[[rebuilt]]`) | 486 s | `make signoff-full` and the mapping tests on other cores for part of the time | `SIGNOFF OPEN tt`, 487 tests passed, 0 failed |
 | f7c4fcf | 379 s | the other six cores idle | `SIGNOFF OPEN tt`, 488 tests passed, 0 failed |
 | 120f2c3 | 525 s | the other six cores idle | `SIGNOFF OPEN tt`, 489 tests passed, 0 failed |
+| 4f8f182 (ebufn_4 in the ci scope, `make three-state` and `tests/second.test` added) | 542 s | the other six cores idle | `SIGNOFF OPEN tt`, 533 tests passed, 1 failed (`second-z-capacitance`, a listed miss) |
 
-Every run was made in a fresh clone with an empty HOME. The verdict is OPEN because mux2_2 and a21oi_1 are held out of the tt library; every other check passed. CI then runs `make held`, whose signoff line reads FAIL by design (the held cells miss the reference check) and whose kit medians it prints. From a45cea8 on, CI also maps the sampled and driver designs onto the tt library (the sampled design fails there for lack of the held cells, as the pending list says) and checks that the full-scope figures are current. Rerun alone in the CI clone afterwards, the two steps took 2.2 s and 1.9 s. The slowest of these runs, 531 s, is well within the plan's 40 minutes, with ebufn_4 still to come. Earlier runs of buf_8 and clkinv_8 alone took 404 s to 476 s (commits 8aa518d to 19d1293).
+Every run was made in a fresh clone with an empty HOME. The verdict is OPEN because mux2_2 and a21oi_1 (and from 4f8f182 ebufn_4) are held out of the tt library; every other check passed. On 4f8f182 the build of the five cells took 431 s of the 542 s, with 846 s of ngspice, and ebufn_4 took 38 screening and 376 fill points and 143 core-seconds (0.31 s a fill point, two decks at once). `make test` took about 80 s of it, 50 s of which are the two second simulations of ebufn_4. CI then runs `make held`, whose signoff line reads FAIL by design (the held cells miss the reference check) and whose kit medians it prints. From a45cea8 on, CI also maps the sampled and driver designs onto the tt library (the sampled design fails there for lack of the held cells, as the pending list says) and checks that the full-scope figures are current. Rerun alone in the CI clone afterwards, the two steps took 2.2 s and 1.9 s. The slowest of these runs, 542 s, is well within the plan's 40 minutes and the 45 minutes we aim at. Earlier runs of buf_8 and clkinv_8 alone took 404 s to 476 s (commits 8aa518d to 19d1293).

@@ -1,29 +1,33 @@
 # Sign-off of the full scope
 
-`make signoff-full FLAGS="-workers 6"` was run on commit 139cee8 on 2026-12-20, in the working folder on six cores (`taskset -c 2-7`), with the cache of the full-scope run on 20a7afe (reports, characterisation at tt_025C_1v80). It characterised buf_8, clkinv_8, mux2_2, a21oi_1 and fa_1 at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 on the refined grids of spec/grids (18,352 points in 108 decks, every deck from the cache), ran `signoff run signoff/full.toml` whole, mapped the sampled, adder and driver designs at every corner, and wrote the input hashes of reports/signoff_full_inputs.md. The whole target took 148 s. Runs of the same target on 2bc406a and 6eb113c, before the last changes to the mapping and option code, gave the same verdict, items and paths. The last line of signoff was `SIGNOFF OPEN full`: the only open items are the tt libraries of mux2_2, a21oi_1 and fa_1, which the pending list holds out because they miss the kit median. The kit median of the written tt library (buf_8 and clkinv_8) was 4.1%.
+`make signoff-full FLAGS="-workers 6"` was run on the working tree of commit 4f8f182 on 2026-12-20, in the working folder on six cores (`taskset -c 0-5`), with the cache of the full-scope runs of the same day. It characterised the six cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 on the refined grids of spec/grids (19,850 points in 125 decks, every deck from the cache), ran `signoff run signoff/full.toml` whole and `make three-state-full`, mapped the sampled, adder and driver designs at every corner, and wrote the input hashes of reports/signoff_full_inputs.md. The whole target took 123 s. The decks had been simulated by `make full FLAGS="-workers 6"` on the same working tree, which re-ran the 11 decks of ebufn_4's enable points after the last change to them, and before that by a run from an empty cache, which took 1,397 s for 19,802 points and 8,191 s of ngspice.
+
+The last line of signoff was `SIGNOFF OPEN full`. The only open items are ebufn_4 at the three corners and the tt libraries of mux2_2, a21oi_1 and fa_1, which the pending list holds out. ebufn_4 misses the kit median at tt (10.6%, reports, characterisation at tt_025C_1v80), and signoff's arcs check reads its Z index as the external load at every corner. The kit median of the written tt library (buf_8 and clkinv_8) was 4.1%.
 
 | check | result |
 |---|---|
 | lock | 2 of 2 items passed |
-| liberty | 48 of 51 items passed; the three open items are mux2_2, a21oi_1 and fa_1 missing from the tt library |
-| rebuilt | 5 of 5 items passed, the tt samples of buf_8 and clkinv_8 and the held tt samples of mux2_2, a21oi_1 and fa_1 among them |
+| liberty | 48 of 54 items passed; the six open items are ebufn_4 at the three corners and mux2_2, a21oi_1 and fa_1 at tt, all missing from their library |
+| rebuilt | 6 of 6 items passed, the tt samples of buf_8 and clkinv_8 and the held tt samples of ebufn_4, mux2_2, a21oi_1 and fa_1 among them |
 | reference | passed at tt_025C_1v80; ss_100C_1v60 and ff_n40C_1v95 were not compared (`unlike_kit`) |
 | logic | 14 of 14 items passed |
 | arcs | 328 of 328 items passed, fa_1 at ss_100C_1v60 and ff_n40C_1v95 included |
 | spec, goals, faults | not applicable (no rows, goals or faults in this configuration) |
 
-The held tt libraries were not simulated by logic and arcs, because they are not in the tt library. Their kit medians come from `make held-full` (reports, characterisation at tt_025C_1v80).
+`make three-state-full` ran signoff on the held libraries of ebufn_4 at the three corners. The libraries as written passed logic (3 of 3) and liberty (21 of 21), and the same tables indexed by the external load passed arcs, 54 of 54 items. signoff notes that it does not simulate disable arcs.
 
-The ss and ff tables were held to signoff's arcs bound against its own ngspice runs, but they were not compared with the kit, because the kit-model stand-in check is not built. ebufn_4 is not characterised at any corner and stands on the pending list.
+The held tt libraries were not simulated by logic and arcs, because they are not in the tt library. Their kit medians come from `make held-full`, which gave ebufn_4 10.6% (on its kit form), mux2_2 13.3%, a21oi_1 13.1% and fa_1 17.3%.
+
+The ss and ff tables were held to signoff's arcs bound against its own ngspice runs, but they were not compared with the kit, because the kit-model stand-in check is not built.
 
 ## Mapping
 
-Every per-cell library at every corner, held ones included, mapped onto its own function. The designs mapped as follows:
+Every per-cell library at every corner, held ones included, mapped onto its own function, ebufn_4's three-state function among them. The designs mapped as follows:
 
 | design | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| sampled | fails, lacks mux2_2 and a21oi_1 (pending) | s to y, 1.848 ns | s to y, 0.903 ns |
-| adder | fails, lacks mux2_2, a21oi_1 and fa_1 (pending) | p[0] to sum[1], 1.996 ns | s to y, 0.903 ns |
+| sampled | fails, lacks ebufn_4, mux2_2 and a21oi_1 (pending) | fails, lacks ebufn_4 (pending) | fails, lacks ebufn_4 (pending) |
+| adder | fails, lacks ebufn_4, mux2_2, a21oi_1 and fa_1 (pending) | fails, lacks ebufn_4 (pending) | fails, lacks ebufn_4 (pending) |
 | drivers | a to z, 0.170 ns | a to z, 0.253 ns | a to z, 0.133 ns |
 
 ## `make full CELL=...` on two cores
