@@ -373,6 +373,7 @@ proc balvane::arcs::cases {group} {
     if {$type ni {three_state_enable three_state_disable}} {
         return -code error -errorcode {BALVANE ARCS TYPE} "unknown timing type \"$type\""
     }
+    # A positive unate enable or disable comes on a rising input
     set input [lindex [lindex [edges [dict get $group sense]] 0] 1]
     list [list cell_rise $input rise] [list cell_fall $input fall]
 }

@@ -337,7 +337,6 @@ proc balvane::flow::output_capacitance {job results pin} {
     return $figures
 }
 
-
 # SIDE-STATE SCREENING
 
 # Every simulated table of a job, as {item group index edge table}, where EDGE

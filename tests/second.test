@@ -18,9 +18,9 @@ proc failure {script} {
     return "no error"
 }
 
-# Relative error over the arcs bound, 5% or 2 ps
+# Within the arcs bound, 5% or 2 ps, as the time-step study measures it
 proc within_bound {value reference} {
-    expr {abs($value - $reference) <= max(0.05 * abs($reference), 2e-12)}
+    expr {[balvane::steps::ratio $value $reference] <= 1.0}
 }
 
 # The ebufn_4 job of the run spec at tt, on the kit's grid
