@@ -8,8 +8,9 @@ FLAGS    ?=
 CELL     ?=
 BUILD    ?= build
 ONE_CELL := $(if $(CELL),-cell $(CELL))
+SCOPE    ?= ci
 
-.PHONY: all full ci merge map refine steps held held-full netlists rebuilt-netlists samples samples-held test signoff signoff-full three-state three-state-full stale pending clean
+.PHONY: all full ci merge models playback map refine steps held held-full netlists rebuilt-netlists samples samples-held samples-models test signoff signoff-full three-state three-state-full stale pending clean
 
 # MAIN JOB
 all: full
@@ -17,13 +18,28 @@ all: full
 full:
 	$(BALVANE) characterise -scope full -build $(BUILD) $(ONE_CELL) $(FLAGS)
 	for corner in $(CORNERS); do $(BALVANE) merge $$corner $(BUILD) || exit 1; done
+ifeq ($(CELL),)
+	$(BALVANE) models -scope full -build $(BUILD) $(FLAGS)
+	$(BALVANE) playback -scope full -build $(BUILD) $(FLAGS)
+endif
 
 ci:
 	$(BALVANE) characterise -scope ci $(FLAGS)
 	$(BALVANE) merge $(CI_CORNER)
+	$(BALVANE) models -scope ci $(FLAGS)
+	$(BALVANE) playback -scope ci $(FLAGS)
 
 merge:
 	for corner in $(CORNERS); do $(BALVANE) merge $$corner || exit 1; done
+
+# MACROMODELS
+# Records, fits, weights and subcircuits of the drivers, then playback
+# against the extracted netlists on the run spec's model file
+models:
+	$(BALVANE) models -scope $(SCOPE) $(ONE_CELL) $(FLAGS)
+
+playback:
+	$(BALVANE) playback -scope $(SCOPE) $(ONE_CELL) $(FLAGS)
 
 # MAPPING
 map:
@@ -60,6 +76,11 @@ rebuilt-netlists:
 samples: ci
 	mkdir -p samples
 	cp build/lib/$(CI_CORNER)/*.lib samples/
+
+# Subcircuits of the drivers, each written by lib/subckt.tcl
+samples-models: models
+	mkdir -p samples/models
+	cp build/models/*.sp samples/models/
 
 # Held-out tt libraries of the full scope, kept to hold their tables steady
 samples-held: full

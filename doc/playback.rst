@@ -1,14 +1,29 @@
 Playback
 ========
 
-Playback is not built yet. This note sets the rules it will be built to,
-including the fixes of cases 13 and 14 of the design review.
-
 Playback runs the macromodel of each driver and its extracted transistor
 netlist side by side in ngspice, with the same input pattern on the same load.
 None of these loads was used to fit the model. The transistor waveform is the
 reference for every figure, and the macromodel is judged against it edge by
-edge.
+edge. It is built for buf_8 and clkinv_8 at the fit temperature. The
+ebufn_4 patterns, the HIGH-Z rules below and the temperature points wait for
+their models and stand on the pending list.
+
+``balvane playback`` runs under ``make`` with the model file, options and
+temperature of the run spec, takes the netlist runs from the deck cache, and
+writes build/models/playback.tsv, one row per driver, load and edge. It fails
+when an edge misses a bound. With ``-signoff 1`` it is the command of the
+``[[bench]]`` entries in signoff/tt.toml. The netlist decks then include
+signoff's header and netlist, every deck is simulated afresh, and the figures
+are printed for the ``[[spec]]`` rows.
+
+Both runs take a 1 ps step and print the judged node every 1 ps. Each bit
+lasts 4 ns, which lets the line's 1 pF reach about 75% of VDD on buf_8's slow
+rising edge, and the input edges take 50 ps from 0 to 100%. A run stops after
+100,000 accepted time points (normal runs take 12,000 to 27,000). ngspice pads
+a stopped run to its stop time, so a macromodel run that stops is counted as
+missing every edge by the rest of its bit, with a level error of 100%, and a
+netlist run that stops fails the command.
 
 Loads and patterns
 ------------------
@@ -110,8 +125,26 @@ A wider bound needs a measured reason and is one figure for a class of edges,
 at most twice the specification's. The worst edge or bit counts for each
 driver, load and temperature.
 
-The figures are held by ``[[spec]]`` rows in signoff's tt configuration, with
-the temperature points given through ``at``. A driver whose macromodel misses a
+The figures are held by ``[[spec]]`` rows in signoff's tt configuration, at
+40 C through ``at``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 40 25
+
+   * - Row
+     - Figure
+     - Limit
+   * - playback_CELL_crossing
+     - worst crossing-time error over its bound, every load and edge
+     - at most 1
+   * - playback_CELL_level
+     - worst settled-level error, percent of the reference step
+     - at most 5
+
+The bench also prints the error of every edge in ps, the worst share and level
+of every load, the near-end RMS error of the line, and the summed run times of
+both sides with their ratio (``speedup``), which no row bounds. A driver whose macromodel misses a
 bound is left out of the written models and stands on the pending list by name
 with its measured error. A row that holds a playback figure itself as missed
 fails CI.

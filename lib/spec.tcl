@@ -261,6 +261,21 @@ proc balvane::spec::Drift {args} {
     set state(drift_line) $state(line)
 }
 
+proc balvane::spec::Macromodel {args} {
+    variable state
+    if {$state(macromodel_line) ne ""} {
+        Fail "macromodel given twice"
+    }
+    set values [Options macromodel $args {-corner -temp}]
+    Require macromodel $values {corner temp}
+    set temp [Number macromodel $values temp]
+    if {$temp < -273.15} {
+        Fail "macromodel: -temp $temp is below absolute zero"
+    }
+    set state(macromodel) [dict create corner [dict get $values corner] temp $temp]
+    set state(macromodel_line) $state(line)
+}
+
 # Library sections of a SPICE file, lower case
 proc balvane::spec::Sections {file} {
     set channel [open $file r]
@@ -297,12 +312,13 @@ proc balvane::spec::read_run {path args} {
 
     array unset state
     array set state [list kitlib $kitlib model "" options "" options_line "" \
-        corners {} lines {} drift {} drift_line ""]
+        corners {} lines {} drift {} drift_line "" macromodel {} macromodel_line ""]
     Evaluate $path {
         model   ::balvane::spec::Model
         options ::balvane::spec::SimulatorOptions
         corner  ::balvane::spec::Corner
         drift   ::balvane::spec::Drift
+        macromodel ::balvane::spec::Macromodel
     } [dict create PDK_ROOT $root PDK sky130A]
 
     if {$state(model) eq ""} {
@@ -331,8 +347,15 @@ proc balvane::spec::read_run {path args} {
         dict set corners $name $corner
     }
 
+    if {$state(macromodel) ne ""} {
+        set corner [dict get $state(macromodel) corner]
+        if {![dict exists $corners $corner]} {
+            FailAt $state(macromodel_line) "macromodel: corner $corner is not in the run spec"
+        }
+    }
+
     dict create file $path model $state(model) options $state(options) \
-        corners $corners drift $state(drift)
+        corners $corners drift $state(drift) macromodel $state(macromodel)
 }
 
 # CELL LIST

@@ -198,6 +198,67 @@ test second-z-capacitance {Z capacitance with the driver off against its admitta
     expr {abs($ours / $second - 1.0) <= 0.05 ? "within 5%" : [format "%.3g F against %.3g F" $ours $second]}
 } -result {within 5%}
 
+# PLAYBACK CROSSING
+
+# ngspice starts a second OpenMP thread whatever OMP_NUM_THREADS says, unless
+# num_threads is set before the circuit loads, so the deck runs from a folder
+# that holds its own .spiceinit.
+proc one_thread {name text} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        run_deck $name $text
+    } finally {
+        cd $here
+    }
+}
+
+# The second simulation times the rising edge of buf_8 on 50 ohm to VSS with
+# ngspice's own measure, from the input at 0.9 V to the output at the 50%
+# level that judge takes from the playback reference.
+test second-playback-crossing {the rising-edge delay of a playback reference against an ngspice measure, within 0.2 ps} -body {
+    set cell sky130_fd_sc_hd__buf_8
+    set playback_setup [balvane::flow::load [dict merge [balvane::flow::default_options] \
+        [list -root $root -scope ci -cell $cell -build $scratch]]]
+    set settings [dict get $playback_setup run macromodel]
+    set item [dict get $playback_setup items [dict get $settings corner]/$cell]
+    set corner [dict get $item corner]
+    set temp [dict get $settings temp]
+    set header ".lib \"[file normalize [dict get $corner model]]\" [dict get $corner section]\n.temp\
+        [balvane::mpilog::Number $temp]"
+    set playback_context [balvane::mpilog::context $cell [dict get $item cell_spec] [dict get $settings corner] \
+        $corner [dict get $item netlist] $temp]
+
+    set output [lindex [one_thread playback_reference \
+        [balvane::playback::cell_deck $playback_context $header r50_vss]] 1]
+    lassign [balvane::mpilog::printed $output 1 "buf_8 playback reference"] samples
+    set rise [lindex [balvane::playback::judge $samples $samples $balvane::playback::step \
+        $balvane::playback::pattern $balvane::playback::bit $balvane::mpilog::input_ramp] 0]
+    set level [expr {([dict get $rise before] + [dict get $rise after]) / 2.0}]
+
+    set vdd [dict get $playback_context vdd]
+    set start $balvane::playback::bit
+    set text "* buf_8 rising edge on 50 ohm to VSS, timed by meas\n$header\n"
+    append text ".include \"[dict get $playback_context netlist]\"\n.options [dict get $playback_context options]\n" \
+        "Vvpwr VPWR 0 $vdd\nVvpb VPB 0 $vdd\nVvgnd VGND 0 0\nVvnb VNB 0 0\n" \
+        "VA A 0 PWL(0 0 $start 0 [expr {$start + $balvane::mpilog::input_ramp}] $vdd)\nRload X 0 50\n" \
+        "Xdut [join [dict get $playback_context ports]] $cell\n" \
+        ".control\ntran 1p [expr {$start + 1e-9}] 0 1p\n" \
+        "meas tran delay trig v(A) val=[expr {$vdd / 2.0}] rise=1 targ v(X) val=$level rise=1\n.endc\n.end\n"
+    set measured [lindex [one_thread playback_second $text] 1]
+    if {![regexp -line {^delay\s*=\s*(\S+)} $measured -> second]} {
+        error "second simulation: no delay measured"
+    }
+    set ours [dict get $rise delay]
+    expr {abs($ours - $second) <= 0.2e-12 ? "within 0.2 ps"
+        : [format "%.3f ps against %.3f ps" [expr {$ours * 1e12}] [expr {$second * 1e12}]]}
+} -result {within 0.2 ps}
+
 file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
