@@ -28,9 +28,17 @@ ngspice and OpenSTA experiments on the kit's Liberty and our netlist. Rows 30
 and 31 were found by ``make three-state-full`` on the same work.
 
 Rows 13 to 15 come from a second reading of the plan. They were found by
-reading alone. The parts they touch are not built, so none of them could be
-simulated yet. Their fixes are written into the playback and corners method
-notes, and each case stays open on the pending list until its part is built.
+reading alone, before the parts they touch were built. Row 13 is now covered
+by the playback tests and a fault, row 14 waits for the ebufn_4 macromodel
+and row 15 for the stand-in, both on the pending list.
+
+Rows 32 to 34 are the findings of the third round of review (of the plan for
+the macromodel, drift and repair work) that the macromodels of buf_8 and
+clkinv_8 cover. Rows 35 to 38 were found while building and playing back those
+macromodels. Rows 39 to 44 come from the review of the changed macromodel
+and playback notes by one reviewer who saw only the requirements, the plan and
+those two notes, and who replayed the written subcircuits and netlists in
+ngspice on loads of their own.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +77,9 @@ notes, and each case stays open on the pending list until its part is built.
        Macromodeling via parametric identification of logic gates, Table I.
        k-means is capped at 30 iterations and warm-started, and fits are stored
        under a hash.
-     - RBF estimator part: tcltest of the solver against a hand-solved system,
-       and the fit time in that part's report. Not built yet.
+     - ``rbf-solve-hand``, ``rbf-cholesky-hand`` and ``rbf-solve-singular``.
+       Fits of 28 s to 40 s a driver for both submodels, with m from 1 to 10
+       (macromodel report).
    * - 3
      - Fault copies rebuilt too much. The ebufn_4 PMOS patch re-characterised
        ebufn_4 at three corners (about 25 core-minutes), and the interpolation
@@ -79,8 +88,10 @@ notes, and each case stays open on the pending list until its part is built.
      - Every fault has a narrow build (ebufn_4 at tt, buf_8 at ss, or a
        subcircuit rewrite from the stored fits). Interpolation moved to
        lib/interp.tcl.
-     - signoff's faults check within the CI budget, as each ``[[fault]]``
-       entry lands with its part. Not built yet.
+     - signoff's faults check in CI. The macromodel faults rewrite the
+       subcircuits from the stored models (``balvane models -rewrite 1``) and
+       run one playback bench each. The ebufn_4 and corner-swap faults wait
+       for the drift comparator.
    * - 4
      - The baseline was accepted from a full run while CI runs its sample. Keys
        of mux2_2, a21oi_1 and fa_1 at ss and ff then stood on one side only,
@@ -115,8 +126,8 @@ notes, and each case stays open on the pending list until its part is built.
        RMS error only. An edge that crosses its 50% level more than once after
        leaving the 40% to 60% band, or whose settled levels are less than 1 mV
        apart, cannot be judged and fails.
-     - Playback part: tcltest of the crossing finder on a waveform with a
-       double crossing, which must fail. Not built yet.
+     - ``playback-crossing-double``, ``playback-crossing-dip`` and
+       ``playback-crossing-flat``.
    * - 7
      - ebufn_4 LOW to HIGH-Z on 200 ohm to VSS. Both states hold the pin
        between -18.5 mV and 1.1 mV and the current settles at 40 nA, so the
@@ -199,9 +210,9 @@ notes, and each case stays open on the pending list until its part is built.
      - The 50% level and the direction of every edge are taken from the
        transistor waveform and applied to the macromodel. A bounded row is
        added for the settled-level error, relative to the reference step.
-     - Playback part: tcltests in which a settled level just past its bound and
-       an edge in the wrong direction must fail, and the ``[[fault]]`` entry for
-       w1 and w2 exchanged on buf_8. Not built yet.
+     - ``playback-misses-limits``, ``playback-crossing-wrong-way`` and
+       ``playback-judge-wrong-direction``, and the ``[[fault]]`` entry
+       w1_w2_exchanged_buf_8, caught by spec row playback_buf_8_crossing.
    * - 14
      - ebufn_4 on the ideal line ending in 1 pF has HIGH-Z edges with no step.
        The line has no DC path, so HIGH to HIGH-Z stays at 1.8 V and LOW to
@@ -421,3 +432,150 @@ notes, and each case stays open on the pending list until its part is built.
        of VDD of the other rail when its edge starts.
      - ``deck-point-enable``, ``deck-unsettled-enable`` and
        ``make three-state-full``.
+   * - 32
+     - The playback reference included signoff's header, fixed to the combined
+       library, while records and fits follow the run spec. After a change of
+       model include, buf_8's high level on 250 ohm moves from 229.1 mV to
+       247.0 mV (7.8% against a level bound of 5%), so a perfect macromodel
+       would fail.
+     - medium
+     - Under ``make`` playback takes the model file, options and temperature
+       from the run spec, and the ``[[bench]]`` runs the same command with
+       signoff's header and netlist.
+     - On this commit both give the same figures (buf_8 crossing share 0.979,
+       clkinv_8 0.561), as they must with one model file. The run with another
+       model include belongs to the drift work.
+   * - 33
+     - The temperature fault patches the interpolation in lib/interp.tcl, which
+       no shipped part calls, while the subcircuit would write its own
+       ``temper`` expression.
+     - medium
+     - Every linear coefficient of the subcircuit is written by one procedure
+       of lib/subckt.tcl, which the temperature model must route through the
+       procedure of lib/interp.tcl that the fault patches.
+     - Not built: the temperature model stands on the pending list with this
+       rule in its reason.
+   * - 34
+     - The dilation rule, 1.5 times the median nearest-neighbour distance of
+       the centres, is undefined at m = 1.
+     - low
+     - At m = 1 the dilation is the RMS distance of the regressors from the
+       one centre.
+     - ``rbf-dilation-one``.
+   * - 35
+     - Switching weights from 200 ohm returned to VSS and to VDD, as planned,
+       hold the output near a rail in both records. On 50 ohm to VDD/2, where
+       both output devices conduct, buf_8's rising edge crossed 4.48 ps late
+       against a bound of 2.00 ps and its falling edge 7.51 ps late against
+       4.59 ps, and clkinv_8 missed by 4.31 ps and 4.97 ps against 2.00 ps.
+       Rail loads of 50, 100, 500 and 1000 ohm missed too.
+     - high
+     - The second reference load returns to VDD/2. The worst shares are then
+       0.98 (buf_8, 50 ohm to VDD/2, rising) and 0.56 (clkinv_8). The return
+       voltage was chosen after these playback runs, and no playback load is
+       a reference load.
+     - The playback spec rows in CI, and the table of reference loads in the
+       macromodel note.
+   * - 36
+     - With the linear coefficients 1000 times too large, the clkinv_8
+       macromodel on 50 ohm to VDD/2 ran for more than 11 minutes of a 12 ns
+       playback, and ngspice's ``linearize`` pads a run that was cut short to
+       its stop time, so a truncated waveform looks whole.
+     - high
+     - Every playback run stops after 100,000 accepted time points (normal
+       runs take 12,000 to 27,000). A macromodel run that stops counts as
+       missing each of its edges by the rest of the bit, and a netlist run that
+       stops fails the command.
+     - ``playback-stopped`` and the ``[[fault]]`` entry
+       coefficients_scaled_1000 (buf_8 level error 3651%).
+   * - 37
+     - The macromodel on the line (no DC path) warned of a singular matrix at
+       the operating point, because the weight sources are still at 0 in the
+       first iteration and leave the output node with no conductance.
+     - low
+     - The subcircuit holds a 1 GOhm leak from the output to VGND (1.8 nA at
+       VDD).
+     - Playback on the line in CI, which scans ngspice's output for that
+       warning.
+   * - 38
+     - The fit was first keyed on the printed output of its records, which
+       carries the date of the run, so a fresh clone would have written a
+       subcircuit with another fit name than the committed sample.
+     - low
+     - The fit key covers the parsed samples only.
+     - ``[[rebuilt]]`` of samples/models in CI.
+   * - 39
+     - The 4 ns bit leaves the line's 1 pF unsettled: buf_8's rising edge ends
+       at 1.450 V (81% of VDD), so both line edges are timed near 0.73 V. With
+       a bit of 12 ns the line settles to 1.798 V, and buf_8's falling edge is
+       103.9 ps early against a bound of 54.9 ps (share 1.89). clkinv_8 stays
+       at 0.10 or less.
+     - high
+     - Not fixed. The playback keeps the 4 ns bit, whose levels are the
+       reference's values at the end of each bit as the playback note defines
+       them, and passes at 0.79. The miss comes from the static error of
+       buf_8's LOW submodel, which the size rule sets to m = 3 (89 uA, 4.8%,
+       off at 1.13 V): with m = 10 for every submodel the settled line gives
+       0.91. The size rule is the specification's, so it was not changed
+       after seeing playback.
+     - Replays of the reviewer and of the m = 10 variant (2026-12-20), not in
+       CI. Named in the closing note of this work.
+   * - 40
+     - Weights from loads returned to VSS and VDD/2 hold only while the output
+       stays between about 0 V and 1.1 V. On loads that no playback uses,
+       buf_8 misses on 250 ohm to VDD (share 1.32, level 7.45%), 1 pF and
+       100 fF to VSS (1.34 and 1.49), and clkinv_8 on 250 ohm and 50 ohm to
+       VDD (1.52 and 1.46) and 100 fF (1.26). The rail pair passes those and
+       misses VDD/2, and a least-squares solve over three loads still misses
+       50 ohm to VDD/2 (1.43 and 1.38). With m = 10 buf_8 passes 1 pF (0.86)
+       and 50 ohm to VDD (0.90) but not 250 ohm to VDD (1.25) or 100 fF
+       (1.33).
+     - high
+     - Not fixed. No pair of two reference loads tried meets the bound on
+       every load, so the two-piece model with weights from two loads holds
+       only near the operating range of its reference loads. The playback
+       set is the specification's.
+     - Replays of the reviewer and of the m = 10 variant (2026-12-20), not in
+       CI. Named in the closing note of this work.
+   * - 41
+     - ebufn_4 on the line with 4 ns bits: transitions into HIGH-Z leave steps
+       of 2.0 mV to 14.4 mV, above the 1 mV floor, and the reference then
+       crosses its 50% level again, so the command would always fail. On
+       50 ohm to VDD/2 a data change during HIGH-Z gives a 0.0 mV step, which
+       the rule fails as an unjudgeable edge.
+     - medium
+     - For the ebufn_4 macromodel: bits are classed by output state, every
+       HIGH-Z bit is judged by its held voltage, and driven bits settle.
+     - The ebufn_4 macromodel row of the pending list.
+   * - 42
+     - ngspice reports a run stopped at the limit of time points on standard
+       error only, and the playback read standard output, so a stopped run
+       was never seen. A buf_8 macromodel stopped at 8.86 ns of 12 ns was
+       judged at shares of 0.06 and 0.05, because the padding of 0 V equals
+       its LOW level.
+     - medium
+     - Both streams are read. A stopped macromodel run counts as missing
+       every edge by the rest of its bit, which is a stand-in figure that
+       fails the row and is named as a stop in the command's report, and a
+       stopped netlist run fails the command.
+     - ``playback-stopped-run`` (a real run past a limit of 2,000 points).
+   * - 43
+     - The condition-number limit of 1e4 cannot tell a poor weight solve. The
+       chosen pair gives 3.6 to 4.1, and the rail pair, which misses playback
+       by 2.24, gives 2.2 to 2.8. The exact solve pushes the submodels' error
+       into the weights (steady LOW weights of 0.027 and 1.042).
+     - low
+     - Kept as a check against rank deficiency only, which is what the
+       specification asks of it. A residual check on a third switching
+       record is not built.
+     - ``mpilog-weight-pair-condition`` and ``mpilog-transition-identical``.
+       Named in the closing note of this work.
+   * - 44
+     - The subcircuit has no input pin, and its weights hold for a 50 ps input
+       edge only. With a 300 ps input edge buf_8's delays on 100 fF move from
+       185 ps and 174 ps to 232 ps and 241 ps, which the macromodel cannot
+       follow (shares 4.1 and 6.6).
+     - low
+     - The header names the input edge beside the pattern and bit time. A
+       model of the input slew is not part of the two-piece model.
+     - The subcircuit header in samples/models.

@@ -18,8 +18,11 @@ signoff's header and netlist, every deck is simulated afresh, and the figures
 are printed for the ``[[spec]]`` rows.
 
 Both runs take a 1 ps step and print the judged node every 1 ps. Each bit
-lasts 4 ns, which lets the line's 1 pF reach about 75% of VDD on buf_8's slow
-rising edge, and the input edges take 50 ps from 0 to 100%. A run stops after
+lasts 4 ns and the input edges take 50 ps from 0 to 100%. The resistive loads
+settle within 0.5 ns. The line's 1 pF does not: buf_8's rising edge ends its
+bit at 1.450 V (81% of VDD), so its line edges are timed near 0.73 V. With
+bits long enough to settle the line, buf_8's falling edge misses its bound
+(design review, row 39). A run stops after
 100,000 accepted time points (normal runs take 12,000 to 27,000). ngspice pads
 a stopped run to its stop time, so a macromodel run that stops is counted as
 missing every edge by the rest of its bit, with a level error of 100%, and a

@@ -99,6 +99,11 @@ proc balvane::mpilog::pwl_lines {pairs} {
 
 # THE DRIVER
 
+# A driver with one plain output, which the two-piece model covers
+proc balvane::mpilog::two_piece {cell_spec} {
+    expr {[dict get $cell_spec driver] && ![dict size [dict get $cell_spec three_state]]}
+}
+
 # Context of one driver at the macromodel corner
 proc balvane::mpilog::context {cell cell_spec corner_name corner netlist temperature} {
     if {![dict get $cell_spec driver]} {
@@ -374,8 +379,8 @@ proc balvane::mpilog::weight_sequence {model pattern bit} {
 # BUILD
 
 # Decks through the cache and the pool. JOBS maps a name to a dict with deck,
-# includes and options. Returns NAME -> stdout, and the wall time of the
-# decks that ran.
+# includes and options. Returns NAME -> both output streams, and the wall
+# time of the decks that ran.
 proc balvane::mpilog::simulate {jobs build workers {what models}} {
     set cache [file join $build cache]
     set outputs [dict create]
@@ -386,7 +391,7 @@ proc balvane::mpilog::simulate {jobs build workers {what models}} {
         dict set keys $name $key
         set stored [balvane::cache::fetch $cache $key]
         if {$stored ne "" && [dict get $stored exit_code] eq "0"} {
-            dict set outputs $name [dict get $stored stdout]
+            dict set outputs $name "[dict get $stored stdout]\n[dict get $stored stderr]"
         } else {
             lappend queue [dict create name $name deck [dict get $job deck] cost [dict get $job cost]]
         }
@@ -405,7 +410,7 @@ proc balvane::mpilog::simulate {jobs build workers {what models}} {
                 continue
             }
             balvane::cache::store $cache [dict get $keys $name] 0 [dict get $result stdout] [dict get $result stderr]
-            dict set outputs $name [dict get $result stdout]
+            dict set outputs $name "[dict get $result stdout]\n[dict get $result stderr]"
         }
     }
     if {[llength $failures]} {
@@ -508,7 +513,6 @@ proc balvane::mpilog::build {args} {
     variable states
     variable sample
     variable window
-    variable reference_ohms
     set options [balvane::flow::options [dict merge [balvane::flow::default_options] {-rewrite 0}] $args]
     set setup [balvane::flow::load $options]
     set build [dict get $setup build]
@@ -521,8 +525,7 @@ proc balvane::mpilog::build {args} {
     set drivers [dict create]
     dict for {name item} [dict get $setup items] {
         dict with item {}
-        if {$corner_name ne $fit_corner || ![dict get $cell_spec driver]
-                || [dict size [dict get $cell_spec three_state]]} {
+        if {$corner_name ne $fit_corner || ![two_piece $cell_spec]} {
             continue
         }
         dict set drivers $cell [context $cell $cell_spec $fit_corner $corner $netlist [dict get $settings temp]]

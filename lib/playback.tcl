@@ -141,9 +141,11 @@ proc balvane::playback::rms {first second} {
     expr {sqrt($sum / [llength $first])}
 }
 
-# A run that met its limit of time points
-proc balvane::playback::stopped {stdout} {
-    regexp -line {condition met: stop\s+after} $stdout
+# A run that met its limit of time points. ngspice says so on standard
+# error, so TEXT holds both streams.
+proc balvane::playback::stopped {text} {
+    expr {[regexp -line {condition met: stop\s+after} $text]
+        || [regexp -line {tran simulation interrupted} $text]}
 }
 
 # Wall time that ngspice reports for its whole run, model loading included
@@ -239,8 +241,7 @@ proc balvane::playback::run {args} {
     set drivers [dict create]
     dict for {name item} [dict get $setup items] {
         dict with item {}
-        if {$corner_name ne $fit_corner || ![dict get $cell_spec driver]
-                || [dict size [dict get $cell_spec three_state]]} {
+        if {$corner_name ne $fit_corner || ![balvane::mpilog::two_piece $cell_spec]} {
             continue
         }
         set temp [dict get $settings temp]
@@ -351,7 +352,7 @@ proc balvane::playback::Fresh {jobs folder workers} {
         if {[dict get $result exit_code] ne "0" || [llength $lines]} {
             lappend failures "$name: ngspice exited with [dict get $result exit_code] [join [lrange $lines 0 2] {; }]"
         }
-        dict set outputs $name [dict get $result stdout]
+        dict set outputs $name "[dict get $result stdout]\n[dict get $result stderr]"
     }
     if {[llength $failures]} {
         Fail "[llength $failures] decks failed:\n[join $failures \n]" GARBLED

@@ -78,6 +78,7 @@ proc balvane::subckt::text {model pattern bit} {
         "* Sample time [Number [expr {$sample * 1e12}]] ps; f1 (HIGH) m = [dict get $f1 size], f2 (LOW) m = [dict get $f2 size]" \
         "* Switching weights from [join [dict get $model references] { and }]" \
         "* Weights for input pattern $pattern at a bit time of [Number [expr {$bit * 1e9}]] ns" \
+        "* Input edges of [Number [expr {$balvane::mpilog::input_ramp * 1e12}]] ps from 0 to 100%, starting each bit" \
         ".subckt [name $cell] $output VGND" \
         "" "* DELAYED OUTPUT" \
         "Edelay delay_in VGND $output VGND 2" \

@@ -257,6 +257,32 @@ test playback-misses-names {a miss names the driver, temperature, load, edge and
     lindex [balvane::playback::misses [list [row r250_vss [list [judged fall 1.5 0.2]]]]] 0
 } -result {sky130_fd_sc_hd__buf_8 at 40 C on r250_vss, fall: crossing off by 3.00 ps against 2.00 ps}
 
+# A real macromodel run cut short by a small limit of time points. ngspice
+# reports the stop on standard error and pads the print to the stop time.
+test playback-stopped-run {a macromodel run past a small limit is seen as stopped from both streams} -setup {
+    set scratch [exec mktemp -d -t balvane-playback.XXXXXX]
+    set saved $balvane::playback::time_points
+    set balvane::playback::time_points 2000
+} -body {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set run [balvane::spec::read_run [file join $root spec run.tcl]]
+    set cells [balvane::spec::read_cells [file join $root spec cells.tcl]]
+    set cell sky130_fd_sc_hd__buf_8
+    set corner [dict get $run corners tt_025C_1v80]
+    dict set corner options [dict get $run options]
+    set context [balvane::mpilog::context $cell [dict get $cells $cell] tt_025C_1v80 $corner \
+        [file join $root netlists $cell.spice] 40]
+    set deck [balvane::playback::model_deck $context [file join $root samples models $cell.sp] r250_vss]
+    set result [dict get [balvane::pool::run [list [dict create name stopped deck $deck]] $scratch 1] stopped]
+    set text "[dict get $result stdout]\n[dict get $result stderr]"
+    list [dict get $result exit_code] [balvane::playback::stopped [dict get $result stdout]] \
+        [balvane::playback::stopped $text] \
+        [llength [lindex [balvane::mpilog::printed $text 1 stopped] 0]]
+} -cleanup {
+    set balvane::playback::time_points $saved
+    file delete -force $scratch
+} -result {0 0 1 12001}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {

@@ -1,9 +1,10 @@
 * Two-piece output macromodel of sky130_fd_sc_hd__buf_8
-* Written by balvane models (lib/subckt.tcl) from the stored fit aaa0da8fe476a44d; do not edit.
+* Written by balvane models (lib/subckt.tcl) from the stored fit 9fabb9a1a1a44895; do not edit.
 * Fitted at tt_025C_1v80, 40 C, with sky130.lib.spice section tt and options reltol=1e-4
 * Sample time 5 ps; f1 (HIGH) m = 5, f2 (LOW) m = 3
 * Switching weights from 200 ohm to VSS and 200 ohm to VDD/2
 * Weights for input pattern 010 at a bit time of 4 ns
+* Input edges of 50 ps from 0 to 100%, starting each bit
 .subckt sky130_fd_sc_hd__buf_8_mpilog X VGND
 
 * DELAYED OUTPUT

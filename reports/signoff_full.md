@@ -2,7 +2,9 @@
 
 `make signoff-full FLAGS="-workers 6"` was run on the working tree of commit 4f8f182 on 2026-12-20, in the working folder on six cores (`taskset -c 0-5`), with the cache of the full-scope runs of the same day. It characterised the six cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 on the refined grids of spec/grids (19,850 points in 125 decks, every deck from the cache), ran `signoff run signoff/full.toml` whole and `make three-state-full`, mapped the sampled, adder and driver designs at every corner, and wrote the input hashes of reports/signoff_full_inputs.md. The whole target took 123 s. The decks had been simulated by `make full FLAGS="-workers 6"` on the same working tree, which re-ran the 11 decks of ebufn_4's enable points after the last change to them, and before that by a run from an empty cache, which took 1,397 s for 19,802 points and 8,191 s of ngspice.
 
-The target was run again after the final reading of the change, which touched lib/ only in a comment and a blank line (the commit "Reuse the arcs bound of the time-step study in the second simulations"). Every deck came from the cache, the verdict, items and paths were the same, the target took 155 s, and that run wrote the current reports/signoff_full_inputs.md.
+The target was run again after the final reading of the change, which touched lib/ only in a comment and a blank line (the commit "Reuse the arcs bound of the time-step study in the second simulations"). Every deck came from the cache, the verdict, items and paths were the same, and the target took 155 s.
+
+It was run once more on the working tree of the macromodel work, after commit 48589f7 ("Fit two-piece macromodels of buf_8 and clkinv_8 ..."), because lib/ and templates/ had gained the macromodel files. `make full` now also fits and plays back the driver macromodels, whose records and netlist runs came from the cache of the same day. Every characterisation deck came from the cache, signoff's verdict, items and paths were the same as below, and that run wrote the current reports/signoff_full_inputs.md. The playback of `make full` passed with the figures of reports/macromodels.md.
 
 The last line of signoff was `SIGNOFF OPEN full`. The only open items are ebufn_4 at the three corners and the tt libraries of mux2_2, a21oi_1 and fa_1, which the pending list holds out. ebufn_4 misses the kit median at tt (10.6%, reports, characterisation at tt_025C_1v80), and signoff's arcs check reads its Z index as the external load at every corner. The kit median of the written tt library (buf_8 and clkinv_8) was 4.1%.
 
