@@ -513,11 +513,11 @@ ngspice on loads of their own.
      - high
      - Not fixed. The playback keeps the 4 ns bit, whose levels are the
        reference's values at the end of each bit as the playback note defines
-       them, and passes at 0.79. The miss comes from the static error of
-       buf_8's LOW submodel, which the size rule sets to m = 3 (89 uA, 4.8%,
-       off at 1.13 V): with m = 10 for every submodel the settled line gives
-       0.91. The size rule is the specification's, so it was not changed
-       after seeing playback.
+       them, and passes at 0.79. With m = 10 for every submodel the settled
+       line gives 0.91, which points at buf_8's small LOW submodel (m = 3 by
+       the size rule, 89 uA or 4.8% off at 1.13 V in its static current). The
+       size rule is the specification's, so it was not changed after seeing
+       playback.
      - Replays of the reviewer and of the m = 10 variant (2026-12-20), not in
        CI. Named in the closing note of this work.
    * - 40

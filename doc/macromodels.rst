@@ -52,11 +52,13 @@ affine term in 1, v(k) and v(k-1).
 A fit is stored under a SHA-256 of its four records, the settings above and
 lib/rbf.tcl, so a change to the writer or the weights never fits again.
 
-The estimation MSE levels off from m = 2 or 3 (reports, macromodels), because
-the fast edges of the record leave a dynamic residual that no size removes.
-The rule then picks small models whose static current can be several percent
-off. buf_8's LOW submodel (m = 3) is 89 uA, or 4.8%, off at 1.13 V, which
-shows on slow edges such as a settled line (design review, row 39).
+The estimation MSE levels off from m = 2 or 3 (reports, macromodels), so the
+rule picks small models, and their static current can be several percent off.
+Against the settled holds of its estimation record, buf_8's LOW submodel
+(m = 3) is 89 uA, or 4.8%, off at 1.13 V, which shows on slow edges such as a
+settled line (design review, row 39). We have not measured which part of the
+record sets the level of the MSE. Fitting to the mean current over each sample
+interval instead of the sampled current did not lower it.
 
 Switching weights
 -----------------
