@@ -21,10 +21,6 @@ proc balvane::mpilog::Fail {message} {
     return -code error -errorcode {BALVANE MPILOG} "mpilog: $message"
 }
 
-proc balvane::mpilog::Number {value} {
-    format %.6g $value
-}
-
 # STIMULI
 
 # Noisy multilevel waveform as PWL pairs: LEVELS uniform levels from
@@ -85,7 +81,7 @@ proc balvane::mpilog::pwl_lines {pairs} {
     set count 0
     foreach pair $pairs {
         lassign $pair time value
-        append line " [Number $time] [Number $value]"
+        append line " [balvane::deck::number $time] [balvane::deck::number $value]"
         if {[incr count] % 4 == 0} {
             lappend lines $line
             set line "+"
@@ -149,8 +145,8 @@ proc balvane::mpilog::input_for {context state} {
 proc balvane::mpilog::Map {context} {
     list @CELL@ [dict get $context cell] @CORNER@ [dict get $context corner] \
         @MODEL@ [dict get $context model] @SECTION@ [dict get $context section] \
-        @NETLIST@ [dict get $context netlist] @TEMP@ [Number [dict get $context temp]] \
-        @OPTIONS@ [dict get $context options] @VDD@ [Number [dict get $context vdd]] \
+        @NETLIST@ [dict get $context netlist] @TEMP@ [balvane::deck::number [dict get $context temp]] \
+        @OPTIONS@ [dict get $context options] @VDD@ [balvane::deck::number [dict get $context vdd]] \
         @PORTS@ [join [dict get $context ports] " "] @OUTPUT@ [dict get $context output]
 }
 
@@ -169,8 +165,8 @@ proc balvane::mpilog::record_deck {context state seed} {
     set level [expr {[input_for $context $state] * [dict get $context vdd]}]
     set input [dict get $context input]
     string map [concat [Map $context] [list @STATE@ $state @SEED@ $seed \
-        @INPUTS@ "V$input $input 0 [Number $level]" @WAVEFORM@ [pwl_lines $pairs] \
-        @STEP@ [Number $sample] @STOP@ [Number [Stop $pairs]] @MAXSTEP@ [Number $max_step]]] \
+        @INPUTS@ "V$input $input 0 [balvane::deck::number $level]" @WAVEFORM@ [pwl_lines $pairs] \
+        @STEP@ [balvane::deck::number $sample] @STOP@ [balvane::deck::number [Stop $pairs]] @MAXSTEP@ [balvane::deck::number $max_step]]] \
         [balvane::deck::template record.sp]
 }
 
@@ -187,8 +183,8 @@ proc balvane::mpilog::switching_deck {context share} {
     set input [dict get $context input]
     string map [concat [Map $context] [list @LOAD@ [reference_name $share] \
         @INPUTS@ "V$input $input 0 PWL(\n[pwl_lines $pairs]\n+ )" \
-        @RESISTANCE@ [Number $reference_ohms] @RETURN@ [Number [expr {$share * $vdd}]] \
-        @STEP@ [Number $sample] @STOP@ [Number [expr {3 * $switch_bit}]] @MAXSTEP@ [Number $max_step]]] \
+        @RESISTANCE@ [balvane::deck::number $reference_ohms] @RETURN@ [balvane::deck::number [expr {$share * $vdd}]] \
+        @STEP@ [balvane::deck::number $sample] @STOP@ [balvane::deck::number [expr {3 * $switch_bit}]] @MAXSTEP@ [balvane::deck::number $max_step]]] \
         [balvane::deck::template switching.sp]
 }
 
@@ -200,7 +196,7 @@ proc balvane::mpilog::reference_name {share} {
         1 {set rail VDD}
         default {Fail "a reference load returned to $share of VDD has no name"}
     }
-    return "[Number $reference_ohms] ohm to $rail"
+    return "[balvane::deck::number $reference_ohms] ohm to $rail"
 }
 
 # RECORDS
@@ -253,8 +249,7 @@ proc balvane::mpilog::regressors {voltages currents} {
 
 # SWITCHING WEIGHTS
 
-# w1 and w2 with [f1a f2a; f1b f2b] [w1 w2]' = [ia ib]'. Fails when the
-# system's condition number, in the Frobenius norm, is above the limit.
+# Condition number of [f1a f2a; f1b f2b] in the Frobenius norm
 proc balvane::mpilog::condition {f1a f2a f1b f2b} {
     set det [expr {$f1a * $f2b - $f2a * $f1b}]
     if {$det == 0} {
@@ -263,63 +258,53 @@ proc balvane::mpilog::condition {f1a f2a f1b f2b} {
     expr {($f1a * $f1a + $f2a * $f2a + $f1b * $f1b + $f2b * $f2b) / abs($det)}
 }
 
+# w1 and w2 with [f1a f2a; f1b f2b] [w1 w2]' = [ia ib]'. Fails when the
+# system's condition number is above the limit.
 proc balvane::mpilog::weight_pair {f1a f2a f1b f2b ia ib} {
     variable condition_limit
-    set det [expr {$f1a * $f2b - $f2a * $f1b}]
-    set norm [expr {$f1a * $f1a + $f2a * $f2a + $f1b * $f1b + $f2b * $f2b}]
-    if {$det == 0 || $norm / abs($det) > $condition_limit} {
-        set condition [expr {$det == 0 ? "Inf" : [format %.3g [expr {$norm / abs($det)}]]}]
+    set condition [condition $f1a $f2a $f1b $f2b]
+    if {$condition > $condition_limit} {
         return -code error -errorcode {BALVANE MPILOG SINGULAR} \
-            "mpilog: the weight system is near singular (condition number $condition, limit [Number $condition_limit])"
+            "mpilog: the weight system is near singular (condition number\
+            [expr {$condition == Inf ? "Inf" : [format %.3g $condition]}],\
+            limit [balvane::deck::number $condition_limit])"
     }
+    set det [expr {$f1a * $f2b - $f2a * $f1b}]
     list [expr {($ia * $f2b - $f2a * $ib) / $det}] [expr {($f1a * $ib - $ia * $f1b) / $det}]
 }
 
 # Weights of one transition from the two reference records, each a pair of
 # voltage and current lists sampled at Ts. START is the sample of the input
-# edge. Returns the weight pairs from LEAD samples before it to WINDOW after.
-proc balvane::mpilog::transition_weights {name f1 f2 first second start} {
+# edge. Returns the weight pairs from LEAD samples before it to WINDOW after,
+# and sets WORST, when named, to the largest condition number among them.
+proc balvane::mpilog::transition_weights {name f1 f2 first second start {worstVar ""}} {
     variable sample
     variable window
     variable lead
+    if {$worstVar ne ""} {
+        upvar 1 $worstVar worst
+    }
     lassign $first va ia
     lassign $second vb ib
     set stop [expr {$start + round($window / $sample)}]
     if {$start - $lead < 1 || $stop >= [llength $va] || $stop >= [llength $vb]} {
         Fail "transition $name: samples [expr {$start - $lead}] to $stop lie outside the records"
     }
+    set worst 0.0
     set weights {}
     for {set k [expr {$start - $lead}]} {$k <= $stop} {incr k} {
         set xa [list [lindex $va $k] [lindex $va $k-1]]
         set xb [list [lindex $vb $k] [lindex $vb $k-1]]
-        if {[catch {
-            weight_pair [balvane::rbf::value $f1 $xa] [balvane::rbf::value $f2 $xa] \
-                [balvane::rbf::value $f1 $xb] [balvane::rbf::value $f2 $xb] \
-                [lindex $ia $k] [lindex $ib $k]
-        } pair]} {
+        set system [list [balvane::rbf::value $f1 $xa] [balvane::rbf::value $f2 $xa] \
+            [balvane::rbf::value $f1 $xb] [balvane::rbf::value $f2 $xb]]
+        if {[catch {weight_pair {*}$system [lindex $ia $k] [lindex $ib $k]} pair]} {
             Fail "transition $name at [format %.1f [expr {$k * $sample * 1e12}]] ps:\
                 [regsub {^mpilog: } $pair {}]"
         }
+        set worst [expr {max($worst, [condition {*}$system])}]
         lappend weights $pair
     }
     return $weights
-}
-
-# Largest condition number of a transition's weight systems
-proc balvane::mpilog::worst_condition {name f1 f2 first second start} {
-    variable sample
-    variable window
-    variable lead
-    lassign $first va
-    lassign $second vb
-    set worst 0.0
-    for {set k [expr {$start - $lead}]} {$k <= $start + round($window / $sample)} {incr k} {
-        set xa [list [lindex $va $k] [lindex $va $k-1]]
-        set xb [list [lindex $vb $k] [lindex $vb $k-1]]
-        set worst [expr {max($worst, [condition [balvane::rbf::value $f1 $xa] [balvane::rbf::value $f2 $xa] \
-            [balvane::rbf::value $f1 $xb] [balvane::rbf::value $f2 $xb]])}]
-    }
-    return $worst
 }
 
 # Both transitions of a driver, from its records on the two reference loads,
@@ -334,8 +319,8 @@ proc balvane::mpilog::switching {context f1 f2 first second} {
         set before [dict get $context levels [expr {$bit == 1 ? 0 : 1}]]
         set name [expr {$before eq "low" ? "up" : "down"}]
         set start [expr {round($bit * $switch_bit / $sample)}]
-        dict set transitions $name [transition_weights $name $f1 $f2 $first $second $start]
-        dict set conditions $name [worst_condition $name $f1 $f2 $first $second $start]
+        dict set transitions $name [transition_weights $name $f1 $f2 $first $second $start worst]
+        dict set conditions $name $worst
     }
     list $transitions $conditions
 }
@@ -378,30 +363,31 @@ proc balvane::mpilog::weight_sequence {model pattern bit} {
 
 # BUILD
 
-# Decks through the cache and the pool. JOBS maps a name to a dict with deck,
-# includes and options. Returns NAME -> both output streams, and the wall
-# time of the decks that ran.
-proc balvane::mpilog::simulate {jobs build workers {what models}} {
-    set cache [file join $build cache]
+# Decks through the pool. JOBS maps a name to a dict with deck, includes and
+# options. With a CACHE folder, a deck already stored there is not run again
+# and a deck that runs is stored. Each worker runs under RUNS. Returns NAME ->
+# both output streams, and the wall time of the decks that ran.
+proc balvane::mpilog::simulate {jobs runs workers {cache ""} {what models}} {
     set outputs [dict create]
     set keys [dict create]
     set queue {}
     dict for {name job} $jobs {
-        set key [balvane::cache::key [dict get $job deck] [dict get $job includes] [dict get $job options]]
-        dict set keys $name $key
-        set stored [balvane::cache::fetch $cache $key]
-        if {$stored ne "" && [dict get $stored exit_code] eq "0"} {
-            dict set outputs $name "[dict get $stored stdout]\n[dict get $stored stderr]"
-        } else {
-            lappend queue [dict create name $name deck [dict get $job deck] cost [dict get $job cost]]
+        if {$cache ne ""} {
+            set key [balvane::cache::key [dict get $job deck] [dict get $job includes] [dict get $job options]]
+            dict set keys $name $key
+            set stored [balvane::cache::fetch $cache $key]
+            if {$stored ne "" && [dict get $stored exit_code] eq "0"} {
+                dict set outputs $name "[dict get $stored stdout]\n[dict get $stored stderr]"
+                continue
+            }
         }
+        lappend queue [dict create name $name deck [dict get $job deck] cost [dict get $job cost]]
     }
     set seconds 0.0
     set failures {}
     if {[llength $queue]} {
         puts stderr "balvane $what: [llength $queue] of [dict size $jobs] decks to simulate"
-        set results [balvane::pool::run $queue [file join $build run $what] $workers]
-        dict for {name result} $results {
+        dict for {name result} [balvane::pool::run $queue $runs $workers] {
             set seconds [expr {$seconds + [dict get $result seconds]}]
             set lines [balvane::measure::error_lines "[dict get $result stdout]\n[dict get $result stderr]"]
             if {[dict get $result exit_code] ne "0" || [llength $lines]} {
@@ -409,7 +395,10 @@ proc balvane::mpilog::simulate {jobs build workers {what models}} {
                     [join [lrange $lines 0 2] {; }]"
                 continue
             }
-            balvane::cache::store $cache [dict get $keys $name] 0 [dict get $result stdout] [dict get $result stderr]
+            if {$cache ne ""} {
+                balvane::cache::store $cache [dict get $keys $name] 0 [dict get $result stdout] \
+                    [dict get $result stderr]
+            }
             dict set outputs $name "[dict get $result stdout]\n[dict get $result stderr]"
         }
     }
@@ -560,7 +549,8 @@ proc balvane::mpilog::build {args} {
                 deck [switching_deck $context $share]]]
         }
     }
-    lassign [simulate $jobs $build [dict get $options -workers]] outputs seconds
+    lassign [simulate $jobs [file join $build run models] [dict get $options -workers] \
+        [file join $build cache]] outputs seconds
 
     # Fits, weights and subcircuits
     set fits {}
@@ -606,7 +596,7 @@ proc balvane::mpilog::summary {model} {
     set lines [list "### [dict get $model cell]" ""]
     set f1 [dict get $model submodels f1]
     set f2 [dict get $model submodels f2]
-    lappend lines "Fitted at [dict get $model corner] and [Number [dict get $model temp]] C on\
+    lappend lines "Fitted at [dict get $model corner] and [balvane::deck::number [dict get $model temp]] C on\
         [dict get $f1 samples] samples a record, in [format %.1f [dict get $model fit_seconds]] s;\
         f1 (HIGH) m = [dict get $f1 size], f2 (LOW) m = [dict get $f2 size];\
         worst condition number of the weight systems [format %.3g [dict get $model conditions up]] (up)\

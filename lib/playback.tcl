@@ -84,7 +84,7 @@ proc balvane::playback::crossing {samples step first last before after} {
 
 # Figures of every edge of PATTERN, from the reference and macromodel samples
 # of the judged node. Levels and directions are the reference's.
-proc balvane::playback::judge {reference model step pattern bit ramp} {
+proc balvane::playback::judge {reference model step pattern bit ramp {stopped ""}} {
     variable floor
     variable share
     if {[llength $reference] != [llength $model]} {
@@ -110,18 +110,28 @@ proc balvane::playback::judge {reference model step pattern bit ramp} {
         set bound [expr {max($floor, $share * $delay)}]
         set edge [dict create bit $index direction [expr {$after > $before ? "rise" : "fall"}] \
             before $before after $after delay $delay bound $bound]
-        if {[catch {crossing $model $step $first $last $before $after} model_time]} {
+        set level_pct [expr {100.0 * abs([lindex $model $last] - $after) / abs($after - $before)}]
+        if {$stopped ne ""} {
+            # a stopped run is padded to its stop time, so none of its samples
+            # is judged, and its level counts as the whole step
+            set model_time $stopped
+            set failed 1
+            set level_pct 100.0
+        } else {
+            set failed [catch {crossing $model $step $first $last $before $after} model_time]
+        }
+        if {$failed} {
             # counted as late by the rest of the bit, the least it can be off
             set error [expr {$last * $step - $reference_time}]
             dict set edge judged 0
-            dict set edge reason [string range $model_time [string length "playback: "] end]
+            dict set edge reason [regsub {^playback: } $model_time {}]
         } else {
             set error [expr {$model_time - $reference_time}]
             dict set edge judged 1
         }
         dict set edge error $error
         dict set edge share [expr {abs($error) / $bound}]
-        dict set edge level_pct [expr {100.0 * abs([lindex $model $last] - $after) / abs($after - $before)}]
+        dict set edge level_pct $level_pct
         lappend edges $edge
     }
     if {![llength $edges]} {
@@ -164,7 +174,7 @@ proc balvane::playback::Loads {name output vdd} {
         Fail "no load $name" GARBLED
     }
     set load [dict get $loads $name]
-    set lines [string map [list @OUT@ $output @HALF@ [balvane::mpilog::Number [expr {$vdd / 2.0}]]] \
+    set lines [string map [list @OUT@ $output @HALF@ [balvane::deck::number [expr {$vdd / 2.0}]]] \
         [dict get $load lines]]
     set nodes [list [dict get $load judged]]
     if {[dict exists $load near]} {
@@ -184,11 +194,11 @@ proc balvane::playback::cell_deck {context header load} {
     set pairs [balvane::mpilog::pattern_pwl $pattern $bit $balvane::mpilog::input_ramp [dict get $context vdd]]
     string map [list @CELL@ [dict get $context cell] @LOAD@ $text @HEADER@ $header \
         @NETLIST@ [dict get $context netlist] @OPTIONS@ [dict get $context options] \
-        @VDD@ [balvane::mpilog::Number [dict get $context vdd]] @INPUT@ [dict get $context input] \
+        @VDD@ [balvane::deck::number [dict get $context vdd]] @INPUT@ [dict get $context input] \
         @PATTERN@ [balvane::mpilog::pwl_lines $pairs] @LOADLINES@ $lines \
-        @PORTS@ [join [dict get $context ports] " "] @STEP@ [balvane::mpilog::Number $step] \
+        @PORTS@ [join [dict get $context ports] " "] @STEP@ [balvane::deck::number $step] \
         @POINTS@ $balvane::playback::time_points \
-        @STOP@ [balvane::mpilog::Number [expr {[string length $pattern] * $bit}]] \
+        @STOP@ [balvane::deck::number [expr {[string length $pattern] * $bit}]] \
         @VECTORS@ [join $vectors " "]] [balvane::deck::template playback_cell.sp]
 }
 
@@ -198,11 +208,11 @@ proc balvane::playback::model_deck {context model_file load} {
     variable step
     lassign [Loads $load [dict get $context output] [dict get $context vdd]] text lines vectors
     string map [list @CELL@ [dict get $context cell] @LOAD@ $text @MODEL@ $model_file \
-        @TEMP@ [balvane::mpilog::Number [dict get $context temp]] @OPTIONS@ [dict get $context options] \
+        @TEMP@ [balvane::deck::number [dict get $context temp]] @OPTIONS@ [dict get $context options] \
         @LOADLINES@ $lines @OUTPUT@ [dict get $context output] \
-        @SUBCKT@ [balvane::subckt::name [dict get $context cell]] @STEP@ [balvane::mpilog::Number $step] \
+        @SUBCKT@ [balvane::subckt::name [dict get $context cell]] @STEP@ [balvane::deck::number $step] \
         @POINTS@ $balvane::playback::time_points \
-        @STOP@ [balvane::mpilog::Number [expr {[string length $pattern] * $bit}]] \
+        @STOP@ [balvane::deck::number [expr {[string length $pattern] * $bit}]] \
         @VECTORS@ [join $vectors " "]] [balvane::deck::template playback_model.sp]
 }
 
@@ -256,7 +266,7 @@ proc balvane::playback::run {args} {
             set header ".include \"[file normalize $::env(SIGNOFF_HEADER)]\""
         } else {
             set header ".lib \"[file normalize [dict get $corner model]]\" [dict get $corner section]\n.temp\
-                [balvane::mpilog::Number $temp]"
+                [balvane::deck::number $temp]"
         }
         set context [balvane::mpilog::context $cell $cell_spec $fit_corner $corner $netlist $temp]
         if {$signoff} {
@@ -294,9 +304,11 @@ proc balvane::playback::run {args} {
         }
     }
     if {$signoff} {
-        set outputs [Fresh $jobs [file join $::env(SIGNOFF_DIR) run] [dict get $options -workers]]
+        lassign [balvane::mpilog::simulate $jobs [file join $::env(SIGNOFF_DIR) run] \
+            [dict get $options -workers] "" playback] outputs
     } else {
-        lassign [balvane::mpilog::simulate $jobs $build [dict get $options -workers] playback] outputs
+        lassign [balvane::mpilog::simulate $jobs [file join $build run playback] \
+            [dict get $options -workers] [file join $build cache] playback] outputs
     }
 
     # Figures
@@ -311,20 +323,13 @@ proc balvane::playback::run {args} {
             }
             set reference [balvane::mpilog::printed [dict get $outputs $cell/$load/reference] $count "$label, netlist"]
             set model [balvane::mpilog::printed [dict get $outputs $cell/$load/model] $count "$label, macromodel"]
-            if {[catch {judge [lindex $reference 0] [lindex $model 0] $balvane::playback::step \
-                    $pattern $bit $balvane::mpilog::input_ramp} edges]} {
-                Fail "$label: the reference cannot be judged: $edges" GARBLED
-            }
-
-            # ngspice pads a stopped run to its stop time, so none of its
-            # samples is judged and every edge counts as missed by its bit
+            set stop ""
             if {[stopped [dict get $outputs $cell/$load/model]]} {
-                set edges [lmap edge $edges {
-                    set error [expr {($bit - ([dict get $edge delay] + $balvane::mpilog::input_ramp / 2.0))}]
-                    dict merge $edge [dict create judged 0 error $error \
-                        share [expr {abs($error) / [dict get $edge bound]}] level_pct 100.0 \
-                        reason "the macromodel run stopped at the limit of $time_points time points"]
-                }]
+                set stop "the macromodel run stopped at the limit of $time_points time points"
+            }
+            if {[catch {judge [lindex $reference 0] [lindex $model 0] $balvane::playback::step \
+                    $pattern $bit $balvane::mpilog::input_ramp $stop} edges]} {
+                Fail "$label: the reference cannot be judged: $edges" GARBLED
             }
             set near ""
             if {$load eq "line"} {
@@ -337,27 +342,6 @@ proc balvane::playback::run {args} {
         }
     }
     dict create rows $rows build $build signoff $signoff
-}
-
-# Every deck simulated, none from the cache
-proc balvane::playback::Fresh {jobs folder workers} {
-    set queue {}
-    dict for {name job} $jobs {
-        lappend queue [dict create name $name deck [dict get $job deck] cost [dict get $job cost]]
-    }
-    set outputs [dict create]
-    set failures {}
-    dict for {name result} [balvane::pool::run $queue $folder $workers] {
-        set lines [balvane::measure::error_lines "[dict get $result stdout]\n[dict get $result stderr]"]
-        if {[dict get $result exit_code] ne "0" || [llength $lines]} {
-            lappend failures "$name: ngspice exited with [dict get $result exit_code] [join [lrange $lines 0 2] {; }]"
-        }
-        dict set outputs $name "[dict get $result stdout]\n[dict get $result stderr]"
-    }
-    if {[llength $failures]} {
-        Fail "[llength $failures] decks failed:\n[join $failures \n]" GARBLED
-    }
-    return $outputs
 }
 
 # REPORTS

@@ -409,7 +409,7 @@ proc balvane::rbf::sweep {points targets validation seed} {
     set table {}
     set centres {}
     foreach m $sizes {
-        set centres [kmeans $points $m $seed [lrange $centres 0 end]]
+        set centres [kmeans $points $m $seed $centres]
         set width [dilation $centres $points]
         set model [dict create centres $centres dilation $width \
             coefficients [coefficients $centres $width $points $targets]]

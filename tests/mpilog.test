@@ -107,8 +107,8 @@ for {set k 0} {$k < $count} {incr k} {
     lappend weights [list $share [expr {1.0 - $share}]]
 }
 
-# A window of 1 ns at 5 ps is 200 samples after the edge, and the lead 2
-# samples before it
+# A window of 1 ns at 5 ps holds 200 samples after the edge, and the
+# weights start 2 samples before it
 test mpilog-transition-planted {planted weights come back from k = start - 2 to start + 200} -body {
     set found [balvane::mpilog::transition_weights up $f1 $f2 [plant $rising $weights] [plant $falling $weights] 10]
     list [llength $found] [near [flat [lrange $weights 8 210]] [flat $found]]

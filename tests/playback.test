@@ -164,6 +164,13 @@ test playback-judge-itself {the reference against itself has no error} -body {
     figures [balvane::playback::judge $reference $reference 1e-12 010 100e-12 10e-12]
 } -result {{1 rise 1 30 2 0 0 0} {2 fall 1 60 3 0 0 0}}
 
+# A stopped model run is judged on none of its samples, even a perfect copy:
+# each edge counts as late by the rest of its bit, with the whole step as level
+test playback-judge-stopped {a stopped run counts every edge as missed} -body {
+    set edges [balvane::playback::judge $reference $reference 1e-12 010 100e-12 10e-12 "stopped at the limit"]
+    list [figures $edges] [dict get [lindex $edges 1] reason]
+} -result {{{1 rise 0 30 2 65 32.5 100} {2 fall 0 60 3 35 11.6667 100}} {stopped at the limit}}
+
 # The inverted reference never crosses the right way. The first edge counts
 # as late by the rest of its bit, 200 - 135 = 65 ps over 2 ps, the second by
 # 300 - 265 = 35 ps over 3 ps.

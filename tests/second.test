@@ -230,7 +230,7 @@ test second-playback-crossing {the rising-edge delay of a playback reference aga
     set corner [dict get $item corner]
     set temp [dict get $settings temp]
     set header ".lib \"[file normalize [dict get $corner model]]\" [dict get $corner section]\n.temp\
-        [balvane::mpilog::Number $temp]"
+        [balvane::deck::number $temp]"
     set playback_context [balvane::mpilog::context $cell [dict get $item cell_spec] [dict get $settings corner] \
         $corner [dict get $item netlist] $temp]
 
