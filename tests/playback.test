@@ -245,6 +245,12 @@ test playback-figures-level-apart {the worst level and the worst share in differ
     lines $text {^(crossing_share|level_pct) }
 } -result {{crossing_share = 0.9000} {level_pct = 5.200}}
 
+# Near-end RMS by hand: sqrt((9 + 16 + 0 + 0) / 4) = 2.5, in either order
+test playback-rms-hand {the RMS difference of two waveforms by hand} -body {
+    list [balvane::playback::rms {0 0 1 1} {3 4 1 1}] [balvane::playback::rms {3 4 1 1} {0 0 1 1}] \
+        [failure {balvane::playback::rms {0 0} {1}}] [failure {balvane::playback::rms {} {}}]
+} -match glob -result {2.5 2.5 {*rms: 2 and 1 samples*} {*rms: 0 and 0 samples*}}
+
 # Under make an edge just past a bound is a miss, and one just inside is not
 proc judged {direction share level} {
     dict create direction $direction error [expr {$share * 2e-12}] share $share level_pct $level \
