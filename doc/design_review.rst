@@ -40,6 +40,12 @@ and playback notes by one reviewer who saw only the requirements, the plan and
 those two notes, and who replayed the written subcircuits and netlists in
 ngspice on loads of their own.
 
+Rows 45 and 46 are the findings of the third round that the drift report
+covers. Rows 47 to 51 come from the review of the drift note by one reviewer
+who saw only the requirements, the plan and that note, and who ran the drift
+command on copies of the built figures and on a patched copy of the
+project.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 7 33 22
@@ -102,9 +108,9 @@ ngspice on loads of their own.
      - One baseline per scope, with the scope on its first line. Keys outside
        the scope are reported as not compared. Keys are matched by index value.
        Each table is one line, rounded to the drift resolution.
-     - Drift comparator part: tcltests in which a clean copy shows no drift, an
-       out-of-scope key is not listed as moved, and a shifted index row is
-       matched by value. Not built yet.
+     - ``drift-clean``, ``drift-outside-scope``, ``drift-index-gained`` and
+       ``drift-index-lost``; the ci baseline (baseline/ci.tsv) and, after
+       ``make``, the full one are separate files.
    * - 5
      - Temperature interpolation weights exchanged, judged by playback at 20 C
        and 60 C. At 60 C, the midpoint of the 40 C to 80 C segment, the
@@ -358,7 +364,11 @@ ngspice on loads of their own.
        hash, and drift stops on a mismatch. Keys on one side only exit with 3.
        Each fault caught by drift must move its expected keys, and its narrow
        build without the patch must exit 0.
-     - Not built yet; the drift comparator stands on the pending list.
+     - ``drift-baseline-other-scope``, ``drift-baseline-other-cells``,
+       ``drift-baseline-other-grids``, ``drift-one-sided`` and
+       ``drift-accept-cell-refused``; the ``corner_swap_ss_as_ff`` fault
+       must report buf_8's cell_rise at ss_100C_1v60 all lower, and CI runs
+       its narrow build and drift without the patch, which must exit 0.
    * - 25
      - signoff's reference check meets the kit's table at equal index, but our
        Z index holds our 8.17 fF and the kit's its 5.20 fF. A model that
@@ -443,8 +453,11 @@ ngspice on loads of their own.
        from the run spec, and the ``[[bench]]`` runs the same command with
        signoff's header and netlist.
      - On this commit both give the same figures (buf_8 crossing share 0.979,
-       clkinv_8 0.561), as they must with one model file. The run with another
-       model include belongs to the drift work.
+       clkinv_8 0.561), as they must with one model file. In the model-include
+       run of the drift work (reports, drift after a change of model include)
+       buf_8's high level on 250 ohm moved from 229.07 mV to 247.03 mV, the
+       macromodels fitted on that model file still pass playback, and 92% to
+       121% of every macromodel move is the reference's.
    * - 33
      - The temperature fault patches the interpolation in lib/interp.tcl, which
        no shipped part calls, while the subcircuit would write its own
@@ -579,3 +592,79 @@ ngspice on loads of their own.
      - The header names the input edge beside the pattern and bit time. A
        model of the input slew is not part of the two-piece model.
      - The subcircuit header in samples/models.
+   * - 45
+     - A fault caught by drift ran ``make drift SCOPE=ci`` in signoff's copy,
+       while the baseline's playback figures came only from signoff's own
+       bench folder, which every run empties first. A clean copy exited 3 and
+       the fault proved nothing, and a drift after ``make ci`` alone exited 3
+       too.
+     - high
+     - ``make`` and ``make ci`` run playback themselves and write the figures
+       drift reads under build/figures/SCOPE/. Drift has a narrow form over
+       one cell and one corner, which is the command of each fault it
+       catches, and CI's whole-scope drift runs after the build.
+     - The ``corner_swap_ss_as_ff`` fault in signoff/tt.toml, and CI's
+       ``make drift SCOPE=ci`` and narrow build and drift without the patch,
+       each of which must exit 0.
+   * - 46
+     - Macromodel drift keys carried no temperature. When the temperature
+       model plays buf_8 at -10, 40 and 100 C, three values would share a key
+       and the last would win, or every baseline would be remade.
+     - medium
+     - Fit and playback keys hold their temperature from the first baseline,
+       and a duplicate key in either file stops with its line number.
+     - ``drift-temperatures``, ``drift-duplicate-file``,
+       ``drift-duplicate-files`` and ``drift-duplicate-baseline``.
+   * - 47
+     - The figures keyed ebufn_4's Z tables on the written index, which adds
+       Z's own measured capacitance. A change of 0.0002 fF in that
+       capacitance, with every entry unchanged, left 1,568 entries on one
+       side only (exit 3). The model-include run did the same to all 1,744 Z
+       entries, so ebufn_4 never showed as moved.
+     - high
+     - A three-state output's tables are keyed on the external load, and its
+       capacitance is a key of its own. The kit comparison takes the kit's
+       index less the kit's capacitance.
+     - ``figures-table-three-state-key`` and ``figures-kit-three-state``; the
+       model-include run has no entry on one side only.
+   * - 48
+     - Figure files named only their grids. With the corner-swap patch applied
+       and nothing rebuilt, the narrow drift exited 0 on the old figures. The
+       Makefile's ``drift`` and ``accept`` ignored ``BUILD``, and
+       ``make accept SCOPE=ci CORNER=...`` dropped CORNER and replaced the
+       whole baseline.
+     - medium
+     - Every figure file carries the SHA-256 of its netlist and model-file
+       closures, section, supply, temperature and options, and drift and
+       accept stop when it differs from what the run spec gives now. Both
+       targets pass ``BUILD``, and ``make accept`` refuses CORNER.
+     - ``figures-files-inputs`` and ``figures-accept-corner``; a drift of the
+       model-include figures against the default run spec stops with status
+       2.
+   * - 49
+     - Playback edges were keyed by direction only. The ebufn_4 patterns
+       have several rising and falling edges on every load, so their keys
+       would repeat and every drift would stop.
+     - medium
+     - An edge is keyed by its bit and direction (``bit1_rise``).
+     - ``figures-playback-two-rises``. The fit and playback files are
+       required only of two-piece drivers, and the ebufn_4 macromodel row of
+       the pending list says that its own files must be added.
+   * - 50
+     - ``make`` ended with the drift of the full scope, which had no
+       baseline, so ``make`` and ``make signoff-full`` stopped with status 2.
+       With a baseline, any move would stop ``make signoff-full`` before the
+       sign-off could judge it.
+     - medium
+     - Under ``make`` the full-scope drift is a report, written to
+       build/drift_full.md, and only a drift that cannot be made fails. The
+       full baseline is accepted from the full-scope run.
+     - The full-scope run of this work (reports, signoff_full).
+   * - 51
+     - The scope line and grid hash followed the order of spec/scopes.tcl.
+       Swapping two cells of the ci line stopped drift with "other cells or
+       corners", and only an accept, which compares nothing, would clear it.
+     - low
+     - Corners and cells are sorted before the scope line and the grid hash
+       are made.
+     - ``figures-sorted`` and ``figures-grid-hash``.

@@ -643,11 +643,13 @@ proc balvane::flow::load {options} {
 
     set run [balvane::spec::read_run [{*}$at ${-run}]]
     set cells [balvane::spec::read_cells [{*}$at ${-cells}]]
-    set scopes [balvane::spec::read_scopes [{*}$at ${-scopes}] -run $run -cells $cells]
+    set scopes [balvane::spec::read_scopes [{*}$at ${-scopes}] -run $run -cells $cells -kit_grids kit_grids]
     if {![dict exists $scopes ${-scope}]} {
         error "scope ${-scope} is not in ${-scopes}"
     }
     set scope [dict get $scopes ${-scope}]
+    set whole $scope
+    set kit_corners [dict get $kit_grids ${-scope}]
     if {${-cell} ne ""} {
         set scope [dict map {corner_name cell_list} $scope {
             expr {${-cell} in $cell_list ? [list ${-cell}] : [continue]}
@@ -655,6 +657,12 @@ proc balvane::flow::load {options} {
         if {![dict size $scope]} {
             error "cell ${-cell} is not in scope ${-scope}"
         }
+    }
+    if {${-corner} ne ""} {
+        if {![dict exists $scope ${-corner}]} {
+            error "corner ${-corner} is not in scope ${-scope}[expr {${-cell} ne "" ? " for ${-cell}" : ""}]"
+        }
+        set scope [dict create ${-corner} [dict get $scope ${-corner}]]
     }
     set lef ${-lef}
     if {$lef eq ""} {
@@ -669,14 +677,46 @@ proc balvane::flow::load {options} {
             dict set corner model [dict get $run model]
         }
         foreach cell $cell_list {
+            set grid_file ""
+            if {$corner_name ni $kit_corners} {
+                set grid_file [file join [{*}$at ${-grids}] $corner_name $cell.tcl]
+            }
             dict set items $corner_name/$cell [dict create corner_name $corner_name corner $corner \
                 cell $cell cell_spec [dict get $cells $cell] \
                 netlist [file join [{*}$at ${-netlists}] $cell.spice] \
-                grid_file [file join [{*}$at ${-grids}] $corner_name $cell.tcl]]
+                grid_file $grid_file grid_stamp [grid_stamp $grid_file]]
         }
     }
     return [dict create run $run items $items lef $lef build [{*}$at ${-build}] \
-        grids [{*}$at ${-grids}]]
+        grids [{*}$at ${-grids}] scope_name ${-scope} scope $whole kit_corners $kit_corners \
+        stamps [scope_stamps $whole $kit_corners [{*}$at ${-grids}]]]
+}
+
+# What a cell's grids are taken from: "kit" for the kit's own index grids,
+# else the SHA-256 of its grid file under spec/grids
+proc balvane::flow::grid_stamp {path} {
+    if {$path eq "" || ![file exists $path]} {
+        return kit
+    }
+    if {![file isfile $path]} {
+        error "grid $path is not a file"
+    }
+    balvane::cache::file_hash $path
+}
+
+# Grid stamp of every cell and corner of a scope, as CORNER/CELL -> stamp
+proc balvane::flow::scope_stamps {scope kit_corners grids} {
+    set stamps [dict create]
+    dict for {corner_name cell_list} $scope {
+        foreach cell $cell_list {
+            set path ""
+            if {$corner_name ni $kit_corners} {
+                set path [file join $grids $corner_name $cell.tcl]
+            }
+            dict set stamps $corner_name/$cell [grid_stamp $path]
+        }
+    }
+    return $stamps
 }
 
 # STAGED SIMULATION
@@ -900,7 +940,7 @@ proc balvane::flow::Progress {} {
 proc balvane::flow::default_options {} {
     variable root
     dict create -root $root -scope ci -run spec/run.tcl -cells spec/cells.tcl \
-        -scopes spec/scopes.tcl -cell "" -netlists netlists -grids spec/grids -build build -workers "" -lef "" \
+        -scopes spec/scopes.tcl -cell "" -corner "" -netlists netlists -grids spec/grids -build build -workers "" -lef "" \
         -deck_points 200 -pending signoff/pending
 }
 
@@ -915,11 +955,13 @@ proc balvane::flow::characterise {args} {
     set build [dict get $setup build]
     set held [held_out [file join [dict get $options -root] [dict get $options -pending]]]
 
+    set scope_name [dict get $setup scope_name]
     set items [dict create]
     dict for {name item} [dict get $setup items] {
         dict with item {}
+        file delete [figure_path $build $scope_name $corner_name $cell]
         set grids ""
-        if {[file exists $grid_file]} {
+        if {$grid_stamp ne "kit"} {
             set grids [balvane::spec::read_grid $grid_file]
         }
         set job [cell_job $corner_name $corner $cell $cell_spec $netlist $grids]
@@ -929,6 +971,7 @@ proc balvane::flow::characterise {args} {
     lassign [run_staged $items $build [dict get $options -workers] [dict get $options -deck_points]] outcome totals
 
     set written {}
+    set written_figures {}
     set held_paths {}
     set forms {}
     set screening {}
@@ -964,6 +1007,14 @@ proc balvane::flow::characterise {args} {
             [file join $build external $corner_name $cell.lib] [file join $build kit $corner_name $cell.lib]
         set conditions [dict create name $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp]]
         balvane::liberty::write_cell_library $path [dict get $job header] $conditions $data
+        set figures [figure_path $build $scope_name $corner_name $cell]
+        file mkdir [file dirname $figures]
+        set channel [open $figures w]
+        set item [dict get $setup items $name]
+        puts $channel [table_figures $corner_name $job $data \
+            [list "# grids\t[dict get $item grid_stamp]" [balvane::figures::stamp_line $item]]]
+        close $channel
+        lappend written_figures $figures
 
         # signoff's arcs check loads the index as the external load, and its
         # reference check meets the kit's table at equal index, so a
@@ -978,10 +1029,61 @@ proc balvane::flow::characterise {args} {
             }
         }
     }
-    return [dict create written $written held $held_paths forms $forms \
+    return [dict create written $written held $held_paths forms $forms figures $written_figures \
         screening $screening decks [dict get $totals decks] \
         simulated [dict get $totals ran] points [dict get $totals points] \
         seconds [dict get $totals seconds] core_seconds [dict get $totals core_seconds]]
+}
+
+# FIGURES FOR DRIFT
+
+# Figure records of one cell at one corner, from the data that the Liberty
+# writer takes: one line per table (index in ps and fF, entries in ps to
+# 0.01 ps) and one per pin capacitance (fF), after the HEADER lines that
+# name the grids and inputs they were made with. A three-state output's tables are keyed on
+# the external load, because the written index adds the pin's own measured
+# capacitance, which moves with the models and would unmatch every entry.
+proc balvane::flow::table_figures {corner_name job data header} {
+    set cell [dict get $data name]
+    set to_ps [expr {[dict get $job units time] / 1e-12}]
+    set to_ff [expr {[dict get $job units capacitance] / 1e-15}]
+    set lines $header
+    dict for {pin values} [dict get $data inputs] {
+        foreach attribute {rise_capacitance fall_capacitance} {
+            lappend lines [join [list pin $corner_name $cell $pin $attribute \
+                [format %.4f [expr {[dict get $values $attribute] * $to_ff}]]] \t]
+        }
+    }
+    dict for {pin values} [dict get $data outputs] {
+        if {[dict exists $values capacitance]} {
+            lappend lines [join [list pin $corner_name $cell $pin capacitance \
+                [format %.4f [expr {[dict get $values capacitance] * $to_ff}]]] \t]
+        }
+        set own 0.0
+        if {[dict exists $values capacitance]} {
+            set own [dict get $values capacitance]
+        }
+        foreach timing [dict get $values timing] {
+            dict for {table content} [dict get $timing tables] {
+                if {[dict get $content template] eq "scalar"} {
+                    continue
+                }
+                set rows [lmap row [dict get $content values] {
+                    join [lmap value $row {format %.2f [expr {$value * $to_ps}]}] ,
+                }]
+                lappend lines [join [list table $corner_name $cell $pin [dict get $timing related_pin] \
+                    [dict get $timing timing_type] [dict get $timing timing_sense] $table \
+                    [join [lmap slew [dict get $content slews] {format %.6g [expr {$slew * $to_ps}]}] ,] \
+                    [join [lmap load [dict get $content loads] {format %.6g [expr {($load - $own) * $to_ff}]}] ,] \
+                    [join $rows {;}]] \t]
+            }
+        }
+    }
+    join $lines \n
+}
+
+proc balvane::flow::figure_path {build scope corner_name cell} {
+    file join $build figures $scope $corner_name $cell.tsv
 }
 
 # CELL/CORNER pairs that the pending list leaves out of the written library

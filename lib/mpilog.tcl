@@ -533,6 +533,11 @@ proc balvane::mpilog::build {args} {
         return [dict create written $written seconds 0 fits {}]
     }
 
+    set scope_name [dict get $setup scope_name]
+    dict for {cell context} $drivers {
+        file delete [file join $build figures $scope_name models $cell.tsv]
+    }
+
     # Records
     set jobs [dict create]
     dict for {cell context} $drivers {
@@ -582,6 +587,8 @@ proc balvane::mpilog::build {args} {
         write_file [file join $folder $cell model.tcl] $model
         lappend written [write_file [file join $folder $cell.sp] \
             [balvane::subckt::text $model {*}[balvane::subckt::playback_pattern]]]
+        lappend written [write_file [file join $build figures $scope_name models $cell.tsv] \
+            "[balvane::figures::stamp_line [dict get $setup items $fit_corner/$cell] [dict get $settings temp]]\n[figures $model]\n"]
         lappend fits $cell [dict get $stored seconds]
         lappend summaries [summary $model]
     }
@@ -591,6 +598,24 @@ proc balvane::mpilog::build {args} {
 }
 
 # REPORT
+
+# Drift records of a fit: size and MSE of each submodel at its chosen size
+proc balvane::mpilog::figures {model} {
+    set lines {}
+    set key [list [dict get $model corner] [dict get $model cell] [balvane::deck::number [dict get $model temp]]]
+    dict for {submodel swept} [dict get $model submodels] {
+        set size [dict get $swept size]
+        lappend lines [join [list size {*}$key $submodel $size] \t]
+        set row [lsearch -inline -index 0 [dict get $swept table] $size]
+        if {$row eq ""} {
+            Fail "[dict get $model cell] $submodel has no MSE at its size $size"
+        }
+        lassign $row - estimation validation
+        lappend lines [join [list mse {*}$key $submodel estimation [format %.4g $estimation]] \t] \
+            [join [list mse {*}$key $submodel validation [format %.4g $validation]] \t]
+    }
+    join $lines \n
+}
 
 proc balvane::mpilog::summary {model} {
     set lines [list "### [dict get $model cell]" ""]

@@ -109,7 +109,7 @@ proc balvane::playback::judge {reference model step pattern bit ramp {stopped ""
         set delay [expr {$reference_time - $input}]
         set bound [expr {max($floor, $share * $delay)}]
         set edge [dict create bit $index direction [expr {$after > $before ? "rise" : "fall"}] \
-            before $before after $after delay $delay bound $bound]
+            before $before after $after model_after [lindex $model $last] delay $delay bound $bound]
         set level_pct [expr {100.0 * abs([lindex $model $last] - $after) / abs($after - $before)}]
         if {$stopped ne ""} {
             # a stopped run is padded to its stop time, so none of its samples
@@ -287,6 +287,11 @@ proc balvane::playback::run {args} {
     if {![dict size $drivers]} {
         Fail "the scope has no two-piece driver at $fit_corner" GARBLED
     }
+    if {!$signoff} {
+        foreach cell [dict keys $drivers] {
+            file delete [file join $build figures [dict get $setup scope_name] playback $cell.tsv]
+        }
+    }
 
     # Decks
     set jobs [dict create]
@@ -341,7 +346,13 @@ proc balvane::playback::run {args} {
                 model_seconds [elapsed [dict get $outputs $cell/$load/model] "$label, macromodel"]]
         }
     }
-    dict create rows $rows build $build signoff $signoff
+    set stamps [dict create]
+    foreach cell [dict keys $drivers] {
+        dict set stamps $cell [balvane::figures::stamp_line [dict get $setup items $fit_corner/$cell] \
+            [dict get $settings temp]]
+    }
+    dict create rows $rows build $build signoff $signoff scope [dict get $setup scope_name] corner $fit_corner \
+        stamps $stamps
 }
 
 # REPORTS
@@ -414,6 +425,44 @@ proc balvane::playback::misses {rows} {
         }
     }
     return $misses
+}
+
+# Fixed-point text with no negative zero
+proc balvane::playback::Fixed {digits value} {
+    set text [format %.${digits}f $value]
+    if {[regexp {^-0\.0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
+# Drift records of one driver: the netlist's crossing delay and settled level
+# of every load and edge, and the macromodel's error against each. An edge
+# whose macromodel crossing could not be judged has no error records, so that
+# drift lists it as present on one side only rather than compare a stand-in.
+proc balvane::playback::drift_figures {rows corner cell} {
+    set lines {}
+    foreach row $rows {
+        if {[dict get $row cell] ne $cell} continue
+        set key [list $corner $cell [balvane::deck::number [dict get $row temp]] [dict get $row load]]
+        foreach edge [dict get $row edges] {
+            set direction bit[dict get $edge bit]_[dict get $edge direction]
+            lappend lines [join [list crossing {*}$key $direction reference \
+                [Fixed 3 [expr {[dict get $edge delay] * 1e12}]]] \t] \
+                [join [list level {*}$key $direction reference \
+                [Fixed 2 [expr {[dict get $edge after] * 1e3}]]] \t]
+            if {[dict get $edge judged]} {
+                lappend lines [join [list crossing {*}$key $direction error \
+                    [Fixed 3 [expr {[dict get $edge error] * 1e12}]]] \t] \
+                    [join [list level {*}$key $direction error \
+                    [Fixed 2 [expr {([dict get $edge model_after] - [dict get $edge after]) * 1e3}]]] \t]
+            }
+        }
+    }
+    if {![llength $lines]} {
+        Fail "no playback rows of $cell" GARBLED
+    }
+    join $lines \n
 }
 
 # One row per edge, for the drift report and the macromodel report

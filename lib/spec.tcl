@@ -246,14 +246,14 @@ proc balvane::spec::Drift {args} {
     if {$state(drift_line) ne ""} {
         Fail "drift given twice"
     }
-    set keys {table_pct table_ps crossing_ps mse_pct}
-    set values [Options drift $args {-table_pct -table_ps -crossing_ps -mse_pct}]
+    set keys {table_pct table_ps crossing_ps level_mv mse_pct}
+    set values [Options drift $args [lmap key $keys {string cat - $key}]]
     Require drift $values $keys
     set drift {}
     foreach key $keys {
         set value [Number drift $values $key]
-        if {$value < 0} {
-            Fail "drift: -$key $value is negative"
+        if {$value <= 0} {
+            Fail "drift: -$key $value is not above zero"
         }
         dict set drift $key $value
     }
@@ -510,11 +510,19 @@ proc balvane::spec::read_cells {path} {
 
 proc balvane::spec::Scope {args} {
     variable state
-    if {[llength $args] != 2} {
-        Fail "scope needs a name and a list of corners and cells"
+    if {[llength $args] != 2 && [llength $args] != 4} {
+        Fail "scope needs a name and a list of corners and cells, and takes -kit_grids {CORNER ...}"
     }
     lassign $args name table
     Name scope $name
+    set values [Options "scope $name" [lrange $args 2 end] {-kit_grids}]
+    set kit_grids {}
+    if {[dict exists $values kit_grids]} {
+        set kit_grids [dict get $values kit_grids]
+        if {![IsList $kit_grids] || [llength $kit_grids] == 0} {
+            Fail "scope $name: -kit_grids needs a list of corners"
+        }
+    }
     if {[dict exists $state(lines) $name]} {
         Fail "duplicate scope $name, first given on line [dict get $state(lines) $name]"
     }
@@ -550,16 +558,25 @@ proc balvane::spec::Scope {args} {
         }
         dict set scope $corner $seen
     }
+    foreach corner $kit_grids {
+        if {![dict exists $scope $corner]} {
+            Fail "scope $name: -kit_grids names corner $corner, which the scope does not hold"
+        }
+    }
 
     dict set state(scopes) $name $scope
+    dict set state(kit_grids) $name [lsort -unique $kit_grids]
     dict set state(lines) $name $state(line)
 }
 
+# Scopes as a dict NAME -> CORNER -> cells. With -kit_grids VAR, VAR is set
+# to a dict NAME -> corners at which that scope takes the kit's index grids
+# and leaves spec/grids aside.
 proc balvane::spec::read_scopes {path args} {
     variable state
-    set values [Options read_scopes $args {-run -cells}]
+    set values [Options read_scopes $args {-run -cells -kit_grids}]
     array unset state
-    array set state {scopes {} lines {} run {} cells {}}
+    array set state {scopes {} lines {} run {} cells {} kit_grids {}}
     if {[dict exists $values run]} {
         set state(run) [dict get $values run]
     }
@@ -569,6 +586,10 @@ proc balvane::spec::read_scopes {path args} {
     Evaluate $path {scope ::balvane::spec::Scope} {}
     if {[dict size $state(scopes)] == 0} {
         FailAt $state(line) "scope file has no scope"
+    }
+    if {[dict exists $values kit_grids]} {
+        upvar 1 [dict get $values kit_grids] kit_grids
+        set kit_grids $state(kit_grids)
     }
     return $state(scopes)
 }

@@ -3,5 +3,5 @@ options {reltol=1e-4}
 corner  tt_025C_1v80 -section tt -vdd 1.80 -temp 25
 corner  ss_100C_1v60 -section ss -vdd 1.60 -temp 100
 corner  ff_n40C_1v95 -section ff -vdd 1.95 -temp -40
-drift   -table_pct 1.0 -table_ps 0.5 -crossing_ps 0.5 -mse_pct 10
+drift   -table_pct 1.0 -table_ps 0.5 -crossing_ps 0.5 -level_mv 1.0 -mse_pct 10
 macromodel -corner tt_025C_1v80 -temp 40

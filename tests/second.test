@@ -220,8 +220,9 @@ proc one_thread {name text} {
 
 # The second simulation times the rising edge of buf_8 on 50 ohm to VSS with
 # ngspice's own measure, from the input at 0.9 V to the output at the 50%
-# level that judge takes from the playback reference.
-test second-playback-crossing {the rising-edge delay of a playback reference against an ngspice measure, within 0.2 ps} -body {
+# level that judge takes from the playback reference, and reads the settled
+# level 1 ns after the edge, which drift records as the reference level.
+test second-playback-crossing {the rising-edge delay and settled level of a playback reference against ngspice measures, within 0.2 ps and 0.1 mV} -body {
     set cell sky130_fd_sc_hd__buf_8
     set playback_setup [balvane::flow::load [dict merge [balvane::flow::default_options] \
         [list -root $root -scope ci -cell $cell -build $scratch]]]
@@ -249,15 +250,21 @@ test second-playback-crossing {the rising-edge delay of a playback reference aga
         "VA A 0 PWL(0 0 $start 0 [expr {$start + $balvane::mpilog::input_ramp}] $vdd)\nRload X 0 50\n" \
         "Xdut [join [dict get $playback_context ports]] $cell\n" \
         ".control\ntran 1p [expr {$start + 1e-9}] 0 1p\n" \
-        "meas tran delay trig v(A) val=[expr {$vdd / 2.0}] rise=1 targ v(X) val=$level rise=1\n.endc\n.end\n"
+        "meas tran delay trig v(A) val=[expr {$vdd / 2.0}] rise=1 targ v(X) val=$level rise=1\n" \
+        "meas tran settled find v(X) at=[expr {$start + 1e-9}]\n.endc\n.end\n"
     set measured [lindex [one_thread playback_second $text] 1]
     if {![regexp -line {^delay\s*=\s*(\S+)} $measured -> second]} {
         error "second simulation: no delay measured"
     }
+    if {![regexp -line {^settled\s*=\s*(\S+)} $measured -> settled]} {
+        error "second simulation: no settled level measured"
+    }
     set ours [dict get $rise delay]
-    expr {abs($ours - $second) <= 0.2e-12 ? "within 0.2 ps"
-        : [format "%.3f ps against %.3f ps" [expr {$ours * 1e12}] [expr {$second * 1e12}]]}
-} -result {within 0.2 ps}
+    list [expr {abs($ours - $second) <= 0.2e-12 ? "within 0.2 ps"
+        : [format "%.3f ps against %.3f ps" [expr {$ours * 1e12}] [expr {$second * 1e12}]]}] \
+        [expr {abs([dict get $rise after] - $settled) <= 0.1e-3 ? "within 0.1 mV"
+        : [format "%.3f mV against %.3f mV" [expr {[dict get $rise after] * 1e3}] [expr {$settled * 1e3}]]}]
+} -result {{within 0.2 ps} {within 0.1 mV}}
 
 file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]

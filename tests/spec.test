@@ -61,7 +61,7 @@ test spec-default-run {the default run spec loads with the real PDK} -body {
         [expr {[dict get $tt model] eq [dict get $spec model]}] \
         [dict get $spec corners ff_n40C_1v95 temp] [dict get $spec drift]
 } -result {{tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} reltol=1e-4 1 tt tt_025C_1v80 1 1 1 -40\
-    {table_pct 1.0 table_ps 0.5 crossing_ps 0.5 mse_pct 10}}
+    {table_pct 1.0 table_ps 0.5 crossing_ps 0.5 level_mv 1.0 mse_pct 10}}
 
 test spec-default-cells {the default cell list loads} -body {
     set cells [balvane::spec::read_cells [file join $top spec cells.tcl]]
@@ -82,10 +82,11 @@ test spec-default-cells {the default cell list loads} -body {
 test spec-default-scopes {the default scopes load against the default run spec and cells} -body {
     set scopes [balvane::spec::read_scopes [file join $top spec scopes.tcl] \
         -run [balvane::spec::read_run [file join $top spec run.tcl]] \
-        -cells [balvane::spec::read_cells [file join $top spec cells.tcl]]]
-    list [dict keys $scopes] [dict get $scopes ci] [dict keys [dict get $scopes full]]
-} -result {{ci full} {tt_025C_1v80 {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__a21oi_1}}\
-    {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}}
+        -cells [balvane::spec::read_cells [file join $top spec cells.tcl]] -kit_grids kit]
+    list [dict keys $scopes] [dict get $scopes ci] [dict keys [dict get $scopes full]] $kit
+} -result {{ci full} {tt_025C_1v80 {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__a21oi_1}\
+    ss_100C_1v60 sky130_fd_sc_hd__buf_8 ff_n40C_1v95 sky130_fd_sc_hd__buf_8}\
+    {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} {ci {ff_n40C_1v95 ss_100C_1v60} full {}}}
 
 # CORNERS THAT LOAD
 
@@ -195,11 +196,21 @@ test spec-run-section {a section that the model file lacks is refused} -body {
     run_failure run_section.tcl
 } -match glob -result "[case run_section.tcl]:2: corner tt_025C_1v80: section typical is not in */sky130.lib.spice"
 
+test spec-drift-zero {a drift threshold must be above zero, and any value above it is taken} -body {
+    set model {model $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+    set corner "corner tt_025C_1v80 -section tt -vdd 1.80 -temp 25"
+    list [line_failure balvane::spec::read_run "$model\n$corner\ndrift -table_pct 1 -table_ps 0 -crossing_ps 0.5 -level_mv 1 -mse_pct 10"] \
+        [line_failure balvane::spec::read_run "$model\n$corner\ndrift -table_pct 1 -table_ps 0.5 -crossing_ps 0.5 -level_mv -1 -mse_pct 10"] \
+        [line_failure balvane::spec::read_run "$model\n$corner\ndrift -table_pct 1 -table_ps 0.5 -crossing_ps 0.5 -mse_pct 10"] \
+        [dict get [balvane::spec::read_run [makeFile "$model\n$corner\ndrift -table_pct 1 -table_ps 0.001 -crossing_ps 0.5 -level_mv 1 -mse_pct 10" drift_small.tcl]] drift table_ps]
+} -result {{LINE:3: drift: -table_ps 0 is not above zero} {LINE:3: drift: -level_mv -1 is not above zero}\
+    {LINE:3: drift: option -level_mv is missing} 0.001}
+
 test spec-corner-not-plain {corner and drift values that are not plain decimal numbers} -body {
     set model {model $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
     list [line_failure balvane::spec::read_run "$model\ncorner tt_025C_1v80 -section tt -vdd 1.80 -temp 025"] \
         [line_failure balvane::spec::read_run "$model\ncorner tt_025C_1v80 -section tt -vdd 1e999 -temp 25"] \
-        [line_failure balvane::spec::read_run "$model\ncorner tt_025C_1v80 -section tt -vdd 1.80 -temp 25\ndrift -table_pct Inf -table_ps 0.5 -crossing_ps 0.5 -mse_pct 10"]
+        [line_failure balvane::spec::read_run "$model\ncorner tt_025C_1v80 -section tt -vdd 1.80 -temp 25\ndrift -table_pct Inf -table_ps 0.5 -crossing_ps 0.5 -level_mv 1.0 -mse_pct 10"]
 } -result {{LINE:2: corner tt_025C_1v80: -temp "025" is not a number}\
     {LINE:2: corner tt_025C_1v80: -vdd "1e999" is not a number}\
     {LINE:3: drift: -table_pct "Inf" is not a number}}
@@ -273,6 +284,15 @@ test spec-scopes-cell {a scope cell outside the cell list} -body {
 test spec-scopes-duplicate {a scope given twice} -body {
     failure {balvane::spec::read_scopes [case scopes_duplicate.tcl]}
 } -match glob -result "[case scopes_duplicate.tcl]:2: duplicate scope ci, first given on line 1"
+
+test spec-scopes-kit-grids {-kit_grids must name corners of its own scope} -body {
+    list [failure {balvane::spec::read_scopes [case scopes_kit_grids.tcl]}] \
+        [failure {balvane::spec::read_scopes [case scopes_kit_grids_empty.tcl]}] \
+        [failure {balvane::spec::read_scopes [case scopes_kit_grids_option.tcl]}]
+} -match glob -result [list \
+    "[case scopes_kit_grids.tcl]:1: scope ci: -kit_grids names corner ff_n40C_1v95, which the scope does not hold" \
+    "[case scopes_kit_grids_empty.tcl]:1: scope ci: -kit_grids needs a list of corners" \
+    "[case scopes_kit_grids_option.tcl]:1: scope ci: unknown option \"-grids\", expected one of: -kit_grids"]
 
 # GRIDS
 

@@ -1,4 +1,4 @@
 model   $PDK_ROOT/sky130A/libs.tech/combined/models.lib
 options {reltol=1e-4}
 corner  tt_025C_1v80 -section tt -vdd 1.80 -temp 25
-drift   -table_pct 1.0 -table_ps 0.5 -crossing_ps 0.5 -mse_pct 10
+drift   -table_pct 1.0 -table_ps 0.5 -crossing_ps 0.5 -level_mv 1.0 -mse_pct 10
