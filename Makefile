@@ -1,8 +1,15 @@
 TCLSH    ?= tclsh
 BALVANE  := $(TCLSH) bin/balvane
-CELLS    := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__clkinv_8 \
-            sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__fa_1
-CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+# Cells of spec/cells.tcl and corners of the full scope, so that a cell or
+# corner added there is extracted and merged too
+CELLS    := $(shell $(BALVANE) list cells)
+CORNERS  := $(shell $(BALVANE) list corners -scope full)
+ifeq ($(strip $(CELLS)),)
+$(error balvane list cells printed no cell; its message is above)
+endif
+ifeq ($(strip $(CORNERS)),)
+$(error balvane list corners printed no corner; its message is above)
+endif
 CI_CORNER := tt_025C_1v80
 FLAGS    ?=
 CELL     ?=
@@ -17,7 +24,7 @@ all: full
 
 full:
 	$(BALVANE) characterise -scope full -build $(BUILD) $(ONE_CELL) $(FLAGS)
-	for corner in $(CORNERS); do $(BALVANE) merge $$corner $(BUILD) || exit 1; done
+	for corner in $(CORNERS); do $(BALVANE) merge $$corner -scope full -build $(BUILD) || exit 1; done
 ifeq ($(CELL),)
 	$(BALVANE) models -scope full -build $(BUILD) $(FLAGS)
 	$(BALVANE) playback -scope full -build $(BUILD) $(FLAGS)
@@ -27,12 +34,12 @@ endif
 
 ci:
 	$(BALVANE) characterise -scope ci $(FLAGS)
-	$(BALVANE) merge $(CI_CORNER)
+	$(BALVANE) merge $(CI_CORNER) -scope ci
 	$(BALVANE) models -scope ci $(FLAGS)
 	$(BALVANE) playback -scope ci $(FLAGS)
 
 merge:
-	for corner in $(CORNERS); do $(BALVANE) merge $$corner || exit 1; done
+	for corner in $(CORNERS); do $(BALVANE) merge $$corner -scope full -build $(BUILD) || exit 1; done
 
 # MACROMODELS
 # Records, fits, weights and subcircuits of the drivers, then playback

@@ -580,8 +580,11 @@ Each cell and corner gets a whole library named
 ``balvane_CELL_CORNER``. Its header copies the shipped corner's units,
 thresholds, slew derate, operating conditions, supply voltages, the templates
 that its tables use and the normalized driver waveform. Area comes from the
-kit's LEF. ``balvane merge`` joins the libraries of one corner into
-``build/lib/balvane_CORNER.lib``, and refuses headers that differ.
+kit's LEF. ``balvane merge CORNER -scope S`` joins the libraries of one
+corner into ``build/lib/balvane_CORNER.lib``: exactly the cells of the scope
+at that corner, less those that the pending list holds out. It fails when one
+of them is missing or when headers differ, and names every other library of
+the folder that it leaves out.
 
 Budget
 ------

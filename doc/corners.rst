@@ -1,10 +1,13 @@
 Corners and model libraries
 ===========================
 
-The sign-off of the ss and ff corners and the kit-model stand-in check are not
-built yet. Only tt_025C_1v80 is characterised so far (buf_8 and clkinv_8).
-This note sets the rules those parts will be built to, including the fix of
-case 15 of the design review.
+The six cells are characterised at the three default corners in the full
+scope, which ``make`` runs and ``make signoff-full`` judges outside CI
+(reports, sign-off of the full scope). The ci scope carries buf_8 at
+ss_100C_1v60 and ff_n40C_1v95 on the kit's grids, so that the drift report of
+every CI run holds a corner to catch a swap. The kit-model stand-in check is
+not built yet. This note sets the rules it will be built to, including the
+fix of case 15 of the design review.
 
 Default corners
 ---------------
@@ -42,9 +45,12 @@ Shift of the shipped ss and ff tables
 The shipped ss and ff tables do not follow the combined library. The Balvane
 architecture (section Corners and model libraries) records a probe of buf_8
 cell_rise on the 49 kit grid points (RC netlist, run of 2026-12-19) with these
-median errors against the shipped tables. The project has not repeated the
-probe. Its own tt run gives 4.5% for the same table (reports, tt
-characterisation).
+median errors against the shipped tables. The drift report repeats the
+comparison on every run of the ci scope. In the run of 2026-12-21 (doc,
+drift report) buf_8 on the kit's grids came out at 13.0% over its four tables
+at ss_100C_1v60 (ours faster) and 20.5% at ff_n40C_1v95 (ours
+slower), and with the libs.tech/ngspice library at 4.7% and 5.3%. At tt its
+refined tables give 4.1% on the kit's points.
 
 .. list-table::
    :header-rows: 1

@@ -41,7 +41,8 @@ those two notes, and who replayed the written subcircuits and netlists in
 ngspice on loads of their own.
 
 Rows 45 and 46 are the findings of the third round that the drift report
-covers. Rows 47 to 51 come from the review of the drift note by one reviewer
+covers, and row 52 the one that the repairs of failed and interrupted runs
+cover. Rows 47 to 51 come from the review of the drift note by one reviewer
 who saw only the requirements, the plan and that note, and who ran the drift
 command on copies of the built figures and on a patched copy of the
 project.
@@ -668,3 +669,16 @@ project.
      - Corners and cells are sorted before the scope line and the grid hash
        are made.
      - ``figures-sorted`` and ``figures-grid-hash``.
+   * - 52
+     - ``merge`` made to join exactly the scope's cells would fail every CI
+       merge, because the ci scope at tt holds mux2_2 and a21oi_1 (and
+       ebufn_4), which the pending list holds out into build/held, and so would
+       ``make full`` at tt for fa_1.
+     - high
+     - ``balvane merge CORNER -scope S`` joins the scope's cells at that
+       corner less those the pending list holds out, fails on any other
+       missing cell, and names every other library of the folder that it
+       leaves out, held or not of the scope.
+     - ``flow-merge-scope``, ``flow-merge-missing`` and
+       ``flow-merge-all-held``; the merge of ``make ci`` in CI and those of
+       ``make signoff-full``.

@@ -32,7 +32,7 @@ proc balvane::cache::sha256_text {text} {
 proc balvane::cache::file_hash {path} {
     variable file_hashes
     if {![file isfile $path]} {
-        error "cache: included file $path does not exist"
+        error "cache: $path does not exist, so it cannot be hashed"
     }
     set now [clock seconds]
     file stat $path info
@@ -100,6 +100,8 @@ proc balvane::cache::Stamps {files} {
     }
 }
 
+# The root is checked here and every included file by its includer, so that
+# a missing file is reported with the line that names it.
 proc balvane::cache::Closure {path {seen {}}} {
     set path [file normalize $path]
     if {[lsearch -exact $seen $path] >= 0} {
@@ -113,7 +115,9 @@ proc balvane::cache::Closure {path {seen {}}} {
     set text [read $channel]
     close $channel
 
+    set number 0
     foreach line [split $text \n] {
+        incr number
         if {![regexp -nocase {^\s*\.(include|inc|lib)\s+("[^"]+"|'[^']+'|\S+)(\s+\S+)?} $line -> kind target section]} {
             continue
         }
@@ -124,6 +128,10 @@ proc balvane::cache::Closure {path {seen {}}} {
         }
         if {[file pathtype $target] ne "absolute"} {
             set target [file join [file dirname $path] $target]
+        }
+        set target [file normalize $target]
+        if {![file isfile $target]} {
+            error "cache: $path:$number includes $target, which does not exist"
         }
         set seen [Closure $target $seen]
     }
@@ -224,24 +232,69 @@ proc balvane::cache::store {folder key exit_code stdout stderr} {
     return $path
 }
 
-# Returns the stored dict, or an empty string on a miss. A damaged entry is
-# deleted and counts as a miss.
+# Returns the stored dict, or an empty string on a miss. A damaged or
+# unreadable entry is reported on standard error, removed and counted as a
+# miss, so that its deck is simulated again.
 proc balvane::cache::fetch {folder key} {
     set path [entry_path $folder $key]
-    if {![file exists $path]} {
+    if {[catch {file lstat $path info} message options]} {
+        if {[lindex [dict get $options -errorcode] 1] ne "ENOENT"} {
+            Refuse $path unreadable [Reason $message $options]
+        }
         return ""
     }
-    set channel [open $path r]
-    fconfigure $channel -translation lf -encoding utf-8
-    set text [read $channel]
-    close $channel
+    if {[catch {Read $path} text options]} {
+        Refuse $path unreadable [Reason $text $options]
+        return ""
+    }
 
-    if {![regexp {^(.*)\nbalvane-cache-end ([0-9a-f]{64})\n$} $text -> body digest]
-        || [sha256_text $body] ne $digest
-        || [catch {dict size $body}]
-        || ![dict exists $body exit_code]} {
-        file delete $path
+    set problem ""
+    if {![regexp {^(.*)\nbalvane-cache-end ([0-9a-f]{64})\n$} $text -> body digest]} {
+        set problem "no trailer"
+    } elseif {[sha256_text $body] ne $digest} {
+        set problem "trailer hash does not match"
+    } elseif {[catch {dict size $body}]} {
+        set problem "body is not a dict"
+    } else {
+        foreach field {exit_code stdout stderr} {
+            if {![dict exists $body $field]} {
+                set problem "no $field"
+                break
+            }
+        }
+    }
+    if {$problem ne ""} {
+        Refuse $path damaged $problem
         return ""
     }
     return $body
+}
+
+proc balvane::cache::Read {path} {
+    set channel [open $path r]
+    try {
+        fconfigure $channel -translation lf -encoding utf-8
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# A directory in place of an entry is removed with its contents, because
+# store cannot rename a finished entry over it.
+proc balvane::cache::Refuse {path state reason} {
+    set line "cache: entry $path is $state ($reason)"
+    if {[catch {file delete -force -- $path} message options]} {
+        append line " and could not be removed ([Reason $message $options])"
+    }
+    puts stderr "$line, so its deck is simulated again"
+}
+
+# Brief reason for a failed file operation, on one line
+proc balvane::cache::Reason {message options} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "POSIX" && [llength $code] >= 3} {
+        return [lindex $code 2]
+    }
+    return [string map {\n " "} $message]
 }

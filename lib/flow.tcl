@@ -641,8 +641,12 @@ proc balvane::flow::load {options} {
         expr {[file pathtype $path] eq "absolute" ? $path : [file join $root $path]}
     }} ${-root}]
 
+    set lef ${-lef}
+    if {$lef eq ""} {
+        set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    }
     set run [balvane::spec::read_run [{*}$at ${-run}]]
-    set cells [balvane::spec::read_cells [{*}$at ${-cells}]]
+    set cells [balvane::spec::read_cells [{*}$at ${-cells}] -lef $lef]
     set scopes [balvane::spec::read_scopes [{*}$at ${-scopes}] -run $run -cells $cells -kit_grids kit_grids]
     if {![dict exists $scopes ${-scope}]} {
         error "scope ${-scope} is not in ${-scopes}"
@@ -663,10 +667,6 @@ proc balvane::flow::load {options} {
             error "corner ${-corner} is not in scope ${-scope}[expr {${-cell} ne "" ? " for ${-cell}" : ""}]"
         }
         set scope [dict create ${-corner} [dict get $scope ${-corner}]]
-    }
-    set lef ${-lef}
-    if {$lef eq ""} {
-        set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
     }
 
     set items [dict create]
@@ -761,16 +761,19 @@ proc balvane::flow::netlist_weight {path} {
 # failed deck fails the whole call, after the rest ran.
 proc balvane::flow::run_staged {items build workers limit {what characterise}} {
     variable Run
-    set Run [dict create items $items build $build limit $limit what $what \
+    if {$workers eq ""} {
+        set workers [balvane::pool::default_workers]
+    }
+    set Run [dict create items $items build $build limit $limit what $what workers $workers \
         decks [dict create] left [dict create] results [dict create] plans [dict create] \
-        failures {} started [clock milliseconds] decks_done 0 decks_known 0 \
+        failures {} failed_keys {} started [clock milliseconds] decks_done 0 decks_known 0 \
         points_done 0 points_known 0 ran 0 timings {}]
     set queue {}
     dict for {name item} $items {
         dict set Run results $name [dict create]
         lappend queue {*}[Stage $name screen [dict get $item screen]]
     }
-    balvane::pool::run $queue [file join $build run] $workers ::balvane::flow::Finished
+    balvane::pool::run $queue [file join $build run] $workers ::balvane::flow::Finished ::balvane::flow::Stopped
 
     set failures [dict get $Run failures]
     dict for {name item} $items {
@@ -826,7 +829,7 @@ proc balvane::flow::Stage {name stage points} {
         set key [balvane::cache::key $text [list [dict get $context netlist] [dict get $context model]] \
             [dict get $context options]]
         dict set Run decks $deck_name [dict create name $name stage $stage key $key points $chunk \
-            expected $expected label "[dict get $job label], $stage deck $number of [llength $chunks]"]
+            expected $expected label "[dict get $job label], $stage deck $number of [llength $chunks]" text $text]
         dict incr Run decks_known
         dict incr Run points_known [llength $chunk]
         set stored [balvane::cache::fetch [file join [dict get $Run build] cache] $key]
@@ -876,8 +879,14 @@ proc balvane::flow::Deliver {deck_name output from_cache} {
             error "$label: [join $unsettled {; }]"
         }
     } message]} {
+        if {!$from_cache} {
+            set lines [balvane::pool::keep_failed [dict get $Run build] $deck_name [dict get $deck key] \
+                [dict get $deck text] $output]
+            set message [join [list $message "  netlist [dict get $job context netlist]" {*}$lines] \n]
+        }
         dict lappend Run failures $message
-        Progress
+        dict lappend Run failed_keys [dict get $deck key]
+        Progress $deck_name
         return {}
     }
     if {!$from_cache} {
@@ -888,7 +897,7 @@ proc balvane::flow::Deliver {deck_name output from_cache} {
     dict incr Run decks_done
     dict incr Run points_done [llength [dict get $deck points]]
     dict set Run left $name [expr {[dict get $Run left $name] - 1}]
-    Progress
+    Progress $deck_name
     if {[dict get $Run left $name] > 0} {
         return {}
     }
@@ -922,19 +931,63 @@ proc balvane::flow::Advance {name stage} {
     Stage $name fill [dict get $fill points]
 }
 
-proc balvane::flow::Progress {} {
+proc balvane::flow::Clock {seconds} {
+    set seconds [expr {round($seconds)}]
+    format %d:%02d [expr {$seconds / 60}] [expr {$seconds % 60}]
+}
+
+# The state of a run as one line: the deck that finished (cell, corner,
+# stage), the totals of the whole run, the elapsed time and an estimate of
+# the rest. Fill decks count once screening has planned them, so while a
+# cell is still in screening the totals and the estimate are a floor.
+proc balvane::flow::Status {{deck_name ""}} {
     variable Run
-    set seconds [expr {([clock milliseconds] - [dict get $Run started]) / 1000}]
+    set seconds [expr {([clock milliseconds] - [dict get $Run started]) / 1000.0}]
     set screening 0
     dict for {name item} [dict get $Run items] {
         if {![dict exists $Run plans $name]} {
             incr screening
         }
     }
-    puts stderr [format "balvane %s: %d of %d decks, %d of %d points, %d jobs in screening, %d failed, %d:%02d elapsed" \
-        [dict get $Run what] [dict get $Run decks_done] [dict get $Run decks_known] \
-        [dict get $Run points_done] [dict get $Run points_known] $screening \
-        [llength [dict get $Run failures]] [expr {$seconds / 60}] [expr {$seconds % 60}]]
+    set parts {}
+    if {$deck_name ne ""} {
+        set deck [dict get $Run decks $deck_name]
+        lappend parts "[dict get $deck label] [expr {[dict get $deck key] in [dict get $Run failed_keys] ? "failed" : "done"}]"
+    }
+    set totals "[dict get $Run decks_done] of [dict get $Run decks_known] decks,\
+        [dict get $Run points_done] of [dict get $Run points_known] points"
+    if {$screening} {
+        append totals " (and the fill of $screening [expr {$screening == 1 ? "cell" : "cells"}], not planned yet)"
+    }
+    lappend parts $totals "[llength [dict get $Run failures]] failed"
+
+    # Rest from the cost of the points simulated so far, spread over the workers
+    set points 0
+    set core 0.0
+    foreach row [dict get $Run timings] {
+        lassign $row - count deck_seconds
+        incr points $count
+        set core [expr {$core + $deck_seconds}]
+    }
+    set left [expr {[dict get $Run points_known] - [dict get $Run points_done]}]
+    set time "[Clock $seconds] elapsed"
+    if {$points > 0} {
+        set rest [expr {$left * $core / $points / [dict get $Run workers]}]
+        append time ", [expr {$screening ? "at least " : ""}][Clock $rest] to go"
+    } elseif {$left > 0} {
+        append time ", no estimate before the first deck is simulated"
+    }
+    lappend parts $time
+    return "balvane [dict get $Run what]: [join $parts {; }]"
+}
+
+proc balvane::flow::Progress {{deck_name ""}} {
+    puts stderr [Status $deck_name]
+}
+
+# Where an interrupted run stopped
+proc balvane::flow::Stopped {signal} {
+    puts stderr "[Status] when $signal stopped it"
 }
 
 proc balvane::flow::default_options {} {
@@ -945,7 +998,9 @@ proc balvane::flow::default_options {} {
 }
 
 # Characterise every cell and corner of a scope and write one Liberty file per
-# cell and corner under BUILD/lib/CORNER/. A cell with a refined grid file
+# cell and corner under BUILD/lib/CORNER/. The libraries and figures of every
+# cell and corner are removed before any deck runs, so that a failed run
+# leaves none of the old ones behind. A cell with a refined grid file
 # under spec/grids/CORNER/ uses its index values, the others the kit's. A
 # cell and corner that the pending list leaves out of the library (a row
 # NAME:liberty:CELL/CORNER/present) is written under BUILD/held/CORNER/.
@@ -959,7 +1014,8 @@ proc balvane::flow::characterise {args} {
     set items [dict create]
     dict for {name item} [dict get $setup items] {
         dict with item {}
-        file delete [figure_path $build $scope_name $corner_name $cell]
+        file delete [figure_path $build $scope_name $corner_name $cell] \
+            {*}[lmap folder {lib held external kit} {file join $build $folder $corner_name $cell.lib}]
         set grids ""
         if {$grid_stamp ne "kit"} {
             set grids [balvane::spec::read_grid $grid_file]
@@ -1003,8 +1059,6 @@ proc balvane::flow::characterise {args} {
             set path [file join $build lib $corner_name $cell.lib]
             lappend written $path
         }
-        file delete [file join $build lib $corner_name $cell.lib] [file join $build held $corner_name $cell.lib] \
-            [file join $build external $corner_name $cell.lib] [file join $build kit $corner_name $cell.lib]
         set conditions [dict create name $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp]]
         balvane::liberty::write_cell_library $path [dict get $job header] $conditions $data
         set figures [figure_path $build $scope_name $corner_name $cell]
@@ -1084,6 +1138,59 @@ proc balvane::flow::table_figures {corner_name job data header} {
 
 proc balvane::flow::figure_path {build scope corner_name cell} {
     file join $build figures $scope $corner_name $cell.tsv
+}
+
+# MERGE
+
+# Libraries to merge at one corner: every cell of the scope there, less those
+# that HELD (CELL/CORNER pairs) leaves out. Any other missing cell fails.
+# Returns a pair: the paths to merge, and notes naming each other library of
+# the folder that is left out, held or not of the scope.
+proc balvane::flow::merge_paths {scope_name cells held folder corner_name} {
+    set paths {}
+    set missing {}
+    set notes {}
+    foreach cell $cells {
+        set path [file join $folder $cell.lib]
+        if {"$cell/$corner_name" in $held} {
+            if {[file exists $path]} {
+                lappend notes "left out $path, which the pending list holds out of the library"
+            }
+            continue
+        }
+        if {![file isfile $path]} {
+            lappend missing $cell
+            continue
+        }
+        lappend paths $path
+    }
+    if {[llength $missing]} {
+        error "scope $scope_name at $corner_name lacks the libraries of [join $missing {, }] in $folder"
+    }
+    if {![llength $paths]} {
+        error "scope $scope_name at $corner_name has no cell to merge, every one is held out"
+    }
+    foreach path [lsort [glob -nocomplain -directory $folder *.lib]] {
+        if {[file rootname [file tail $path]] ni $cells} {
+            lappend notes "left out $path, which is not a cell of scope $scope_name at $corner_name"
+        }
+    }
+    list $paths $notes
+}
+
+# Merge the libraries of a scope at one corner into BUILD/lib/balvane_CORNER.lib
+proc balvane::flow::merge {corner_name args} {
+    set options [options [default_options] $args]
+    set setup [load $options]
+    if {![dict exists $setup scope $corner_name]} {
+        error "corner $corner_name is not in scope [dict get $setup scope_name]"
+    }
+    set build [dict get $setup build]
+    lassign [merge_paths [dict get $setup scope_name] [dict get $setup scope $corner_name] \
+        [held_out [file join [dict get $options -root] [dict get $options -pending]]] \
+        [file join $build lib $corner_name] $corner_name] paths notes
+    set output [balvane::liberty::merge $paths [file join $build lib balvane_$corner_name.lib] balvane_$corner_name]
+    list $output $notes
 }
 
 # CELL/CORNER pairs that the pending list leaves out of the written library

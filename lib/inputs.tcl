@@ -69,7 +69,7 @@ proc balvane::inputs::hashes {args} {
         set pdk [list -pdk_root ${-pdk_root}]
     }
     set run [balvane::spec::read_run [file join $root spec run.tcl] {*}$pdk]
-    set cells [balvane::spec::read_cells [file join $root spec cells.tcl]]
+    set cells [balvane::spec::read_cells [file join $root spec cells.tcl] {*}$pdk]
     set scopes [balvane::spec::read_scopes [file join $root spec scopes.tcl] -run $run -cells $cells]
     if {![dict exists $scopes ${-scope}]} {
         error "inputs: scope ${-scope} is not in [file join $root spec scopes.tcl]"

@@ -387,12 +387,18 @@ proc balvane::mpilog::simulate {jobs runs workers {cache ""} {what models}} {
     set failures {}
     if {[llength $queue]} {
         puts stderr "balvane $what: [llength $queue] of [dict size $jobs] decks to simulate"
+        # Failed decks are kept beside the cache, or in the run folder when
+        # there is none
+        set kept [expr {$cache ne "" ? [file dirname $cache] : $runs}]
         dict for {name result} [balvane::pool::run $queue $runs $workers] {
             set seconds [expr {$seconds + [dict get $result seconds]}]
             set lines [balvane::measure::error_lines "[dict get $result stdout]\n[dict get $result stderr]"]
             if {[dict get $result exit_code] ne "0" || [llength $lines]} {
-                lappend failures "$name: ngspice exited with [dict get $result exit_code]\
-                    [join [lrange $lines 0 2] {; }]"
+                set deck [dict get $jobs $name deck]
+                set key [expr {$cache ne "" ? [dict get $keys $name] : [balvane::cache::sha256_text $deck]}]
+                lappend failures [join [list "$name: ngspice exited with code [dict get $result exit_code]" \
+                    "  netlist [lindex [dict get $jobs $name includes] 0]" \
+                    {*}[balvane::pool::keep_failed $kept $name $key $deck $result]] \n]
                 continue
             }
             if {$cache ne ""} {

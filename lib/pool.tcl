@@ -1,5 +1,6 @@
 namespace eval balvane::pool {
     variable state
+    variable error_context 4            ;# lines quoted after ngspice's first error line
 }
 
 proc balvane::pool::default_workers {} {
@@ -24,9 +25,12 @@ proc balvane::pool::default_workers {} {
 # and runs one deck at a time with a single thread. The costliest deck is
 # started first. DONE, when given, is a command prefix called with the name
 # and result of every finished deck; it returns further jobs to queue, and an
-# error it raises ends the run. Returns a dict NAME -> dict exit_code stdout
-# stderr worker seconds (wall time of the deck).
-proc balvane::pool::run {jobs folder {workers ""} {done ""}} {
+# error it raises ends the run. A SIGINT or SIGTERM stops every ngspice
+# run and its shell by pid, calls STOPPED (a command prefix, with the signal
+# name) to say where the run stopped, and exits with 130 or 143. Returns a
+# dict NAME -> dict exit_code stdout stderr worker seconds (wall time of the
+# deck).
+proc balvane::pool::run {jobs folder {workers ""} {done ""} {stopped ""}} {
     variable state
     if {$workers eq ""} {
         set workers [default_workers]
@@ -48,19 +52,135 @@ proc balvane::pool::run {jobs folder {workers ""} {done ""}} {
     set state(callback) $done
     set state(error) ""
     set state(idle) {}
+    set state(children) [dict create]
+    set state(stopped) $stopped
     enqueue $jobs
 
-    for {set worker 0} {$worker < $workers} {incr worker} {
-        file mkdir [file join $folder worker-$worker]
-        start_next $worker
-    }
-    while {$state(running) > 0} {
-        vwait ::balvane::pool::state(done)
+    package require Tclx
+    signal trap {SIGINT SIGTERM} {::balvane::pool::interrupt %S}
+    try {
+        for {set worker 0} {$worker < $workers} {incr worker} {
+            file mkdir [file join $folder worker-$worker]
+            start_next $worker
+        }
+        while {$state(running) > 0} {
+            vwait ::balvane::pool::state(done)
+        }
+    } finally {
+        signal default {SIGINT SIGTERM}
     }
     if {$state(error) ne ""} {
         error $state(error)
     }
     return $state(results)
+}
+
+# INTERRUPTS
+
+proc balvane::pool::alive {pid} {
+    expr {![catch {exec kill -0 $pid}]}
+}
+
+# Pids of the running decks: each worker's shell, and the ngspice it started
+proc balvane::pool::children {} {
+    variable state
+    set pids {}
+    dict for {worker child} $state(children) {
+        set path [file join [dict get $child dir] ngspice.pid]
+        if {[file isfile $path]} {
+            set channel [open $path r]
+            set pid [string trim [read $channel]]
+            close $channel
+            if {[string is integer -strict $pid]} {
+                lappend pids $pid
+            }
+        }
+        lappend pids {*}[dict get $child pids]
+    }
+    return $pids
+}
+
+# Stop every child by pid, TERM first and KILL for any still alive after a
+# second. The pid files are read twice, because a shell stopped between its
+# fork and its write would otherwise leave its ngspice behind.
+proc balvane::pool::interrupt {signal} {
+    variable state
+    signal ignore {SIGINT SIGTERM}
+    set killed {}
+    foreach round {1 2} {
+        foreach pid [children] {
+            if {$pid ni $killed && [alive $pid]} {
+                catch {exec kill -TERM $pid}
+                lappend killed $pid
+            }
+        }
+        after 100
+    }
+    for {set wait 0} {$wait < 10 && [llength [lmap pid $killed {expr {[alive $pid] ? $pid : [continue]}}]]} {incr wait} {
+        after 100
+    }
+    foreach pid $killed {
+        if {[alive $pid]} {
+            catch {exec kill -KILL $pid}
+        }
+    }
+    set names [lsort [lmap {worker child} $state(children) {dict get $child name}]]
+    puts stderr "balvane: stopped by $signal with [llength $names] [expr {[llength $names] == 1 ? "deck" : "decks"}]\
+        running ([join $names {, }]); stopped pids [join [lsort -integer $killed] {, }]"
+    if {$state(stopped) ne ""} {
+        catch {{*}$state(stopped) $signal}
+    }
+    exit [expr {$signal eq "SIGINT" ? 130 : 143}]
+}
+
+# FAILED DECKS
+
+# ngspice's first error line of one stream with the lines that follow it, or,
+# when a failed run printed none, its last lines
+proc balvane::pool::Quote {text failed} {
+    variable error_context
+    set lines [lmap line [split $text \n] {
+        set line [string trim $line]
+        expr {$line eq "" ? [continue] : $line}
+    }]
+    set first [lsearch -regexp $lines {(?i)^(error|fatal)\y|failed!?$|timestep too small|singular matrix|could not find|^unknown (subckt|model|parameter|command)|no such (vector|command)}]
+    if {$first >= 0} {
+        return [lrange $lines $first $first+$error_context]
+    }
+    if {$failed} {
+        return [lrange $lines end-$error_context end]
+    }
+    return {}
+}
+
+# Keep the deck and log of a failed run under FOLDER/failed, named by the
+# deck's name and hash, so that only the same deck overwrites them. Returns
+# the lines that the failure message adds: what ngspice said on each stream
+# and where the copies are.
+proc balvane::pool::keep_failed {folder name key deck result} {
+    set failed [expr {[dict get $result exit_code] ne "0"}]
+    set lines {}
+    foreach stream {stdout stderr} title {{standard output} {standard error}} {
+        set quoted [Quote [dict get $result $stream] $failed]
+        if {[llength $quoted]} {
+            lappend lines "  ngspice on $title:" {*}[lmap line $quoted {string cat "    " $line}]
+        }
+    }
+    if {![llength $lines]} {
+        lappend lines [expr {$failed ? "  ngspice printed nothing on either stream" : "  ngspice reported no error"}]
+    }
+    set base [file join $folder failed "[regsub -all {[^A-Za-z0-9_.-]+} $name _]-[string range $key 0 11]"]
+    file mkdir [file dirname $base]
+    set channel [open $base.sp w]
+    puts -nonewline $channel $deck
+    close $channel
+    set channel [open $base.log w]
+    puts $channel "exit code [dict get $result exit_code]"
+    puts $channel "--- standard output ---\n[dict get $result stdout]"
+    puts $channel "--- standard error ---\n[dict get $result stderr]"
+    close $channel
+    lappend lines "  deck and log kept as $base.sp and $base.log"
+    return $lines
 }
 
 proc balvane::pool::enqueue {jobs} {
@@ -105,9 +225,16 @@ proc balvane::pool::start_next {worker} {
     puts $channel "set num_threads=1"
     close $channel
 
-    set command {cd "$1" || exit 1; OMP_NUM_THREADS=1 ngspice -b deck.sp >stdout.txt 2>stderr.txt </dev/null; echo $? >exit_code.txt}
+    # ngspice runs in the background of its shell so that its pid can be
+    # written down and an interrupt can stop it by pid
+    set command {cd "$1" || exit 1
+        OMP_NUM_THREADS=1 ngspice -b deck.sp >stdout.txt 2>stderr.txt </dev/null &
+        echo $! >ngspice.pid
+        wait $!
+        echo $? >exit_code.txt}
     set pipe [open [list | sh -c $command sh $dir] r]
     fconfigure $pipe -blocking 0
+    dict set state(children) $worker [dict create name [dict get $job name] dir $dir pids [pid $pipe]]
     incr state(running)
     fileevent $pipe readable [list ::balvane::pool::finished $pipe $worker [dict get $job name] $dir \
         [clock milliseconds]]
@@ -121,6 +248,7 @@ proc balvane::pool::finished {pipe worker name dir started} {
     }
     fconfigure $pipe -blocking 1
     catch {close $pipe}
+    dict unset state(children) $worker
 
     set result [dict create exit_code "" stdout "" stderr "" worker $worker \
         seconds [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -99,24 +99,45 @@ proc balvane::spec::FailAt {line message} {
 
 # ARGUMENT CHECKS
 
-proc balvane::spec::Options {what words names} {
+# Options of a command as a dict, with each of FLAGS set to 1. Words that are
+# not options go to the caller's variable PLAIN, or are refused without it.
+proc balvane::spec::Options {what words names {flags {}} {plain ""}} {
+    if {$plain ne ""} {
+        upvar 1 $plain rest
+    }
+    set known [concat $names $flags]
     set values {}
     for {set index 0} {$index < [llength $words]} {incr index} {
         set option [lindex $words $index]
-        if {$option ni $names} {
-            if {[string index $option 0] ne "-"} {
+        if {$option ni $known} {
+            if {[string index $option 0] eq "-"} {
+                Fail "$what: unknown option \"$option\", expected one of: [join $known {, }]"
+            }
+            if {$plain eq ""} {
                 Fail "$what: unexpected argument \"$option\""
             }
-            Fail "$what: unknown option \"$option\", expected one of: [join $names {, }]"
+            lappend rest $option
+            continue
         }
         set key [string range $option 1 end]
         if {[dict exists $values $key]} {
             Fail "$what: option $option given twice"
         }
+        if {$option in $flags} {
+            dict set values $key 1
+            continue
+        }
+
+        # Take an option name as a left-out value, so that the message names
+        # the option and not a later word. A value such as -40 still passes.
         if {$index + 1 == [llength $words]} {
             Fail "$what: option $option needs a value"
         }
-        dict set values $key [lindex $words [incr index]]
+        set value [lindex $words [incr index]]
+        if {$value in $known} {
+            Fail "$what: option $option needs a value, found option $value"
+        }
+        dict set values $key $value
     }
     return $values
 }
@@ -164,8 +185,11 @@ proc balvane::spec::Liberty {corner} {
 
 proc balvane::spec::Model {args} {
     variable state
-    if {[llength $args] != 1} {
-        Fail "model takes one file name"
+    if {[llength $args] == 0} {
+        Fail "model needs a file name"
+    }
+    if {[llength $args] > 1} {
+        Fail "model: unexpected argument \"[lindex $args 1]\" after the file name"
     }
     if {$state(model) ne ""} {
         Fail "model given twice"
@@ -179,8 +203,11 @@ proc balvane::spec::Model {args} {
 
 proc balvane::spec::SimulatorOptions {args} {
     variable state
-    if {[llength $args] != 1} {
-        Fail "options takes one string"
+    if {[llength $args] == 0} {
+        Fail "options needs a string"
+    }
+    if {[llength $args] > 1} {
+        Fail "options: unexpected argument \"[lindex $args 1]\", the options must be one braced string"
     }
     if {$state(options_line) ne ""} {
         Fail "options given twice"
@@ -408,37 +435,113 @@ proc balvane::spec::Pins {what expression} {
     return $pins
 }
 
+# Pins of a kit cell with their LEF directions
+proc balvane::spec::KitPins {cell} {
+    variable state
+    if {$state(lef) eq ""} {
+        Fail "cell $cell: no PDK root to find the kit LEF, set PDK_ROOT or pass -pdk_root or -lef"
+    }
+    if {![info exists state(lef_text)]} {
+        if {![file isfile $state(lef)]} {
+            Fail "cell $cell: kit LEF $state(lef) does not exist"
+        }
+        set channel [open $state(lef) r]
+        try {
+            set state(lef_text) [read $channel]
+        } finally {
+            close $channel
+        }
+    }
+    set text $state(lef_text)
+    if {![regexp -indices -line "^\[ \t\]*MACRO\[ \t\]+$cell\[ \t\r\]*$" $text macro]} {
+        Fail "cell $cell is not in the kit LEF $state(lef)"
+    }
+    if {![regexp -indices -line -start [lindex $macro 1] "^\[ \t\]*END\[ \t\]+$cell\[ \t\r\]*$" $text end]} {
+        Fail "kit LEF $state(lef): MACRO $cell has no END"
+    }
+
+    set pins {}
+    set pin ""
+    foreach line [split [string range $text [lindex $macro 1] [lindex $end 0]] \n] {
+        set words [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $words 0] {
+            PIN {
+                set pin [lindex $words 1]
+                dict set pins $pin ""
+            }
+            DIRECTION {
+                if {$pin ne ""} {
+                    dict set pins $pin [lindex $words 1]
+                }
+            }
+            END {
+                if {[lindex $words 1] eq $pin} {
+                    set pin ""
+                }
+            }
+        }
+    }
+    if {[dict size $pins] == 0} {
+        Fail "kit LEF $state(lef): MACRO $cell has no PIN"
+    }
+    dict for {pin direction} $pins {
+        if {$direction eq ""} {
+            Fail "kit LEF $state(lef): pin $pin of $cell has no DIRECTION"
+        }
+    }
+    return $pins
+}
+
+proc balvane::spec::Direction {pins direction} {
+    join [dict keys [dict filter $pins value $direction]] {, }
+}
+
+# Every pin that a function or enable names must be an input in the kit LEF
+proc balvane::spec::KitInputs {what kind expression pins used} {
+    if {$pins eq ""} {
+        return
+    }
+    foreach pin $used {
+        if {![dict exists $pins $pin] || [dict get $pins $pin] ne "INPUT"} {
+            Fail "$what: $kind \"$expression\" names pin $pin, which is not an input\
+                of the cell in the kit LEF (inputs: [Direction $pins INPUT])"
+        }
+    }
+}
+
 proc balvane::spec::Cell {args} {
     variable state
-    if {[llength $args] < 2} {
+    variable kit
+    if {[llength $args] == 0} {
         Fail "cell needs a name and a list of outputs and functions"
     }
     set name [lindex $args 0]
-    set list [lindex $args end]
     Name cell $name
     if {[dict exists $state(lines) $name]} {
         Fail "duplicate cell $name, first given on line [dict get $state(lines) $name]"
     }
 
-    set driver 0
+    set lists {}
+    set values [Options "cell $name" [lrange $args 1 end] {-three_state} {-driver} lists]
+    if {[llength $lists] == 0} {
+        Fail "cell $name: no list of outputs and functions"
+    }
+    if {[llength $lists] > 1} {
+        Fail "cell $name: unexpected argument \"[lindex $lists 1]\"\
+            after the output list \"[lindex $lists 0]\""
+    }
+    set list [lindex $lists 0]
+    set driver [dict exists $values driver]
     set enables {}
-    set words [lrange $args 1 end-1]
-    for {set index 0} {$index < [llength $words]} {incr index} {
-        set option [lindex $words $index]
-        switch -- $option {
-            -driver {
-                set driver 1
-            }
-            -three_state {
-                if {$index + 1 == [llength $words]} {
-                    Fail "cell $name: option -three_state needs a value"
-                }
-                set enables [lindex $words [incr index]]
-            }
-            default {
-                Fail "cell $name: unknown option \"$option\", expected one of: -driver, -three_state"
-            }
-        }
+    if {[dict exists $values three_state]} {
+        set enables [dict get $values three_state]
+    }
+
+    # Cells outside the kit, such as the stand-ins of the tests, have no LEF
+    # to be checked against
+    set pins {}
+    if {[string match ${kit}__* $name]} {
+        set pins [KitPins $name]
     }
 
     # Outputs and functions
@@ -455,8 +558,15 @@ proc balvane::spec::Cell {args} {
         if {[dict exists $outputs $output]} {
             Fail "cell $name: output $output given twice"
         }
+        if {$pins ne "" && (![dict exists $pins $output] || [dict get $pins $output] ne "OUTPUT")} {
+            Fail "cell $name: output $output is not an output of the cell\
+                in the kit LEF (outputs: [Direction $pins OUTPUT])"
+        }
         set function [string trim $function]
-        foreach pin [Pins "cell $name output $output" $function] {
+        set what "cell $name output $output"
+        set used [Pins $what $function]
+        KitInputs $what function $function $pins $used
+        foreach pin $used {
             if {$pin ni $inputs} {
                 lappend inputs $pin
             }
@@ -476,7 +586,10 @@ proc balvane::spec::Cell {args} {
             Fail "cell $name: -three_state names $output twice"
         }
         set enable [string trim $enable]
-        foreach pin [Pins "cell $name three_state $output" $enable] {
+        set what "cell $name three_state $output"
+        set used [Pins $what $enable]
+        KitInputs $what enable $enable $pins $used
+        foreach pin $used {
             if {$pin ni $inputs} {
                 lappend inputs $pin
             }
@@ -495,10 +608,30 @@ proc balvane::spec::Cell {args} {
     dict set state(lines) $name $state(line)
 }
 
-proc balvane::spec::read_cells {path} {
+# Cells as a dict NAME -> outputs, three_state, driver, inputs. The pins of a
+# kit cell are checked against the kit LEF, by default the one under the PDK
+# root.
+proc balvane::spec::read_cells {path args} {
     variable state
+    variable kit
+    set values [Options read_cells $args {-pdk_root -lef}]
+    set lef ""
+    if {[dict exists $values lef]} {
+        set lef [file normalize [dict get $values lef]]
+    } else {
+        set root ""
+        if {[dict exists $values pdk_root]} {
+            set root [dict get $values pdk_root]
+        } elseif {[info exists ::env(PDK_ROOT)]} {
+            set root $::env(PDK_ROOT)
+        }
+        if {$root ne ""} {
+            set lef [file normalize [file join $root sky130A libs.ref $kit lef $kit.lef]]
+        }
+    }
+
     array unset state
-    array set state {cells {} lines {}}
+    array set state [list cells {} lines {} lef $lef]
     Evaluate $path {cell ::balvane::spec::Cell} {}
     if {[dict size $state(cells)] == 0} {
         FailAt $state(line) "cell list has no cell"
@@ -510,12 +643,20 @@ proc balvane::spec::read_cells {path} {
 
 proc balvane::spec::Scope {args} {
     variable state
-    if {[llength $args] != 2 && [llength $args] != 4} {
+    if {[llength $args] == 0} {
         Fail "scope needs a name and a list of corners and cells, and takes -kit_grids {CORNER ...}"
     }
-    lassign $args name table
+    set name [lindex $args 0]
     Name scope $name
-    set values [Options "scope $name" [lrange $args 2 end] {-kit_grids}]
+    set tables {}
+    set values [Options "scope $name" [lrange $args 1 end] {-kit_grids} {} tables]
+    if {[llength $tables] == 0} {
+        Fail "scope $name: no list of corners and cells"
+    }
+    if {[llength $tables] > 1} {
+        Fail "scope $name: unexpected argument \"[lindex $tables 1]\" after the list of corners and cells"
+    }
+    set table [lindex $tables 0]
     set kit_grids {}
     if {[dict exists $values kit_grids]} {
         set kit_grids [dict get $values kit_grids]
@@ -616,7 +757,7 @@ proc balvane::spec::Increasing {what values} {
 
 proc balvane::spec::Grid {args} {
     variable state
-    if {[llength $args] != 7 && [llength $args] != 9} {
+    if {[llength $args] < 3} {
         Fail "grid needs INPUT OUTPUT SENSE ?-type TYPE? -slews LIST -loads LIST"
     }
     lassign $args input output sense

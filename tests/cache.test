@@ -51,6 +51,28 @@ proc poke {path offset character} {
     write_binary $path [string replace $data $offset $offset $character]
 }
 
+# Runs SCRIPT and returns its result and what it wrote to standard error
+proc with_stderr {script} {
+    set ::captured ""
+    chan push stderr capture
+    try {
+        set result [uplevel 1 $script]
+    } finally {
+        chan pop stderr
+    }
+    list $result $::captured
+}
+
+proc capture {command channel args} {
+    switch -- $command {
+        initialize {return {initialize finalize write}}
+        write {
+            append ::captured [lindex $args 0]
+            return ""
+        }
+    }
+}
+
 proc key {netlist model {options reltol=1e-4} {version ""} {binary ""}} {
     if {$version eq ""} {
         set version $::version
@@ -221,9 +243,69 @@ test cache-closure-missing {a missing included file is an error} -body {
     list [failure {balvane::cache::closure [file join $missing top.lib]}] \
         [failure {balvane::cache::key $deck [list $netlist [file join $missing top.lib]] reltol=1e-4 $version $binary}] \
         [failure {balvane::cache::key $deck [list [file join $scratch nothing.spice]] reltol=1e-4 $version $binary}]
-} -result [list "cache: included file [file join $scratch missing devices fet.spice] does not exist" \
-    "cache: included file [file join $scratch missing devices fet.spice] does not exist" \
+} -result [list "cache: [file join $scratch missing corners tt.spice]:2 includes [file join $scratch missing devices fet.spice], which does not exist" \
+    "cache: [file join $scratch missing corners tt.spice]:2 includes [file join $scratch missing devices fet.spice], which does not exist" \
     "cache: included file [file join $scratch nothing.spice] does not exist"]
+
+# Three files modified AGE seconds before now. The line in
+# first.spice becomes an include when uncommented, without changing its size.
+proc stamp_tree {folder age} {
+    write_binary [file join $folder top.spice] "* stamp test\n.param a = 1\n.include \"first.spice\"\n"
+    write_binary [file join $folder first.spice] ".param b = 2\n*.include \"second.spice\"\n"
+    write_binary [file join $folder second.spice] ".param c = 3\n"
+    foreach name {top.spice first.spice second.spice} {
+        file mtime [file join $folder $name] [expr {[clock seconds] - $age}]
+    }
+    return [file join $folder top.spice]
+}
+
+proc uncomment {path mtime} {
+    poke $path [string first *.include [read_binary $path]] " "
+    file mtime $path $mtime
+}
+
+proc closure_tails {root} {
+    lmap path [balvane::cache::closure $root] {file tail $path}
+}
+
+test cache-closure-edit-same-second {an include added in the second of the last edit is seen} -body {
+    # One second ahead, so the files stay in the current second while the test runs
+    set root [stamp_tree [file join $scratch same-second] -1]
+    set first [file join $scratch same-second first.spice]
+    set mtime [file mtime $first]
+    set size [file size $first]
+    set before [closure_tails $root]
+    uncomment $first $mtime
+    list $before [closure_tails $root] [expr {[file size $first] == $size && [file mtime $first] == $mtime}]
+} -result {{top.spice first.spice} {top.spice first.spice second.spice} 1}
+
+test cache-closure-edit-later-second {an include added in a later second is seen} -body {
+    set root [stamp_tree [file join $scratch later-second] 100]
+    set first [file join $scratch later-second first.spice]
+    set before [closure_tails $root]
+    set again [closure_tails $root]
+    uncomment $first [expr {[file mtime $first] + 1}]
+    list $before $again [closure_tails $root]
+} -result {{top.spice first.spice} {top.spice first.spice} {top.spice first.spice second.spice}}
+
+test cache-closure-include-removed {an included file deleted after the closure was read is an error} -body {
+    set folder [file join $scratch removed]
+    set root [stamp_tree $folder 100]
+    uncomment [file join $folder first.spice] [expr {[clock seconds] - 100}]
+    set before [closure_tails $root]
+    file delete [file join $folder second.spice]
+    list $before [failure {balvane::cache::closure $root}]
+} -result [list {top.spice first.spice second.spice} \
+    "cache: [file join $scratch removed first.spice]:2 includes [file join $scratch removed second.spice], which does not exist"]
+
+test cache-closure-missing-line {a missing include is named with its includer and line} -body {
+    set folder [file join $scratch includer]
+    write_binary [file join $folder cell.spice] "* cell\n.include 'models/corner.spice'\n"
+    write_binary [file join $folder models corner.spice] \
+        "* corner\n.param vdd = 1.8\n\n.lib ../devices.lib fet\n.include \"../devices/absent.spice\"\n"
+    write_binary [file join $folder devices.lib] ".lib fet\n.endl fet\n"
+    failure {balvane::cache::closure [file join $folder cell.spice]}
+} -result "cache: [file join $scratch includer models corner.spice]:5 includes [file join $scratch includer devices absent.spice], which does not exist"
 
 # ENTRIES
 
@@ -251,11 +333,58 @@ test cache-truncated-entry {a cut or edited entry is refused and deleted, so the
         [string range $whole 0 [expr {[string length $whole] / 2}]] "" \
         [string map {3.5e-11 3.6e-11} $whole] [string replace $whole end-1 end-1 [expr {[string index $whole end-1] eq "0" ? 1 : 0}]]] {
         write_binary $path $damaged
-        lappend refused [balvane::cache::fetch $entries $entry_key] [file exists $path]
+        lappend refused [lindex [with_stderr {balvane::cache::fetch $entries $entry_key}] 0] [file exists $path]
     }
     balvane::cache::store $entries $entry_key 0 $stdout $stderr
     lappend refused [expr {[dict get [balvane::cache::fetch $entries $entry_key] stdout] eq $stdout}]
 } -result {{} 0 {} 0 {} 0 {} 0 {} 0 {} 0 1}
+
+test cache-damaged-entry {a cut entry or a wrong trailer is a miss reported with its path} -body {
+    set path [balvane::cache::entry_path $entries $entry_key]
+    set whole [read_binary [balvane::cache::store $entries $entry_key 0 $stdout $stderr]]
+    set digest [string range $whole end-64 end-1]
+    set reports {}
+    foreach damaged [list [string range $whole 0 end-10] [string map [list $digest [string repeat f 64]] $whole]] {
+        write_binary $path $damaged
+        lappend reports {*}[with_stderr {balvane::cache::fetch $entries $entry_key}]
+    }
+    balvane::cache::store $entries $entry_key 0 $stdout $stderr
+    lappend reports [expr {[dict get [balvane::cache::fetch $entries $entry_key] stdout] eq $stdout}]
+} -result [list {} "cache: entry [balvane::cache::entry_path $entries $entry_key] is damaged (no trailer), so its deck is simulated again\n" \
+    {} "cache: entry [balvane::cache::entry_path $entries $entry_key] is damaged (trailer hash does not match), so its deck is simulated again\n" 1]
+
+test cache-bad-fields {an entry with a good trailer but no stdout, or no dict, is damaged} -body {
+    set path [balvane::cache::entry_path $entries $entry_key]
+    set reports {}
+    foreach body [list [list exit_code 0 stderr ""] "exit_code \{0"] {
+        write_binary $path "$body\nbalvane-cache-end [balvane::cache::sha256_text $body]\n"
+        lappend reports {*}[with_stderr {balvane::cache::fetch $entries $entry_key}]
+    }
+    set reports
+} -result [list {} "cache: entry [balvane::cache::entry_path $entries $entry_key] is damaged (no stdout), so its deck is simulated again\n" \
+    {} "cache: entry [balvane::cache::entry_path $entries $entry_key] is damaged (body is not a dict), so its deck is simulated again\n"]
+
+# Mode 000 does not stop root from reading, so the unreadable entries are a
+# directory and a link that leads nowhere.
+test cache-unreadable-entry {an entry that cannot be read is a miss reported with its path} -body {
+    set path [balvane::cache::entry_path $entries $entry_key]
+    set reports {}
+    file delete $path
+    write_binary [file join $path left.txt] "left over\n"
+    lappend reports {*}[with_stderr {balvane::cache::fetch $entries $entry_key}]
+    balvane::cache::store $entries $entry_key 0 $stdout $stderr
+    lappend reports [expr {[dict get [balvane::cache::fetch $entries $entry_key] stdout] eq $stdout}]
+    file delete $path
+    exec ln -s [file join $scratch nowhere.txt] $path
+    lappend reports {*}[with_stderr {balvane::cache::fetch $entries $entry_key}]
+    balvane::cache::store $entries $entry_key 0 $stdout $stderr
+    lappend reports [expr {[dict get [balvane::cache::fetch $entries $entry_key] stdout] eq $stdout}]
+} -result [list {} "cache: entry [balvane::cache::entry_path $entries $entry_key] is unreadable (illegal operation on a directory), so its deck is simulated again\n" 1 \
+    {} "cache: entry [balvane::cache::entry_path $entries $entry_key] is unreadable (no such file or directory), so its deck is simulated again\n" 1]
+
+test cache-miss-quiet {an entry that was never stored is a miss without a report} -body {
+    with_stderr {balvane::cache::fetch $entries [string repeat b 64]}
+} -result {{} {}}
 
 file delete -force $scratch
 test cache-file-digest {sha256sum gives tcllib's digest, and a missing file fails} -body {

@@ -333,11 +333,68 @@ test flow-split-points {decks as even as the count allows, and never over the li
 
 # HELD-OUT CELLS
 
+# MERGE
+
+set scratch [file normalize [exec mktemp -d -t balvane-flow.XXXXXX]]
+
+proc touch {folder names} {
+    file mkdir $folder
+    foreach name $names {
+        close [open [file join $folder $name] w]
+    }
+}
+
+test flow-merge-scope {the scope's cells less the held ones, a stray library and a held one named} -body {
+    set folder [file join $scratch merge_scope]
+    touch $folder {a.lib b.lib c.lib sample.lib}
+    lassign [balvane::flow::merge_paths ci {a b c} {c/tt} $folder tt] paths notes
+    list [lmap path $paths {file tail $path}] [string map [list $folder/ ""] $notes]
+} -result {{a.lib b.lib} {{left out c.lib, which the pending list holds out of the library}\
+    {left out sample.lib, which is not a cell of scope ci at tt}}}
+
+test flow-merge-missing {a cell of the scope with no library fails by name, a held one without one does not} -body {
+    set folder [file join $scratch merge_missing]
+    touch $folder {a.lib}
+    list [string map [list $folder ""] [failure {balvane::flow::merge_paths ci {a b c} {c/tt} $folder tt}]] \
+        [llength [lindex [balvane::flow::merge_paths ci {a c} {c/tt} $folder tt] 0]]
+} -result {{scope ci at tt lacks the libraries of b in } 1}
+
+test flow-merge-all-held {a corner whose every cell is held has nothing to merge} -body {
+    set folder [file join $scratch merge_held]
+    touch $folder {a.lib}
+    failure {balvane::flow::merge_paths full {a} {a/ss} $folder ss}
+} -result {scope full at ss has no cell to merge, every one is held out}
+
+# A netlist without .ends fails the first screening deck. The libraries of
+# the earlier run must be gone by then, and so must its figures.
+test flow-failed-run-stale {a failed run leaves no library or figure of the cell and corner it ran} -body {
+    set netlists [file join $scratch stale_netlists]
+    file mkdir $netlists
+    set channel [open [file join [file dirname $here] netlists sky130_fd_sc_hd__buf_8.spice] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $netlists sky130_fd_sc_hd__buf_8.spice] w]
+    puts $channel [regsub -all -line {^\.ends.*$} $text ""]
+    close $channel
+    set build [file join $scratch stale_build]
+    set stale [list [file join $build lib ss_100C_1v60 sky130_fd_sc_hd__buf_8.lib] \
+        [file join $build figures ci ss_100C_1v60 sky130_fd_sc_hd__buf_8.tsv]]
+    set kept [file join $build lib tt_025C_1v80 sky130_fd_sc_hd__buf_8.lib]
+    foreach path [concat $stale [list $kept]] {
+        touch [file dirname $path] [list [file tail $path]]
+    }
+    set message [failure {balvane::flow::characterise -scope ci -cell sky130_fd_sc_hd__buf_8 -corner ss_100C_1v60 \
+        -netlists $netlists -build $build -workers 1}]
+    list [string match "*sky130_fd_sc_hd__buf_8 at ss_100C_1v60, screen deck 1 of 1: ngspice exited with code 1*" $message] \
+        [lmap path $stale {file exists $path}] [file exists $kept]
+} -result {1 {0 0} 1}
+
 test flow-held-out {liberty present rows of any configuration leave a cell and corner out} -body {
     set path [makeFile "# rows\ntt:liberty:cell_a/tt_025C_1v80/present  over the kit median\nfull:liberty:tt_025C_1v80/present  whole corner\nbalvane:missed:cell/cell_b  no\ntt:liberty:cell_c/ss_100C_1v60/absent  other\n" pending.txt]
     list [balvane::flow::held_out $path] [failure {balvane::flow::held_out $path.none}]
 } -match glob -result {cell_a/tt_025C_1v80 {pending: * does not exist}}
 
+file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed && [info script] eq $::argv0} {

@@ -345,6 +345,18 @@ test mpilog-run-default {the project's run spec fits at tt_025C_1v80 and 40 C} -
     dict get [balvane::spec::read_run [file join $root spec run.tcl]] macromodel
 } -result {corner tt_025C_1v80 temp 40}
 
+# FAILED DECKS
+
+test mpilog-simulate-failed {a failed record names its deck and netlist, quotes ngspice and keeps the deck and log} -body {
+    set deck "* no ends\n.subckt half a b\nR1 a b 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+    set runs [file join $scratch failed_runs]
+    set message [failure {balvane::mpilog::simulate [dict create cell/high/estimation \
+        [dict create deck $deck includes {/nowhere/cell.spice} options "" cost 1]] $runs 1}]
+    set kept [lsort [glob -nocomplain -directory [file join $runs failed] *]]
+    list [string match "mpilog: 1 decks failed:\ncell/high/estimation: ngspice exited with code 1\n  netlist /nowhere/cell.spice\n*Mismatch of .subckt*" $message] \
+        [lmap path $kept {file extension $path}]
+} -result {1 {.log .sp}}
+
 file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -52,6 +52,54 @@ test pool-jobs-setting {BALVANE_JOBS wins, and a garbled value fails} -setup {
     array set ::env $saved
 } -result {3 {pool: BALVANE_JOBS must be a positive integer, not '0'}}
 
+# INTERRUPTS
+
+proc alive {pid} {
+    expr {![catch {exec kill -0 $pid}]}
+}
+
+proc wait_for {script {tenths 100}} {
+    for {set count 0} {$count < $tenths} {incr count} {
+        if {[uplevel 1 [list expr $script]]} {
+            return 1
+        }
+        after 100
+    }
+    return 0
+}
+
+# A bench process running one long deck is sent SIGTERM while ngspice runs
+test pool-sigterm {SIGTERM stops ngspice and its shell by pid, says where, and exits 143} -body {
+    set folder [file join $scratch interrupted]
+    set script [makeFile [string map [list LIB [file join [file dirname $here] lib] FOLDER $folder] {
+        lappend auto_path LIB
+        package require balvane
+        set deck "* long run\nV1 a 0 PULSE(0 1 0 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1p 50u\n.endc\n.end\n"
+        balvane::pool::run [list [dict create name long deck $deck]] FOLDER 1 "" \
+            [list apply {{signal} {puts stderr "where: $signal"}}]
+    }] interrupted.tcl $scratch]
+    set errors [file join $scratch interrupted.err]
+    set channel [open |[list [info nameofexecutable] $script 2> $errors] r]
+    set bench [pid $channel]
+    set pid_file [file join $folder worker-0 ngspice.pid]
+    wait_for {[file exists $pid_file] && [file size $pid_file] > 0}
+    set file [open $pid_file r]
+    set ngspice [string trim [read $file]]
+    close $file
+    set shells [exec ps -o pid= --ppid $bench]
+    set running [alive $ngspice]
+    exec kill -TERM $bench
+    catch {close $channel} message options
+    set status [lindex [dict get $options -errorcode] end]
+    wait_for {![alive $ngspice]} 20
+    set file [open $errors r]
+    set said [read $file]
+    close $file
+    list $running $status [alive $ngspice] [lmap shell $shells {alive $shell}] \
+        [string match "*stopped by SIGTERM with 1 deck running (long); stopped pids *$ngspice*" $said] \
+        [string match "*where: SIGTERM*" $said]
+} -result {1 143 0 0 1 1}
+
 file delete -force $scratch
 # Order of start, from the stdout of each deck's echo
 proc started_order {results} {

@@ -19,6 +19,7 @@ proc failure {script} {
 }
 
 set scratch [file normalize [exec mktemp -d -t balvane-spec.XXXXXX]]
+set kit_lef [file normalize [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
 
 # Spec text in a scratch file; an error of reading it shows the path as LINE
 proc spec_file {text} {
@@ -215,6 +216,25 @@ test spec-corner-not-plain {corner and drift values that are not plain decimal n
     {LINE:2: corner tt_025C_1v80: -vdd "1e999" is not a number}\
     {LINE:3: drift: -table_pct "Inf" is not a number}}
 
+test spec-run-arguments {a value left out or a word too many is named, and a negative value is no option} -body {
+    set model {model $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+    set corner "corner tt_025C_1v80 -section tt -vdd 1.80 -temp 25"
+    set drift "-table_ps 0.5 -crossing_ps 0.5 -level_mv 1 -mse_pct 10"
+    list [line_failure balvane::spec::read_run "$model\ncorner tt_025C_1v80 -section tt -vdd -temp 25"] \
+        [line_failure balvane::spec::read_run "$model\ncorner tt_025C_1v80 -section tt -vdd 1.80 -temp"] \
+        [dict get [balvane::spec::read_run [spec_file "$model\ncorner tt_025C_1v80 -section tt -vdd 1.80 -temp -40"]] \
+            corners tt_025C_1v80 temp] \
+        [line_failure balvane::spec::read_run "$model\n$corner\ndrift -table_pct $drift"] \
+        [line_failure balvane::spec::read_run "$model\n$corner\nmacromodel -corner -temp 40"] \
+        [line_failure balvane::spec::read_run "$model extra\n$corner"] \
+        [line_failure balvane::spec::read_run "$model\n$corner\noptions reltol=1e-4 abstol=1e-12"]
+} -result {{LINE:2: corner tt_025C_1v80: option -vdd needs a value, found option -temp}\
+    {LINE:2: corner tt_025C_1v80: option -temp needs a value} -40\
+    {LINE:3: drift: option -table_pct needs a value, found option -table_ps}\
+    {LINE:3: macromodel: option -corner needs a value, found option -temp}\
+    {LINE:1: model: unexpected argument "extra" after the file name}\
+    {LINE:3: options: unexpected argument "abstol=1e-12", the options must be one braced string}}
+
 # CELL LIST ERRORS
 
 test spec-cells-unknown-command {an unknown command in the cell list} -body {
@@ -242,11 +262,11 @@ test spec-cells-closed-early {a parenthesis closed before it opens, or closed tw
     {LINE:1: cell sky130_fd_sc_hd__a21oi_1 output Y: unbalanced parenthesis in "(A1&A2)|B1)"}}
 
 test spec-cells-balanced {nested and repeated parentheses that close in order pass} -body {
-    lmap function {(A) ((A1&A2)|B1) !((A1&A2)|B1) (A)|(B)} {
+    lmap function {(A1) ((A1&A2)|B1) !((A1&A2)|B1) (A1)|(B1)} {
         set path [spec_file [list cell sky130_fd_sc_hd__a21oi_1 [list Y $function]]]
         dict get [balvane::spec::read_cells $path] sky130_fd_sc_hd__a21oi_1 inputs
     }
-} -result {A {A1 A2 B1} {A1 A2 B1} {A B}}
+} -result {A1 {A1 A2 B1} {A1 A2 B1} {A1 B1}}
 
 test spec-cells-missing-operator {two pins without an operator between them} -body {
     cells_failure cells_missing_operator.tcl
@@ -263,6 +283,84 @@ test spec-cells-empty {a cell without outputs} -body {
 test spec-cells-three-state-output {a three-state enable on a pin that is not an output} -body {
     cells_failure cells_three_state_output.tcl
 } -match glob -result "[case cells_three_state_output.tcl]:2: *-three_state names X, which is not an output"
+
+test spec-cells-option-after {an option after the output list is named, not the list} -body {
+    cells_failure cells_option_after.tcl
+} -result "[case cells_option_after.tcl]:2: cell sky130_fd_sc_hd__clkinv_8: unknown option \"-outputs\", expected one of: -three_state, -driver"
+
+test spec-cells-stray-word {a word after the output list is named, not the list} -body {
+    cells_failure cells_stray_word.tcl
+} -result "[case cells_stray_word.tcl]:2: cell sky130_fd_sc_hd__clkinv_8: unexpected argument \"A\" after the output list \"Y {!A}\""
+
+test spec-cells-arguments {each word of a cell command in turn, until one is left out or one too many} -body {
+    set inverter sky130_fd_sc_hd__clkinv_8
+    set buffer sky130_fd_sc_hd__ebufn_4
+    list [dict get [balvane::spec::read_cells [spec_file "cell $inverter {Y {!A}} -driver"]] $inverter driver] \
+        [line_failure balvane::spec::read_cells "cell $inverter -driver"] \
+        [line_failure balvane::spec::read_cells "cell $inverter -driver Y {!A}"] \
+        [line_failure balvane::spec::read_cells "cell $inverter -driver -driver {Y {!A}}"] \
+        [line_failure balvane::spec::read_cells "cell $buffer -three_state {Z {A}}"] \
+        [line_failure balvane::spec::read_cells "cell $buffer -three_state -driver {Z {A}}"] \
+        [line_failure balvane::spec::read_cells "cell $buffer -three_state {Z TE_B} {Z {A}} {Y {!A}}"]
+} -result {1 {LINE:1: cell sky130_fd_sc_hd__clkinv_8: no list of outputs and functions}\
+    {LINE:1: cell sky130_fd_sc_hd__clkinv_8: unexpected argument "!A" after the output list "Y"}\
+    {LINE:1: cell sky130_fd_sc_hd__clkinv_8: option -driver given twice}\
+    {LINE:1: cell sky130_fd_sc_hd__ebufn_4: no list of outputs and functions}\
+    {LINE:1: cell sky130_fd_sc_hd__ebufn_4: option -three_state needs a value, found option -driver}\
+    {LINE:1: cell sky130_fd_sc_hd__ebufn_4: unexpected argument "Y {!A}" after the output list "Z {A}"}}
+
+# CELL PINS AGAINST THE KIT LEF
+
+test spec-cells-unknown-pin {a function pin that the cell does not have} -body {
+    cells_failure cells_unknown_pin.tcl
+} -result "[case cells_unknown_pin.tcl]:3: cell sky130_fd_sc_hd__clkinv_8 output Y: function \"!Q\" names pin Q,\
+    which is not an input of the cell in the kit LEF (inputs: A)"
+
+test spec-cells-kit-pins {pins just past the inputs and outputs of the kit LEF} -body {
+    list [line_failure balvane::spec::read_cells {cell sky130_fd_sc_hd__clkinv_8 {Y {!VPWR}}}] \
+        [line_failure balvane::spec::read_cells {cell sky130_fd_sc_hd__clkinv_8 {X {!A}}}] \
+        [line_failure balvane::spec::read_cells {cell sky130_fd_sc_hd__ebufn_4 -three_state {Z TE} {Z A}}] \
+        [string map [list $kit_lef KIT] \
+            [line_failure balvane::spec::read_cells "cell sky130_fd_sc_hd__buf_8 {X A}\ncell sky130_fd_sc_hd__clkinv_9 {Y {!A}}"]] \
+        [dict get [balvane::spec::read_cells [spec_file {cell fake_inv {Y {!Q}}}]] fake_inv inputs]
+} -result {{LINE:1: cell sky130_fd_sc_hd__clkinv_8 output Y: function "!VPWR" names pin VPWR, which is not an input of the cell in the kit LEF (inputs: A)}\
+    {LINE:1: cell sky130_fd_sc_hd__clkinv_8: output X is not an output of the cell in the kit LEF (outputs: Y)}\
+    {LINE:1: cell sky130_fd_sc_hd__ebufn_4 three_state Z: enable "TE" names pin TE, which is not an input of the cell in the kit LEF (inputs: A, TE_B)}\
+    {LINE:2: cell sky130_fd_sc_hd__clkinv_9 is not in the kit LEF KIT}\
+    Q}
+
+test spec-cells-lef-option {-lef replaces the kit LEF under the PDK root} -body {
+    set lef [case kit_good.lef]
+    list [dict get [balvane::spec::read_cells [spec_file {cell sky130_fd_sc_hd__clkinv_8 {Y {!A}}}] -lef $lef] \
+            sky130_fd_sc_hd__clkinv_8 inputs] \
+        [string map [list $lef FILE] [line_failure balvane::spec::read_cells {cell sky130_fd_sc_hd__buf_8 {X A}} -lef $lef]]
+} -result {A {LINE:1: cell sky130_fd_sc_hd__buf_8 is not in the kit LEF FILE}}
+
+test spec-cells-lef-missing {a kit LEF that is not there, and no PDK root to find it} -setup {
+    set saved $env(PDK_ROOT)
+} -body {
+    set text {cell sky130_fd_sc_hd__clkinv_8 {Y {!A}}}
+    set root [case kitlib]
+    set absent [line_failure balvane::spec::read_cells $text -lef [case absent.lef]]
+    set empty [string map [list $root ROOT] [line_failure balvane::spec::read_cells $text -pdk_root $root]]
+    unset env(PDK_ROOT)
+    list $absent $empty [line_failure balvane::spec::read_cells $text] \
+        [dict get [balvane::spec::read_cells [spec_file {cell fake_inv {Y {!A}}}]] fake_inv inputs]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -result [list "LINE:1: cell sky130_fd_sc_hd__clkinv_8: kit LEF [case absent.lef] does not exist" \
+    "LINE:1: cell sky130_fd_sc_hd__clkinv_8: kit LEF ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef does not exist" \
+    "LINE:1: cell sky130_fd_sc_hd__clkinv_8: no PDK root to find the kit LEF, set PDK_ROOT or pass -pdk_root or -lef" \
+    A]
+
+test spec-cells-lef-garbled {a kit LEF whose cell has no END, no PIN, or a pin without DIRECTION} -body {
+    set text {cell sky130_fd_sc_hd__clkinv_8 {Y {!A}}}
+    lmap name {kit_no_end.lef kit_no_pin.lef kit_no_direction.lef} {
+        line_failure balvane::spec::read_cells $text -lef [case $name]
+    }
+} -result [list "LINE:1: kit LEF [case kit_no_end.lef]: MACRO sky130_fd_sc_hd__clkinv_8 has no END" \
+    "LINE:1: kit LEF [case kit_no_pin.lef]: MACRO sky130_fd_sc_hd__clkinv_8 has no PIN" \
+    "LINE:1: kit LEF [case kit_no_direction.lef]: pin A of sky130_fd_sc_hd__clkinv_8 has no DIRECTION"]
 
 # SCOPE ERRORS
 
@@ -293,6 +391,19 @@ test spec-scopes-kit-grids {-kit_grids must name corners of its own scope} -body
     "[case scopes_kit_grids.tcl]:1: scope ci: -kit_grids names corner ff_n40C_1v95, which the scope does not hold" \
     "[case scopes_kit_grids_empty.tcl]:1: scope ci: -kit_grids needs a list of corners" \
     "[case scopes_kit_grids_option.tcl]:1: scope ci: unknown option \"-grids\", expected one of: -kit_grids"]
+
+test spec-scopes-arguments {a value left out or a second list is named, and -kit_grids may come first} -body {
+    set table {{tt_025C_1v80 sky130_fd_sc_hd__buf_8}}
+    list [line_failure balvane::spec::read_scopes "scope ci $table -kit_grids"] \
+        [line_failure balvane::spec::read_scopes "scope ci $table {ss_100C_1v60 sky130_fd_sc_hd__buf_8}"] \
+        [line_failure balvane::spec::read_scopes "scope ci"] \
+        [apply {{table} {
+            balvane::spec::read_scopes [spec_file "scope ci -kit_grids tt_025C_1v80 $table"] -kit_grids kit
+            return $kit
+        }} $table]
+} -result {{LINE:1: scope ci: option -kit_grids needs a value}\
+    {LINE:1: scope ci: unexpected argument "ss_100C_1v60 sky130_fd_sc_hd__buf_8" after the list of corners and cells}\
+    {LINE:1: scope ci: no list of corners and cells} {ci tt_025C_1v80}}
 
 # GRIDS
 
@@ -334,7 +445,17 @@ test spec-grid-single {an axis of one value} -body {
 
 test spec-grid-no-loads {a grid without loads} -body {
     grid_failure grid_no_loads.tcl
-} -result "[case grid_no_loads.tcl]:1: grid needs INPUT OUTPUT SENSE ?-type TYPE? -slews LIST -loads LIST"
+} -result "[case grid_no_loads.tcl]:1: grid A X positive_unate: option -loads is missing"
+
+test spec-grid-arguments {a value left out or a word too many in a grid} -body {
+    list [line_failure balvane::spec::read_grid {grid A X positive_unate -slews {0.01 0.5} -loads {0.0005 0.2} -type}] \
+        [line_failure balvane::spec::read_grid {grid A X positive_unate -slews -loads {0.0005 0.2}}] \
+        [line_failure balvane::spec::read_grid {grid A X positive_unate -slews {0.01 0.5} {0.0005 0.2} -loads {0.0005 0.2}}] \
+        [line_failure balvane::spec::read_grid {grid A X}]
+} -result {{LINE:1: grid A X positive_unate: option -type needs a value}\
+    {LINE:1: grid A X positive_unate: option -slews needs a value, found option -loads}\
+    {LINE:1: grid A X positive_unate: unexpected argument "0.0005 0.2"}\
+    {LINE:1: grid needs INPUT OUTPUT SENSE ?-type TYPE? -slews LIST -loads LIST}}
 
 test spec-grid-type {enable and disable grids of one pin pair are keyed by their type} -body {
     set path [makeFile "grid TE_B Z negative_unate -type three_state_enable -slews {0.01 1.5} -loads {0.0005 0.2}

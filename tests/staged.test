@@ -290,7 +290,7 @@ test staged-settled {a point that stops after 4.7 tau passes the settling check}
 test staged-unsettled {a point that stops after 4.5 tau fails its deck by name} -body {
     failure {settle_run [settle_point stop.450ps 450e-12] [file join $scratch unsettled]}
 } -match glob -result "1 of 1 decks failed:\nfake_rc at tt_025C_1v80, screen deck 1 of 1:\
-    point stop.450ps has not settled at its stop time: output * V, 1.1?% of vdd from its rail"
+    point stop.450ps has not settled at its stop time: output * V, 1.1?% of vdd from its rail\n  netlist *\n  ngspice reported no error\n  deck and log kept as *"
 
 # THREE-STATE OUTPUT
 
@@ -403,14 +403,75 @@ proc disable_run {variant build} {
 test staged-disable-stuck {a disable whose current never falls to its share fails the deck naming the point} -body {
     failure {disable_run stuck [file join $scratch stuck]}
 } -match glob -result "1 of 1 decks failed:\nfake_ebufn at tt_025C_1v80, screen deck 1 of 1:\
-    ngspice reported * error line(s), in point d.stuck.fall, first: meas tran off when *failed!"
+    ngspice reported * error line(s), in point d.stuck.fall, first: meas tran off when *failed!\n*"
 
 test staged-disable-settle {a disable current held at 1.01% of its on value fails by name, at 0.99% passes} -body {
     set below [disable_run floor_below [file join $scratch below]]
     list [failure {disable_run floor_above [file join $scratch above]}] \
         [near [expr {[dict get $below settle] / [dict get $below on]}] 0.0099 0.1]
 } -match glob -result "{1 of 1 decks failed:\nfake_ebufn at tt_025C_1v80, screen deck 1 of 1:\
-    point d.floor_above.fall has not settled at its stop time: output current * A, 1.01% of its on value} ok"
+    point d.floor_above.fall has not settled at its stop time: output current * A, 1.01% of its on value\n*} ok"
+
+# PROGRESS AND FAILED DECKS
+
+# Lines written to standard error while SCRIPT runs
+proc standard_error {script} {
+    set ::captured {}
+    rename ::puts ::balvane_puts
+    proc ::puts {args} {
+        if {[llength $args] == 2 && [lindex $args 0] eq "stderr"} {
+            lappend ::captured [lindex $args 1]
+        } else {
+            ::balvane_puts {*}$args
+        }
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::puts {}
+        rename ::balvane_puts ::puts
+    }
+    return $::captured
+}
+
+test staged-progress {every line names its deck, and the totals grow to the run's once the fill is planned} -body {
+    set lines [standard_error {
+        set totals [lindex [characterise [dict create mux [file join $cases fake_mux2_positive_slow.spice]] \
+            [file join $scratch progress] 40] 1]
+    }]
+    set named [llength [lsearch -all -regexp $lines {^balvane characterise: fake_mux2 at tt_025C_1v80, (screen|fill) deck [0-9]+ of [0-9]+ done; }]]
+    set waiting [llength [lsearch -all $lines "*(and the fill of 1 cell, not planned yet)*"]]
+    set screen [llength [lsearch -all $lines "*screen deck*"]]
+    list [expr {$named == [llength $lines]}] [expr {$waiting == $screen && $screen > 0}] \
+        [string match "*; [dict get $totals decks] of [dict get $totals decks] decks,\
+            [dict get $totals points] of [dict get $totals points] points; 0 failed; *, 0:00 to go" [lindex $lines end]] \
+        [expr {[dict get $totals decks] > $screen}]
+} -result {1 1 1 1}
+
+# 10 points took 20 s and 30 points 40 s: 1.5 s a point, so 60 points left on
+# two workers are 45 s; with a cell still in screening that is a floor
+test staged-progress-estimate {the estimate of the rest, hand value} -body {
+    set balvane::flow::Run [dict create what characterise workers 2 started [clock milliseconds] \
+        items {one {} two {}} plans {one {}} decks {d {label "one at tt, fill deck 1 of 2" key k}} failed_keys {} \
+        decks_done 2 decks_known 5 points_done 40 points_known 100 failures {} timings {{d 10 20.0} {e 30 40.0}}]
+    balvane::flow::Status d
+} -result "balvane characterise: one at tt, fill deck 1 of 2 done; 2 of 5 decks, 40 of 100 points\
+    (and the fill of 1 cell, not planned yet); 0 failed; 0:00 elapsed, at least 0:45 to go"
+
+test staged-failed-deck {a netlist without .ends: the message names the netlist, quotes ngspice and keeps the deck and log} -body {
+    set netlist [file join $cases fake_mux2_no_ends.spice]
+    set build [file join $scratch no_ends]
+    set message [failure {characterise [dict create mux $netlist] $build 1000}]
+    set kept [glob -nocomplain -directory [file join $build failed] *]
+    set log [lsearch -inline $kept *.log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    list [string match "*fake_mux2 at tt_025C_1v80, screen deck 1 of 1: ngspice exited with code 1\n  netlist $netlist\n*" $message] \
+        [string match "*Mismatch of .subckt ... .ends statements!*" $message] \
+        [llength $kept] [string match "*deck and log kept as [file rootname $log].sp and $log*" $message] \
+        [string match "*Mismatch of .subckt*" $text]
+} -result {1 1 2 1 1}
 
 file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]

@@ -1,0 +1,2 @@
+cell sky130_fd_sc_hd__buf_8    -driver {X {A}}
+cell sky130_fd_sc_hd__clkinv_8 -driver {Y {!A}} A
