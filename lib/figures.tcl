@@ -368,7 +368,7 @@ proc balvane::figures::drift {args} {
     }
     set text [balvane::drift::report $result {*}$options -title $title]
     if {[dict get $setup report] ne ""} {
-        balvane::mpilog::write_file [dict get $setup report] "$text\n"
+        balvane::write_text [dict get $setup report] "$text\n"
     }
     dict create status [balvane::drift::status $result] text $text
 }
@@ -432,5 +432,5 @@ proc balvane::figures::accept {args} {
     } else {
         set text [balvane::drift::accept $current [dict get $setup scope_line] $cell [dict get $setup baseline]]
     }
-    balvane::mpilog::write_file [dict get $setup baseline] $text
+    balvane::write_text [dict get $setup baseline] $text
 }

@@ -669,6 +669,7 @@ proc balvane::flow::load {options} {
         set scope [dict create ${-corner} [dict get $scope ${-corner}]]
     }
 
+    set stamps [scope_stamps $whole $kit_corners [{*}$at ${-grids}]]
     set items [dict create]
     dict for {corner_name cell_list} $scope {
         set corner [dict get $run corners $corner_name]
@@ -684,12 +685,11 @@ proc balvane::flow::load {options} {
             dict set items $corner_name/$cell [dict create corner_name $corner_name corner $corner \
                 cell $cell cell_spec [dict get $cells $cell] \
                 netlist [file join [{*}$at ${-netlists}] $cell.spice] \
-                grid_file $grid_file grid_stamp [grid_stamp $grid_file]]
+                grid_file $grid_file grid_stamp [dict get $stamps $corner_name/$cell]]
         }
     }
     return [dict create run $run items $items lef $lef build [{*}$at ${-build}] \
-        grids [{*}$at ${-grids}] scope_name ${-scope} scope $whole kit_corners $kit_corners \
-        stamps [scope_stamps $whole $kit_corners [{*}$at ${-grids}]]]
+        grids [{*}$at ${-grids}] scope_name ${-scope} scope $whole kit_corners $kit_corners stamps $stamps]
 }
 
 # What a cell's grids are taken from: "kit" for the kit's own index grids,
@@ -1061,14 +1061,10 @@ proc balvane::flow::characterise {args} {
         }
         set conditions [dict create name $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp]]
         balvane::liberty::write_cell_library $path [dict get $job header] $conditions $data
-        set figures [figure_path $build $scope_name $corner_name $cell]
-        file mkdir [file dirname $figures]
-        set channel [open $figures w]
         set item [dict get $setup items $name]
-        puts $channel [table_figures $corner_name $job $data \
-            [list "# grids\t[dict get $item grid_stamp]" [balvane::figures::stamp_line $item]]]
-        close $channel
-        lappend written_figures $figures
+        lappend written_figures [balvane::write_text [figure_path $build $scope_name $corner_name $cell] \
+            "[table_figures $corner_name $job $data \
+                [list "# grids\t[dict get $item grid_stamp]" [balvane::figures::stamp_line $item]]]\n"]
 
         # signoff's arcs check loads the index as the external load, and its
         # reference check meets the kit's table at equal index, so a

@@ -118,13 +118,7 @@ proc balvane::liberty::unquote {text} {
 }
 
 proc balvane::liberty::read_text {path} {
-    if {![file isfile $path]} {
-        error "liberty: $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    balvane::read_text $path liberty
 }
 
 # The brace-balanced text of a group that starts at index START.

@@ -427,26 +427,6 @@ proc balvane::mpilog::Settings {} {
         sizes $balvane::rbf::sizes tolerance $balvane::rbf::tolerance
 }
 
-proc balvane::mpilog::write_file {path text} {
-    file mkdir [file dirname $path]
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
-    return $path
-}
-
-proc balvane::mpilog::read_file {path} {
-    if {![file isfile $path]} {
-        Fail "$path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Submodels of one driver from its four estimation records, stored under a
 # hash of the records, the settings and the estimator, so that a rewrite of
 # the subcircuit never fits again.
@@ -470,7 +450,7 @@ proc balvane::mpilog::fit {context records destination} {
     set key [balvane::cache::sha256_text [join $parts \n]]
     set path [file join $destination fit-[string range $key 0 15].tcl]
     if {[file isfile $path]} {
-        set stored [read_file $path]
+        set stored [balvane::read_text $path mpilog]
         if {![catch {dict get $stored key} found] && $found eq $key} {
             return $stored
         }
@@ -495,7 +475,7 @@ proc balvane::mpilog::fit {context records destination} {
     foreach old [glob -nocomplain -directory $destination fit-*.tcl] {
         file delete $old
     }
-    write_file $path $stored
+    balvane::write_text $path $stored
     return $stored
 }
 
@@ -532,8 +512,8 @@ proc balvane::mpilog::build {args} {
     set written {}
     if {[dict get $options -rewrite]} {
         dict for {cell context} $drivers {
-            set model [read_file [file join $folder $cell model.tcl]]
-            lappend written [write_file [file join $folder $cell.sp] \
+            set model [balvane::read_text [file join $folder $cell model.tcl] mpilog]
+            lappend written [balvane::write_text [file join $folder $cell.sp] \
                 [balvane::subckt::text $model {*}[balvane::subckt::playback_pattern]]]
         }
         return [dict create written $written seconds 0 fits {}]
@@ -590,16 +570,16 @@ proc balvane::mpilog::build {args} {
             references [lmap share $reference_returns {reference_name $share}] \
             submodels [dict get $stored submodels] transitions $transitions conditions $conditions \
             fit [dict get $stored key] fit_seconds [dict get $stored seconds]]
-        write_file [file join $folder $cell model.tcl] $model
-        lappend written [write_file [file join $folder $cell.sp] \
+        balvane::write_text [file join $folder $cell model.tcl] $model
+        lappend written [balvane::write_text [file join $folder $cell.sp] \
             [balvane::subckt::text $model {*}[balvane::subckt::playback_pattern]]]
-        lappend written [write_file [file join $build figures $scope_name models $cell.tsv] \
+        lappend written [balvane::write_text [file join $build figures $scope_name models $cell.tsv] \
             "[balvane::figures::stamp_line [dict get $setup items $fit_corner/$cell] [dict get $settings temp]]\n[figures $model]\n"]
         lappend fits $cell [dict get $stored seconds]
         lappend summaries [summary $model]
     }
     set text "[join $summaries \n\n]\n"
-    write_file [file join $folder summary.md] $text
+    balvane::write_text [file join $folder summary.md] $text
     dict create written $written seconds $seconds fits $fits summary $text
 }
 

@@ -218,7 +218,7 @@ proc balvane::playback::model_deck {context model_file load} {
 
 # The pattern and bit time that a written subcircuit carries its weights for
 proc balvane::playback::subcircuit_pattern {path} {
-    set text [balvane::mpilog::read_file $path]
+    set text [balvane::read_text $path playback]
     if {![regexp -line {^\* Weights for input pattern ([01]+) at a bit time of ([0-9.eE+-]+) ns$} $text \
             -> pattern nanoseconds]} {
         Fail "$path names no pattern and bit time of its weights" GARBLED

@@ -60,19 +60,24 @@ proc balvane::rbf::Points {what points} {
     if {$dimension < 1} {
         Fail "$what: the first point is empty"
     }
+    Rows $what $points $dimension point coordinates
+    return $dimension
+}
+
+# Every row WIDTH numbers long; NAME and UNIT word the message
+proc balvane::rbf::Rows {what rows width name unit} {
     set index 0
-    foreach point $points {
-        if {[llength $point] != $dimension} {
-            Fail "$what: point $index has [llength $point] coordinates, not $dimension"
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            Fail "$what: $name $index has [llength $row] $unit, not $width"
         }
-        foreach value $point {
+        foreach value $row {
             if {![string is double -strict $value]} {
-                Fail "$what: point $index holds '$value', which is not a number"
+                Fail "$what: $name $index holds '$value', which is not a number"
             }
         }
         incr index
     }
-    return $dimension
 }
 
 # Centre nearest to each point, and the squared distance to it
@@ -229,18 +234,7 @@ proc balvane::rbf::Square {what matrix} {
     if {$n == 0} {
         Fail "$what: empty matrix"
     }
-    set r 0
-    foreach row $matrix {
-        if {[llength $row] != $n} {
-            Fail "$what: row $r has [llength $row] entries, not $n"
-        }
-        foreach value $row {
-            if {![string is double -strict $value]} {
-                Fail "$what: row $r holds '$value', which is not a number"
-            }
-        }
-        incr r
-    }
+    Rows $what $matrix $n row entries
     return $n
 }
 

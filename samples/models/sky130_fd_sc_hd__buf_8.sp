@@ -1,5 +1,5 @@
 * Two-piece output macromodel of sky130_fd_sc_hd__buf_8
-* Written by balvane models (lib/subckt.tcl) from the stored fit f911bdadcf59b06a; do not edit.
+* Written by balvane models (lib/subckt.tcl) from the stored fit be714616bd7945a1; do not edit.
 * Fitted at tt_025C_1v80, 40 C, with sky130.lib.spice section tt and options reltol=1e-4
 * Sample time 5 ps; f1 (HIGH) m = 5, f2 (LOW) m = 3
 * Switching weights from 200 ohm to VSS and 200 ohm to VDD/2

@@ -1,5 +1,5 @@
 * Two-piece output macromodel of sky130_fd_sc_hd__clkinv_8
-* Written by balvane models (lib/subckt.tcl) from the stored fit 17a6e40e11bcb96b; do not edit.
+* Written by balvane models (lib/subckt.tcl) from the stored fit 511f076f88899b22; do not edit.
 * Fitted at tt_025C_1v80, 40 C, with sky130.lib.spice section tt and options reltol=1e-4
 * Sample time 5 ps; f1 (HIGH) m = 10, f2 (LOW) m = 8
 * Switching weights from 200 ohm to VSS and 200 ohm to VDD/2

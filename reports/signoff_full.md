@@ -6,7 +6,7 @@ The target was run again after the final reading of the change, which touched li
 
 It was run once more on the working tree of the macromodel work, after commit 48589f7 ("Fit two-piece macromodels of buf_8 and clkinv_8 ..."), because lib/ and templates/ had gained the macromodel files. `make full` now also fits and plays back the driver macromodels, whose records and netlist runs came from the cache of the same day. Every characterisation deck came from the cache, signoff's verdict, items and paths were the same as below, and the playback of `make full` passed with the figures of reports/macromodels.md. It was run a last time after the final reading of that work changed lib/mpilog.tcl, lib/playback.tcl and lib/rbf.tcl without changing a figure (the commit after dac9ae2). The run took 159 s, took the fits that `balvane models` had just stored for the changed lib/rbf.tcl (part of the fit key), gave the same verdict and playback figures, and wrote the current reports/signoff_full_inputs.md.
 
-It was run again on the working tree of the drift work, because lib/ had gained lib/drift.tcl and lib/figures.tcl and changed in lib/flow.tcl, lib/mpilog.tcl, lib/playback.tcl and lib/spec.tcl. `make full` now also writes the figures of the full scope and compares them with baseline/full.tsv, which had just been accepted from the same figures by `balvane characterise`, `models` and `playback` of the full scope and `balvane accept full`. Every deck and fit came from the cache, the drift exited 0, signoff's verdict, items and paths were the same as below, and the target took about three minutes. It wrote the current reports/signoff_full_inputs.md. The target was run once more after the repairs of failed and interrupted runs (commit f76e5d4), which changed lib/ again and made `make full` merge exactly the full scope's cells at each corner (`balvane merge CORNER -scope full`). Every deck came from the cache, the drift exited 0, the verdict, items and paths were the same, and the target took 3 minutes (01:02 to 01:05 on 2026-12-21).
+It was run again on the working tree of the drift work, because lib/ had gained lib/drift.tcl and lib/figures.tcl and changed in lib/flow.tcl, lib/mpilog.tcl, lib/playback.tcl and lib/spec.tcl. `make full` now also writes the figures of the full scope and compares them with baseline/full.tsv, which had just been accepted from the same figures by `balvane characterise`, `models` and `playback` of the full scope and `balvane accept full`. Every deck and fit came from the cache, the drift exited 0, signoff's verdict, items and paths were the same as below, and the target took about three minutes. It wrote the current reports/signoff_full_inputs.md. The target was run once more after the repairs of failed and interrupted runs (commit f76e5d4), which changed lib/ again and made `make full` merge exactly the full scope's cells at each corner (`balvane merge CORNER -scope full`). Every deck came from the cache, the drift exited 0, the verdict, items and paths were the same, and the target took 3 minutes (01:02 to 01:05 on 2026-12-21). It was run a last time after the final reading of the change, which moved the file helpers of lib/mpilog.tcl into lib/text.tcl and merged two row checks of lib/rbf.tcl, so the fits were taken again under a new key (the same sizes and MSE) by `balvane models -scope ci` before it. The drift exited 0, the verdict and items were the same, and it wrote the current reports/signoff_full_inputs.md.
 
 The last line of signoff was `SIGNOFF OPEN full`. The only open items are ebufn_4 at the three corners and the tt libraries of mux2_2, a21oi_1 and fa_1, which the pending list holds out. ebufn_4 misses the kit median at tt (10.6%, reports, characterisation at tt_025C_1v80), and signoff's arcs check reads its Z index as the external load at every corner. The kit median of the written tt library (buf_8 and clkinv_8) was 4.1%.
 
