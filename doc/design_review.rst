@@ -548,7 +548,8 @@ inputs, and drew 40 single-operator mutants of lib/ and bin/balvane (seed
        misses VDD/2, and a least-squares solve over three loads still misses
        50 ohm to VDD/2 (1.43 and 1.38). With m = 10 buf_8 passes 1 pF (0.86)
        and 50 ohm to VDD (0.90) but not 250 ohm to VDD (1.25) or 100 fF
-       (1.33).
+       (1.33). Lighter resistive loads miss by more, and clkinv_8's model does
+       not converge on 10 kohm to VSS.
      - high
      - Not fixed. No pair of two reference loads tried meets the bound on
        every load, so the two-piece model with weights from two loads holds

@@ -9,9 +9,13 @@ Macromodeling via parametric identification of logic gates, section III-B:
 f1 holds the output in its HIGH state and f2 in its LOW state, i is the current
 out of the output pin and Ts is 5 ps. The model is fitted at the macromodel
 corner and temperature of the run spec (``macromodel -corner tt_025C_1v80
--temp 40``) with the run spec's model file and options. ebufn_4's three-piece
-model and the temperature model are not built yet and stand on the pending
-list.
+-temp 40``) with the run spec's model file and options. Playback validates
+the models on its own loads alone, at the fit temperature and with the pattern
+"010" at 4 ns bits. Elsewhere they can fail. Light resistive loads, small
+capacitors and a line into a small capacitor miss the crossing bound, buf_8's
+model misses at 25 C on 50 ohm to VDD/2, and clkinv_8's model does not converge
+on 10 kohm to VSS. ebufn_4's three-piece model and the temperature model are
+not built yet and stand on the pending list.
 
 ``balvane models`` (``make models``, and part of ``make`` and ``make ci``)
 writes build/models/CELL.sp and keeps the fit and weights in

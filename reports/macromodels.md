@@ -61,5 +61,5 @@ Each figure sums ngspice's own elapsed time over the five playback runs of 12 ns
 ## What was not met or not run
 
 - The playback is not settled on the line: buf_8's rising edge ends its 4 ns bit at 81% of VDD. With bits long enough to settle, buf_8's falling edge on the line misses (share 1.89), and with m = 10 for every submodel it passes (0.91). Design review, row 39.
-- Loads outside the playback set, returned to VDD or purely capacitive, miss with the chosen reference loads (shares up to 1.52). Design review, row 40.
+- Loads off the playback set miss with the chosen reference loads: loads returned to VDD, capacitors, resistors of 500 ohm and more, and a line into 100 fF. The shares of design review row 40 (up to 1.52) are those of the loads tried there, and lighter loads miss by more. clkinv_8's model does not converge on 10 kohm to VSS, and buf_8's model misses at 25 C on 50 ohm to VDD/2.
 - The temperature model, ebufn_4's three-piece model and the drift keys of these figures are not built and stand on the pending list.
